@@ -1,0 +1,25 @@
+* -----------------------------------------------------------------------------
+* hutir_rail.spice: quiet rail vq for the leakers and deep n-well
+* -----------------------------------------------------------------------------
+* A copy of I_REF biases a diode stack, and an nfet follower from vdd drives
+* vq from that stack, so vq tracks the stack rather than vdd. The follower
+* sources whatever the leakers draw, from pA at ss 0 C to tens of nA at
+* ff 70 C.
+
+.subckt hutir_rail vdd vp vb vq vss
+
+* Copy of M4 into the stack
+xMR_a vb   vp mr_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMR_b mr_1 vp vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Diode stack, long L puts vb near 1.2 V at 5 nA
+xMD1 vb  vb  ds1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xMD2 ds1 ds1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Follower, wide for a small V_GS, so vq sits near 0.9 V from 0 to 70 C
+xMF vdd vb vq vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Decoupling of vq
+xCQ vq vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+.ends hutir_rail
