@@ -10,7 +10,7 @@ xtrim  vdd vq vw tc4 tc3 tc2 tc1 tc0 vss    hutir_trim
 xscm   vg vx vss                            hutir_scm
 xmir   vdd vp vg vy vx vss                  hutir_mirror
 xout   vdd vp iout                          hutir_output
-xstart vdd vp vb vw vy vss                  hutir_startup
+xstart vdd vp vb vw vy vg vss               hutir_startup
 
 * Wire loads, estimated until the layout is extracted
 cwp vp  vss 20f

@@ -1,30 +1,36 @@
 * -----------------------------------------------------------------------------
-* hutir_startup.spice: leakage-seeded start-up injector
+* hutir_startup.spice: leakage-seeded start-up injectors
 * -----------------------------------------------------------------------------
-* In the zero-current state the rail has no bias, vq sits low and the 4T
-* reference is dead. The seed leaker then holds seed high, and the
-* injectors lift the rail's bias node vb and the 4T node vw, so vq comes up
-* and vy follows vw through M8, which turns on M5 and the loop. The leakers
-* alone would take tens of ms to charge vy and vw. Once vy is up, the sense
-* device pulls seed to vss and the injectors are left at a negative V_GS.
+* Two injectors, each held on by a leaking seed and released by its own
+* sense device. The 4T injector lifts the rail's bias vb, so vq comes up,
+* and lifts vw, so vy follows through M8, until vy is up. The SCM injector
+* pulls vp, so M3 charges the SCM gate vg, until vg is up. Releasing the vp
+* pull on vg, not on vy, avoids a state in which the pull holds vx high and
+* M6 holds vy low.
 
-.subckt hutir_startup vdd vp vb vw vy vss
+.subckt hutir_startup vdd vp vb vw vy vg vss
 
-* Seed leaker, 8 pA at tt 27 C
+* 4T seed, 8 pA of leakage at tt 27 C, held up by its MIM during the ramp
 xMS seed vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Holds seed up against coupling while vdd ramps
 xCS vdd seed sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* Sense on vy, long L for a threshold near 0.4 V and a small gate load
+* 4T sense on vy, long L for a threshold near 0.4 V and a small gate load
 xMN seed vy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Injectors, followers into the rail bias and into vw, which lifts vy
-* through M8 with V_BS7 of the right sign
+* 4T injectors, followers into the rail bias and into vw
 xMI vdd seed vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xMW vdd seed vw vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xMW vdd seed vw vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* Pull on vp, so M3 lifts the SCM gate and M1 holds vx down
-xMP vp seed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SCM seed
+xMSG kick vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xCK vdd kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* SCM sense on vg, two in series so that the 0.3 V that M3's leakage puts
+* on vg in the zero-current state stays below their threshold
+xMG1 kick vg sg  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xMG2 sg   vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* SCM injector, pull on vp
+xMP vp kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends hutir_startup

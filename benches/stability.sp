@@ -1,0 +1,174 @@
+* HUTIR loop stability bench
+* -----------------------------------------------------------------------------
+* stability.sp: Tian loop gain of the reference's loops
+* -----------------------------------------------------------------------------
+
+.include spice/hutir.spice
+
+* -----------------------------------------------------------------------------
+* Top level with probes
+* -----------------------------------------------------------------------------
+* Tian's probes must split nets inside the IP, so the deck carries this copy of
+* the hutir subcircuit. It must match spice/hutir.spice line for line apart
+* from the _r nets and the probes, which tests/test_stability.py checks.
+* Each split net keeps its driver on the plain name and its loads on the _r
+* name. vg carries the mirror's own loop, which cannot be cut at vp because
+* M4, M3 and M5 share the mirror cell.
+
+.subckt hutir_probe vdd vss iout tc4 tc3 tc2 tc1 tc0
+
+xrail  vdd vp_r vb vq vss                   hutir_rail
+xvref  vq_r vx vy vw vss                    hutir_vref
+xtrim  vdd vq_r vw tc4 tc3 tc2 tc1 tc0 vss  hutir_trim
+xscm   vg_r vx vss                          hutir_scm
+xmir   vdd vp vg vy_r vx vss                hutir_mirror
+xout   vdd vp iout                          hutir_output
+xstart vdd vp vb vw vy vss                  hutir_startup
+
+cwp vp  vss 20f
+cwg vg  vss 20f
+cwq vq  vss 20f
+cwx vx  vss 10f
+cwo iout vss 10f
+
+* Probes, each a series source and a current into the driver's side
+vpy  vy_r  vy  dc 0 ac 0
+ipy  vss   vy  dc 0 ac 0
+vpp  vp_r  vp  dc 0 ac 0
+ipp  vss   vp  dc 0 ac 0
+vpq  vq_r  vq  dc 0 ac 0
+ipq  vss   vq  dc 0 ac 0
+vpg  vg_r  vg  dc 0 ac 0
+ipg  vss   vg  dc 0 ac 0
+
+.ends hutir_probe
+
+* -----------------------------------------------------------------------------
+* Settings
+* -----------------------------------------------------------------------------
+* powered = 0 ramps the supply from 0 V, 1 holds it at vdd from t = 0. The ns_
+* values are overwritten with the power-up's end before the operating point.
+
+.param powered = 0
+.param tramp   = 10u
+.param ns_vp = 0  ns_vg = 0  ns_vx = 0  ns_vy = 0  ns_vw = 0
+.param ns_vq = 0  ns_vb = 0  ns_seed = 0  ns_load = 0
+
+* -----------------------------------------------------------------------------
+* IP, supply, code 16 and next stage
+* -----------------------------------------------------------------------------
+
+vdd   vdd  0  pwl(0 {powered*vdd} {tramp} {vdd})
+xdut  vdd  0  iout tc4 tc3 tc2 tc1 tc0 hutir_probe
+
+rtc4  tc4  vdd  10k
+rtc3  tc3  0    10k
+rtc2  tc2  0    10k
+rtc1  tc1  0    10k
+rtc0  tc0  0    10k
+
+vmeas  iout  load  0
+xload  load  load  0  0  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cload  load  0     100f
+
+.nodeset v(xdut.vp)={ns_vp} v(xdut.vg)={ns_vg} v(xdut.vx)={ns_vx} v(xdut.vy)={ns_vy}
+.nodeset v(xdut.vw)={ns_vw} v(xdut.vq)={ns_vq} v(xdut.vb)={ns_vb}
+.nodeset v(xdut.xstart.seed)={ns_seed} v(load)={ns_load}
+
+* Device currents for the injector check in the operating point
+.options savecurrents
+
+.control
+* Gear, because trapezoidal ringing puts 1 % steps on I_OUT that the
+* drift guard reads as drift
+set filetype = binary
+option reltol = 1e-3 method = gear
+delete all
+save i(vmeas) v(xdut.vp) v(xdut.vg) v(xdut.vx) v(xdut.vy) v(xdut.vw) v(xdut.vq)
++ v(xdut.vb) v(xdut.xstart.seed) v(load)
+
+* Power-up
+tran 20u 20m uic
+write powerup.raw i(vmeas)
+
+* Nodesets from the end of the power-up
+let last     = length(time) - 1
+let vp_end   = v(xdut.vp)[last]
+let vg_end   = v(xdut.vg)[last]
+let vx_end   = v(xdut.vx)[last]
+let vy_end   = v(xdut.vy)[last]
+let vw_end   = v(xdut.vw)[last]
+let vq_end   = v(xdut.vq)[last]
+let vb_end   = v(xdut.vb)[last]
+let seed_end = v(xdut.xstart.seed)[last]
+let load_end = v(load)[last]
+alterparam ns_vp   = $&vp_end
+alterparam ns_vg   = $&vg_end
+alterparam ns_vx   = $&vx_end
+alterparam ns_vy   = $&vy_end
+alterparam ns_vw   = $&vw_end
+alterparam ns_vq   = $&vq_end
+alterparam ns_vb   = $&vb_end
+alterparam ns_seed = $&seed_end
+alterparam ns_load = $&load_end
+alterparam powered = 1
+reset
+
+* Operating point, then a transient started from it
+save all
+op
+write settled.raw
+delete all
+save i(vmeas)
+tran 20u 2m
+write confirm.raw
+
+* Loop gains, one voltage and one current injection per split net
+delete all
+save v(xdut.vy) v(xdut.vy_r) i(v.xdut.vpy) v(xdut.vp) v(xdut.vp_r) i(v.xdut.vpp)
++ v(xdut.vq) v(xdut.vq_r) i(v.xdut.vpq) v(xdut.vg) v(xdut.vg_r) i(v.xdut.vpg)
+
+alter @v.xdut.vpy[acmag] = 1
+ac dec 20 1m 1g
+write loop_vy_v.raw v(xdut.vy) v(xdut.vy_r)
+alter @v.xdut.vpy[acmag] = 0
+alter @i.xdut.ipy[acmag] = 1
+ac dec 20 1m 1g
+write loop_vy_i.raw i(v.xdut.vpy)
+alter @i.xdut.ipy[acmag] = 0
+
+alter @v.xdut.vpp[acmag] = 1
+ac dec 20 1m 1g
+write loop_vp_v.raw v(xdut.vp) v(xdut.vp_r)
+alter @v.xdut.vpp[acmag] = 0
+alter @i.xdut.ipp[acmag] = 1
+ac dec 20 1m 1g
+write loop_vp_i.raw i(v.xdut.vpp)
+alter @i.xdut.ipp[acmag] = 0
+
+alter @v.xdut.vpq[acmag] = 1
+ac dec 20 1m 1g
+write loop_vq_v.raw v(xdut.vq) v(xdut.vq_r)
+alter @v.xdut.vpq[acmag] = 0
+alter @i.xdut.ipq[acmag] = 1
+ac dec 20 1m 1g
+write loop_vq_i.raw i(v.xdut.vpq)
+alter @i.xdut.ipq[acmag] = 0
+
+alter @v.xdut.vpg[acmag] = 1
+ac dec 20 1m 1g
+write loop_vg_v.raw v(xdut.vg) v(xdut.vg_r)
+alter @v.xdut.vpg[acmag] = 0
+alter @i.xdut.ipg[acmag] = 1
+ac dec 20 1m 1g
+write loop_vg_i.raw i(v.xdut.vpg)
+alter @i.xdut.ipg[acmag] = 0
+
+* Operating point again, from the same nodesets as the AC runs
+delete all
+save i(vmeas)
+op
+write after_ac.raw
+.endc
+
+.end

@@ -1,0 +1,82 @@
+* vref_leak: 4T reference and trim currents in the vw p-well
+* -----------------------------------------------------------------------------
+* vref_leak.sp: 4T reference and trim currents in the vw p-well
+* -----------------------------------------------------------------------------
+* Block bench of hutir_vref and hutir_trim on a fixed vq. The ideal amplifier
+* eamp stands in for M5 and the SCM here only, and holds vy at its settled
+* level while V_X is read from its output.
+
+.include spice/hutir.spice
+
+vsup  vdd 0 {vdd}
+vrail vq  0 0.9
+vyset vyref 0 0.45
+eamp  vx 0 vy vyref 1000
+
+* Code 16 through 10 kOhm
+vbit4 b4 0 {vdd}
+vbit3 b3 0 0
+vbit2 b2 0 0
+vbit1 b1 0 0
+vbit0 b0 0 0
+rbit4 b4 tc4 10k
+rbit3 b3 tc3 10k
+rbit2 b2 tc2 10k
+rbit1 b1 tc1 10k
+rbit0 b0 tc0 10k
+
+xvref vq vx vy vw 0 hutir_vref
+xtrim vdd vq vw tc4 tc3 tc2 tc1 tc0 0 hutir_trim
+
+.nodeset v(vw)=0.52 v(vx)=0.065
+
+.control
+save v(vdd) v(vx) v(vy) v(vw)
++ @m.xvref.xm9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm9.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+
+* Currents at 27 and 70 C
+foreach celsius 27 70
+  set temp = $celsius
+  op
+  let vbs7_mv   = 1000*(v(vw) - v(vy))
+  let i9_pa     = 1e12*@m.xvref.xm9.msky130_fd_pr__nfet_01v8_lvt[id]
+  let ib9_pa    = 1e12*@m.xvref.xm9.msky130_fd_pr__nfet_01v8_lvt[ibd]
+  let ion_pa    = 1e12*@m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id]
+  let ibon_pa   = 1e12*@m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+  let ioff_pa   = 1e12*@m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+  let iboff_pa  = 1e12*@m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+  let j7_share  = @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[ibs]/@m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[id]
+  echo "vbs7_mv_$celsius = $&vbs7_mv"
+  let vx_mv = 1000*v(vx)
+  echo "vx_mv_$celsius = $&vx_mv"
+  echo "m9_id_pa_$celsius = $&i9_pa"
+  echo "m9_ibd_pa_$celsius = $&ib9_pa"
+  echo "unit_on_id_pa_$celsius = $&ion_pa"
+  echo "unit_on_ibd_pa_$celsius = $&ibon_pa"
+  echo "unit_off_id_pa_$celsius = $&ioff_pa"
+  echo "unit_off_ibd_pa_$celsius = $&iboff_pa"
+  echo "m7_junction_share_$celsius = $&j7_share"
+end
+
+* Code sweep at 70 C, counted by the post script
+set temp = 70
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let level4 = v(vdd)*(floor($code/16))
+  let level3 = v(vdd)*(floor($code/8) - 2*floor($code/16))
+  let level2 = v(vdd)*(floor($code/4) - 2*floor($code/8))
+  let level1 = v(vdd)*(floor($code/2) - 2*floor($code/4))
+  let level0 = v(vdd)*($code - 2*floor($code/2))
+  alter vbit4 dc = $&level4
+  alter vbit3 dc = $&level3
+  alter vbit2 dc = $&level2
+  alter vbit1 dc = $&level1
+  alter vbit0 dc = $&level0
+  op
+  let vx_mv = 1000*v(vx)
+  echo "code $code: V_X $&vx_mv mV"
+end
+.endc
+.end

@@ -1,0 +1,85 @@
+# ---------------------------------------------------------------------------
+# post_line.py: box-method line sensitivity and slope of vq
+# ---------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from hutir.benchio import POST_ERRORS, load, real_trace
+from hutir.measure import MeasureError, line_sensitivity_pct_per_v
+from hutir.settled import (AC_MATCH, HIGHEST, LOWEST, SettleError, point_value,
+                           run_folder, settled_output)
+
+LOWEST_SUPPLY  = 1.62
+HIGHEST_SUPPLY = 1.98
+LEAST_POINTS   = 7
+SUPPLY_SLACK   = 1e-3
+
+
+def check_sweep(supplies, currents, settled_supply, settled_current):
+    """A sweep over the whole supply range on the settled branch."""
+    supplies = np.asarray(supplies, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if supplies.ndim != 1 or currents.shape != supplies.shape:
+        raise MeasureError("supplies and currents must be equal vectors")
+    if not (np.all(np.isfinite(supplies)) and np.all(np.isfinite(currents))):
+        raise MeasureError("sweep holds a value that is not finite")
+    if len(supplies) < LEAST_POINTS:
+        raise MeasureError(f"sweep has {len(supplies)} points, needs {LEAST_POINTS}")
+    if not np.all(np.diff(supplies) > 0):
+        raise MeasureError("supply sweep is not increasing")
+    if (abs(supplies[0] - LOWEST_SUPPLY) > SUPPLY_SLACK
+            or abs(supplies[-1] - HIGHEST_SUPPLY) > SUPPLY_SLACK):
+        raise MeasureError(f"sweep runs from {supplies[0]:.4g} to {supplies[-1]:.4g} V, "
+                           f"not {LOWEST_SUPPLY} to {HIGHEST_SUPPLY} V")
+    outside = (currents < LOWEST) | (currents > HIGHEST)
+    if np.any(outside):
+        supply = supplies[np.flatnonzero(outside)[0]]
+        raise SettleError(f"I_OUT leaves {LOWEST * 1e9:g} to {HIGHEST * 1e9:g} nA "
+                          f"at {supply:.4g} V")
+    if not supplies[0] <= settled_supply <= supplies[-1]:
+        raise MeasureError(f"settled supply {settled_supply:.4g} V lies outside the sweep")
+
+    # A sweep that started on another branch misses the settled point
+    swept = np.interp(settled_supply, supplies, currents)
+    if abs(swept / settled_current - 1) > AC_MATCH:
+        raise SettleError(f"sweep gives {swept * 1e9:.5g} nA at {settled_supply:.4g} V "
+                          f"against the settled {settled_current * 1e9:.5g} nA")
+
+
+def join_sweeps(down, up):
+    """One increasing sweep from a downward and an upward sweep that share their start.
+
+    Each argument is a dict of equal vectors, with the supply under "supply".
+    """
+    if down["supply"][0] != up["supply"][0]:
+        raise MeasureError(f"sweeps start at {down['supply'][0]:.4g} and "
+                           f"{up['supply'][0]:.4g} V, not at one supply")
+    return {name: np.concatenate((down[name][::-1], up[name][1:])) for name in down}
+
+
+def read_sweep(folder, name):
+    sweep = load(folder, name, "DC")
+    return {"supply": real_trace(sweep, sweep.variables[0]),
+            "current": real_trace(sweep, "i(vmeas)"),
+            "vq": real_trace(sweep, "v(xdut.vq)")}
+
+
+def main():
+    try:
+        folder = run_folder()
+        current = settled_output(folder, match=AC_MATCH)
+        supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
+        sweep = join_sweeps(read_sweep(folder, "line_down"), read_sweep(folder, "line_up"))
+        check_sweep(sweep["supply"], sweep["current"], supply, current)
+        sensitivity = line_sensitivity_pct_per_v(sweep["supply"], sweep["current"])
+        slope = np.polyfit(sweep["supply"], sweep["vq"], 1)[0]
+    except POST_ERRORS as error:
+        sys.exit(f"line: {error}")
+    print(f"vq_slope_mv_per_v = {slope * 1e3:.4g}")
+    print(f"ls_pct_per_v = {sensitivity:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# post_startup.py: start-up time, seed release and time constants
+# ---------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from hutir.benchio import POST_ERRORS, load, power_up_time_constants, real_trace
+from hutir.measure import MeasureError, settle_time
+from hutir.settled import point_value, run_folder, settled_output
+
+
+def last_fall(time, values, level):
+    """Time at which values last fall through level, interpolated.
+
+    The trace must end below level, so a seed that never lets go fails.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or values.shape != time.shape:
+        raise MeasureError("time and values must be equal vectors of 2 or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("trace holds a value that is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("time is not strictly increasing")
+    if values[-1] >= level:
+        raise MeasureError(f"trace ends at {values[-1]:.4g}, not below {level:.4g}")
+
+    falls = np.flatnonzero((values[:-1] >= level) & (values[1:] < level))
+    if len(falls) == 0:
+        raise MeasureError(f"trace never falls through {level:.4g}")
+    index = falls[-1]
+    share = (values[index] - level) / (values[index] - values[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def seed_level(seed, supply):
+    """Half the seed's peak, which must reach a fifth of the supply.
+
+    The injectors' gate follows the seed, so a peak below a fifth of the
+    supply means that they never fired.
+    """
+    peak = float(np.max(seed))
+    if not peak >= 0.2 * supply:
+        raise MeasureError(f"seed peaks at {peak:.4g} V, below a fifth of the {supply:.4g} V supply")
+    return peak / 2
+
+
+def main():
+    try:
+        folder = run_folder()
+        final = settled_output(folder)
+        constants = power_up_time_constants(folder, final)
+        supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
+        powerup = load(folder, "powerup", "Transient")
+        time = real_trace(powerup, "time")
+        t99 = settle_time(time, real_trace(powerup, "i(vmeas)"), final, 0.01, start=0.0)
+        seed = real_trace(powerup, "v(xdut.xstart.seed)")
+        release = last_fall(time, seed, seed_level(seed, supply))
+    except POST_ERRORS as error:
+        sys.exit(f"startup: {error}")
+    print(f"tau_vy_ms = {constants['vy'] * 1e3:.4g}")
+    print(f"tau_vw_ms = {constants['vw'] * 1e3:.4g}")
+    print(f"tau_tail_ms = {constants['tail'] * 1e3:.4g}")
+    print(f"seed_fall_ms = {release * 1e3:.4g}")
+    print(f"t99_ms = {t99 * 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    main()

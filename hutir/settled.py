@@ -1,0 +1,121 @@
+# ---------------------------------------------------------------------------
+# settled.py: guards on a settled power-up and operating point
+# ---------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from hutir.measure import end_drift
+from hutir.rawfile import read_plot
+
+LOWEST         = 2.5e-9
+HIGHEST        = 10e-9
+END_MATCH      = 0.003
+AC_MATCH       = 0.01
+DRIFT_LIMIT    = 0.002
+INJECTOR_LIMIT = 1e-12
+
+OUTPUT = "i(vmeas)"
+
+# Devices of hutir_startup that push current into the loop until it runs
+INJECTORS = ("xmi", "xmw", "xmp")
+
+
+class SettleError(RuntimeError):
+    """A run that did not reach or did not hold the settled state."""
+
+
+# ---------------------------------------------------------------------------
+# Single checks
+# ---------------------------------------------------------------------------
+
+def run_folder():
+    """The run folder that signoff names in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SettleError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SettleError(f"run folder {folder} does not exist")
+    return folder
+
+
+def injector_currents(plot):
+    """Last drain current of every injector, from a plot saved with savecurrents."""
+    currents = {}
+    for device in INJECTORS:
+        # ngspice writes a device current as @m...[id] or as i(@m...[id])
+        prefix = f"@m.xdut.xstart.{device}."
+        names = [name for name in plot.variables
+                 if name.removeprefix("i(").startswith(prefix)
+                 and name.removesuffix(")").endswith("[id]")]
+        if len(names) != 1:
+            raise SettleError(f"plot {plot.name!r} holds {len(names)} drain currents "
+                              f"of injector {device}, expected 1")
+        currents[device] = float(np.abs(plot[names[0]][-1]))
+    return currents
+
+
+def check_operating_point(label, current, injectors):
+    """Output current inside the allowed range and every injector let go."""
+    if not LOWEST <= current <= HIGHEST:
+        raise SettleError(f"{label}: I_OUT is {current * 1e9:.4g} nA, outside "
+                          f"{LOWEST * 1e9:g} to {HIGHEST * 1e9:g} nA")
+    if not injectors:
+        raise SettleError(f"{label}: no injector current to check")
+    for name, value in injectors.items():
+        if not np.isfinite(value) or value > INJECTOR_LIMIT:
+            raise SettleError(f"{label}: injector {name} carries {value:.3g} A, "
+                              f"limit {INJECTOR_LIMIT:g} A")
+
+
+def check_window(label, time, current, reference, match=END_MATCH):
+    """A transient whose last fifth is flat and whose end meets the reference."""
+    time = np.asarray(time).real
+    current = np.asarray(current).real
+    drift = end_drift(time, current)
+    if drift > DRIFT_LIMIT:
+        raise SettleError(f"{label}: last fifth drifts by {drift:.3%}, "
+                          f"limit {DRIFT_LIMIT:.1%}")
+    error = current[-1] / reference - 1
+    if abs(error) > match:
+        raise SettleError(f"{label}: ends at {current[-1] * 1e9:.5g} nA, "
+                          f"{error:+.3%} from the operating point's "
+                          f"{reference * 1e9:.5g} nA, limit {match:.1%}")
+
+
+def point_value(plot, name):
+    """The single value of a vector in an operating-point plot."""
+    values = np.asarray(plot[name])
+    if len(values) != 1:
+        raise SettleError(f"{name} in plot {plot.name!r} has {len(values)} "
+                          "points, expected an operating point")
+    value = complex(values[0])
+    if value.imag != 0 or not np.isfinite(value.real):
+        raise SettleError(f"{name} in plot {plot.name!r} is {value}")
+    return value.real
+
+
+# ---------------------------------------------------------------------------
+# Whole settling sequence
+# ---------------------------------------------------------------------------
+
+def settled_output(folder, match=END_MATCH):
+    """I_OUT of the checked operating point that a deck wrote into folder.
+
+    The deck writes powerup.raw (the power-up transient), settled.raw (the
+    operating point from nodesets at the power-up's end, with device
+    currents) and confirm.raw (a transient started from that operating point).
+    """
+    folder = Path(folder)
+    powerup = read_plot(folder / "powerup.raw")
+    settled = read_plot(folder / "settled.raw")
+    confirm = read_plot(folder / "confirm.raw")
+
+    current = point_value(settled, OUTPUT)
+    check_operating_point("operating point", current, injector_currents(settled))
+    check_window("power-up", powerup.scale, powerup[OUTPUT], current, match)
+    check_window("confirming transient", confirm.scale, confirm[OUTPUT], current)
+    return current
