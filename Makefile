@@ -4,23 +4,30 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/hutir.toml
-BENCHES := operating startup line ripple stability trim noise trim_step
+BENCHES := operating startup line ripple stability mismatch trim noise trim_step vref_leak
 
-.PHONY: all sim test signoff sizing clean
+.PHONY: all deps sim test signoff sizing clean
 
 all: test
 
+# Python packages of the measurement code and the tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Typical-corner benches and their table
-sim:
+sim: deps
 	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done 2>&1 | tee build/sim_tt.log
-	@grep -E '^row ' build/sim_tt.log > build/sim_tt_table.txt || true
-	@cat build/sim_tt_table.txt
+	@status=0; \
+	for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || status=1; \
+	done > build/sim_tt.log 2>&1; \
+	cat build/sim_tt.log; \
+	echo "=== typical-corner rows"; \
+	sort -u build/signoff/hutir.sim.*/spec/values.csv | grep -v '^row,'; \
+	if [ $$status -ne 0 ]; then echo "a bench missed a row or failed; see above"; exit 1; fi
 
 # Unit tests of the measurement code, the ACM equations and the benches' posts
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off of every configuration

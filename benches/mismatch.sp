@@ -41,16 +41,22 @@ cload  load  0     100f
 .options savecurrents
 
 .control
-* Gear, because trapezoidal ringing puts 1 % steps on I_OUT that the
-* drift guard reads as drift
+* Gear integration, because the trapezoidal rule left 1 % step-to-step ringing
+* on I_OUT (trim search power-up, tt 0 C), which the drift guard reads as drift
 set filetype = binary
 option reltol = 1e-3 method = gear
 delete all
 save i(vmeas) v(xdut.vp) v(xdut.vg) v(xdut.vx) v(xdut.vy) v(xdut.vw) v(xdut.vq)
 + v(xdut.vb) v(xdut.xstart.seed) v(load)
 
-* Power-up
+* Power-up from every node at 0 V
 tran 20u 20m uic
+* The else branch is also taken when the time vector is missing
+if time[length(time) - 1] ge 19.99m
+else
+  echo "power-up stopped early"
+  quit 1
+end
 write powerup.raw i(vmeas)
 
 * Nodesets from the end of the power-up
@@ -83,6 +89,11 @@ write settled.raw
 delete all
 save i(vmeas)
 tran 20u 2m
+if time[length(time) - 1] ge 1.99m
+else
+  echo "confirming transient stopped early"
+  quit 1
+end
 write confirm.raw
 .endc
 

@@ -11,9 +11,9 @@
 * Tian's probes must split nets inside the IP, so the deck carries this copy of
 * the hutir subcircuit. It must match spice/hutir.spice line for line apart
 * from the _r nets and the probes, which tests/test_stability.py checks.
-* Each split net keeps its driver on the plain name and its loads on the _r
-* name. vg carries the mirror's own loop, which cannot be cut at vp because
-* M4, M3 and M5 share the mirror cell.
+* Each split net keeps its driver on the plain name and the next block of the
+* loop on the _r name. vg carries the mirror's own loop, which cannot be cut
+* at vp because M4, M3 and M5 share the mirror cell.
 
 .subckt hutir_probe vdd vss iout tc4 tc3 tc2 tc1 tc0
 
@@ -23,7 +23,7 @@ xtrim  vdd vq_r vw tc4 tc3 tc2 tc1 tc0 vss  hutir_trim
 xscm   vg_r vx vss                          hutir_scm
 xmir   vdd vp vg vy_r vx vss                hutir_mirror
 xout   vdd vp iout                          hutir_output
-xstart vdd vp vb vw vy vss                  hutir_startup
+xstart vdd vp vb vw vy vg vss               hutir_startup
 
 cwp vp  vss 20f
 cwg vg  vss 20f
@@ -79,16 +79,22 @@ cload  load  0     100f
 .options savecurrents
 
 .control
-* Gear, because trapezoidal ringing puts 1 % steps on I_OUT that the
-* drift guard reads as drift
+* Gear integration, because the trapezoidal rule left 1 % step-to-step ringing
+* on I_OUT (trim search power-up, tt 0 C), which the drift guard reads as drift
 set filetype = binary
 option reltol = 1e-3 method = gear
 delete all
 save i(vmeas) v(xdut.vp) v(xdut.vg) v(xdut.vx) v(xdut.vy) v(xdut.vw) v(xdut.vq)
 + v(xdut.vb) v(xdut.xstart.seed) v(load)
 
-* Power-up
-tran 20u 20m uic
+* Power-up from every node at 0 V
+tran 20u 400m uic
+* The else branch is also taken when the time vector is missing
+if time[length(time) - 1] ge 399.99m
+else
+  echo "power-up stopped early"
+  quit 1
+end
 write powerup.raw i(vmeas)
 
 * Nodesets from the end of the power-up
@@ -121,6 +127,11 @@ write settled.raw
 delete all
 save i(vmeas)
 tran 20u 2m
+if time[length(time) - 1] ge 1.99m
+else
+  echo "confirming transient stopped early"
+  quit 1
+end
 write confirm.raw
 
 * Loop gains, one voltage and one current injection per split net

@@ -60,10 +60,10 @@ save i(vmeas) v(xdut.vp) v(xdut.vg) v(xdut.vx) v(xdut.vy) v(xdut.vw) v(xdut.vq)
 * The step is capped at 10 us, because longer steps end the run with
 * "timestep too small" at the corner of the supply ramp.
 * The checks take the else branch when the time vector is missing too.
-tran 1u 20m 0 10u
-if time[length(time) - 1] ge 19.99m
+tran 1u 400m 0 10u
+if time[length(time) - 1] ge 399.99m
 else
-  echo "startup: power-up stopped before 20 ms"
+  echo "startup: power-up stopped before 400 ms"
   quit 1
 end
 write powerup.raw i(vmeas) v(xdut.xstart.seed)

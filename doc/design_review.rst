@@ -23,7 +23,7 @@ list.
      - serious
      - Leakers at L = 1 um, no MIM on vy or vw, and injectors that lift vw
        and the rail during the ramp. Start-up at 0 C is still slow (the
-       start-up note).
+       start-up note): 46 ms at tt and 131 ms at slow_cold.
      - startup bench at every corner, 0 and 70 C. Not met at 0 C; the row
        stands on the pending list.
    * - 2
@@ -32,17 +32,19 @@ list.
      - serious
      - M9 and every trim unit sit in M7's isolated p-well with their body on
        vw.
-     - Not covered yet by the operating point with bulk currents that the
-       review asks for. The trim bench prints codes 0, 16 and 31 at each
-       corner.
+     - vref_leak bench at tt: drain and bulk currents of M9, of an on unit
+       and of an off unit at 27 and 70 C (bulk below 3 % of drain), and a
+       code sweep at 70 C in which V_X rises at every code. Run at tt only.
    * - 3
      - M7's forward-biased source junction rivals its channel and bends
        I_REF at the hot end.
      - serious
-     - V_BS7 of 58 to 71 mV, L = 1 um, and M7's as and ps carried in the
+     - V_BS7 of 40 to 70 mV, L = 1 um, and M7's as and ps carried in the
        netlist as a modelled term.
-     - Design sweep at tt with and without M7's source junction (the M8
-       body note). The trim search with as and ps zeroed is not run yet.
+     - vref_leak bench prints the junction's share of M7's current (0.5 %
+       at 27 C, 3.5 % at 70 C, tt) and V_BS7. The design sweep with and
+       without the junction is in the M8 body note. The trim search with
+       as and ps zeroed is not run yet.
    * - 4
      - Leakers' drain dependence gives 11 to 38 %/V of line sensitivity.
      - serious
@@ -63,14 +65,17 @@ list.
      - Units keep gate and source on vw, and each bit switches the units'
        drains to vq through a long-L pfet. Benches drive the code from
        {vdd} through 10 kOhm.
-     - trim_step bench at tt.
+     - trim_step bench at tt: 24 % peak excursion and 5.2 ms back within
+       1 %. Not closed; on the pending list.
    * - 7
      - The trim beside M9 moves I_REF by several percent per step.
      - serious
-     - The trim stays beside M9. The LSB is one unit of W = 1 um, L = 1 um;
-       it is not yet sized from the simulated step.
-     - trim bench prints TC and I_REF at 27 C for codes 0, 16 and 31. Not
-       covered at every code yet.
+     - The trim stays beside M9. The unit is half of M9's (W = 0.5 um,
+       L = 1 um), which moves V_X by 0.17 to 0.26 mV a step at 70 C (about
+       0.6 % of I_REF). The size is not yet derived from the simulated TC
+       step.
+     - trim bench prints TC and I_REF at 27 C for codes 0, 16 and 31 at each
+       corner, and vref_leak the V_X step of every code at tt.
    * - 8
      - Start-up and operating benches read a wrong final value.
      - serious
@@ -96,7 +101,8 @@ list.
      - The trim search and the settled power-ups need too much CPU time.
      - moderate
      - One power-up per corner and temperature, then operating points.
-     - Times of the trim bench and the whole sign-off run, in the README.
+     - The whole sign-off run took about 90 s on 8 cores, recorded in the
+       README. The trim bench at slow_cold alone is not timed.
    * - 12
      - A model that computes V_X from fitted parameters misses by more than
        3 %.
@@ -113,9 +119,10 @@ list.
    * - S2
      - Trimming M9's width scales I_REF but hardly changes its TC.
      - serious
-     - Confirmed in design sweeps at tt: changing M9 from 20 to 80 um moved
-       I_REF by 64 % and the TC by 400 ppm/C, but near the optimum the TC
-       floor of about 220 ppm/C is set by curvature. Still open.
+     - Confirmed in a design sweep at tt with M8 at 40 um and an ideal vq:
+       changing M9 from 20 to 80 um moved I_REF by 64 %. The trim still
+       reaches 76 ppm/C at tt and 44 ppm/C at fast_hot, but slow_cold ends
+       on code 31 at 661 ppm/C. Still open, on the pending list.
      - trim bench, codes 0, 16 and 31 at each corner.
    * - S3
      - Start-up time taken at the kick's overshoot instead of at settling.

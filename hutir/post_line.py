@@ -38,7 +38,7 @@ def check_sweep(supplies, currents, settled_supply, settled_current):
         supply = supplies[np.flatnonzero(outside)[0]]
         raise SettleError(f"I_OUT leaves {LOWEST * 1e9:g} to {HIGHEST * 1e9:g} nA "
                           f"at {supply:.4g} V")
-    if not supplies[0] <= settled_supply <= supplies[-1]:
+    if not supplies[0] - SUPPLY_SLACK <= settled_supply <= supplies[-1] + SUPPLY_SLACK:
         raise MeasureError(f"settled supply {settled_supply:.4g} V lies outside the sweep")
 
     # A sweep that started on another branch misses the settled point

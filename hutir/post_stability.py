@@ -27,7 +27,10 @@ class StabilityError(ValueError):
 # ---------------------------------------------------------------------------
 
 def loop_gain(driver_voltage, load_voltage, probe_current):
-    """Tian's loop gain T, positive for negative feedback.
+    """Loop gain T by double injection, positive for negative feedback.
+
+    The method is that of Tian et al., "Striving for small-signal stability",
+    IEEE Circuits and Devices Magazine, 2001.
 
     driver_voltage and load_voltage are the split net's two sides under the
     voltage injection (series source from driver to load side),
@@ -69,8 +72,8 @@ def phase_margin(frequency, gain):
     if magnitude[-1] >= 1:
         raise StabilityError(f"|T| is {magnitude[-1]:.3g} at the top of the sweep")
     if gain[0].real < 0:
-        raise StabilityError(f"T is {gain[0]:.3g} at the lowest frequency: positive "
-                             "feedback that reaches unity gain")
+        raise StabilityError(f"T is {gain[0]:.3g} at the lowest frequency, so the loop is "
+                             "positive feedback or the sweep starts above its first pole")
 
     # Unwrapped from the lowest frequency, where T is near the positive real axis
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -103,35 +106,40 @@ def read_loop(folder, name, probe):
     return frequency, gain
 
 
-def main():
-    try:
-        folder = run_folder()
-        settled = settled_output(folder, match=AC_MATCH)
-        after = read_plot(folder / "after_ac.raw")
-        current = point_value(after, OUTPUT)
-        if abs(current / settled - 1) > AC_MATCH:
-            raise SettleError(f"operating point after the AC runs gives {current * 1e9:.5g} nA "
-                              f"against {settled * 1e9:.5g} nA")
+def stability(folder):
+    """Printed lines of the bench: per-loop results, then the least margin."""
+    settled = settled_output(folder, match=AC_MATCH)
+    current = point_value(read_plot(folder / "after_ac.raw"), OUTPUT)
+    if abs(current / settled - 1) > AC_MATCH:
+        raise SettleError(f"operating point after the AC runs gives {current * 1e9:.5g} nA "
+                          f"against {settled * 1e9:.5g} nA")
 
-        margins = {}
-        for name, probe in LOOPS.items():
-            frequency, gain = read_loop(folder, name, probe)
-            crossing = phase_margin(frequency, gain)
-            if crossing is None:
-                print(f"note: loop {name} stays below unity gain (peak |T| "
-                      f"{np.abs(gain).max():.3g}), so its margin does not limit")
-                print(f"peak_gain_{name} = {np.abs(gain).max():.4g}")
-                continue
-            margins[name] = crossing[1]
-            print(f"ugf_{name}_hz = {crossing[0]:.4g}")
-            print(f"pm_{name}_deg = {crossing[1]:.4g}")
-    except (StabilityError, SettleError, MeasureError, RawFileError, OSError, KeyError) as error:
-        sys.exit(f"stability: {error}")
+    lines, margins = [], {}
+    for name, probe in LOOPS.items():
+        frequency, gain = read_loop(folder, name, probe)
+        crossing = phase_margin(frequency, gain)
+        if crossing is None:
+            peak = np.abs(gain).max()
+            lines += [f"note: loop {name} stays below unity gain, so its margin does not limit",
+                      f"peak_gain_{name} = {peak:.4g}"]
+            continue
+        margins[name] = crossing[1]
+        lines += [f"ugf_{name}_hz = {crossing[0]:.4g}", f"pm_{name}_deg = {crossing[1]:.4g}"]
 
     if not margins:
-        print(f"note: no loop reaches unity gain, so {UNLIMITED:g} deg stands for an unlimited margin")
-    print(f"iout_settled_na = {settled * 1e9:.6g}")
-    print(f"phase_margin_deg = {min(margins.values(), default=UNLIMITED):.4g}")
+        lines.append(f"note: no loop reaches unity gain, so {UNLIMITED:g} deg stands "
+                     "for an unlimited margin")
+    lines += [f"iout_settled_na = {settled * 1e9:.6g}",
+              f"phase_margin_deg = {min(margins.values(), default=UNLIMITED):.4g}"]
+    return lines
+
+
+def main():
+    try:
+        lines = stability(run_folder())
+    except (StabilityError, SettleError, MeasureError, RawFileError, OSError, KeyError) as error:
+        sys.exit(f"stability: {error}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -24,8 +24,10 @@ SWEEP_TEMPERATURES  = np.arange(0, 71, 5)
 CODES               = range(32)
 DEFAULT_CODE        = 16
 REPORTED_CODES      = (0, 16, 31)
-POWERUP             = "20m"
-CONFIRM             = "2m"
+CONFIRM             = 2e-3
+
+# I_OUT approached its 0 C value with a tail near 10 ms (trim run, tt)
+POWERUP = 400e-3
 
 # Nets that seed the operating point, by parameter name
 NODESETS = {
@@ -92,11 +94,22 @@ cload  load  0     100f
 """
 
 
+def finished(window, what):
+    """Control lines that quit with an error unless a transient ran its whole window."""
+    return f"""\
+if time[length(time) - 1] ge {(window - 10e-6) * 1e3:g}m
+else
+  echo "{what} stopped early"
+  quit 1
+end"""
+
+
 def settle():
     """Control lines: power-up, operating point from its end, device currents saved.
 
-    Gear integration, because trapezoidal ringing puts 1 % steps on I_OUT
-    that the drift guard reads as drift.
+    Gear integration, because the trapezoidal rule left 1 % step-to-step
+    ringing on I_OUT (trim search power-up, tt 0 C), which the drift guard
+    reads as drift.
     """
     saved = " ".join(f"v({net})" for net in NODESETS.values())
     ends = "\n".join(f"let {name}_end = v({net})[last]\nalterparam ns_{name} = $&{name}_end"
@@ -106,7 +119,8 @@ set filetype = binary
 option reltol = 1e-3 method = gear
 delete all
 save i(vmeas) {saved}
-tran 20u {POWERUP} uic
+tran 20u {POWERUP * 1e3:g}m uic
+{finished(POWERUP, "power-up")}
 write powerup.raw i(vmeas)
 let last = length(time) - 1
 {ends}
@@ -130,7 +144,8 @@ def confirm(code, supply):
 {set_code(code, supply)}
 delete all
 save i(vmeas)
-tran 20u {CONFIRM}
+tran 20u {CONFIRM * 1e3:g}m
+{finished(CONFIRM, "confirming transient")}
 write confirm.raw
 """
 
@@ -230,8 +245,9 @@ def search(folder, header, netlist, temperature, supply):
 def checked_sweep(path, code, cold, hot):
     """A sweep whose ends meet the search's operating points of the same code."""
     temperatures, currents = sweep_currents(path)
-    for label, value, reference in (("0 C", currents[0], cold[code]),
-                                    ("70 C", currents[-1], hot[code])):
+    ends = ((f"{temperatures[0]:g} C", currents[0], cold[code]),
+            (f"{temperatures[-1]:g} C", currents[-1], hot[code]))
+    for label, value, reference in ends:
         if abs(value / reference - 1) > END_MATCH:
             raise TrimError(f"{path.name}: code {code} at {label} gives {value:.5g} A, "
                             f"the search {reference:.5g} A")
@@ -256,8 +272,9 @@ def trim():
             raise TrimError(f"missing {path}")
 
     # Search at both ends of the range
-    cold, cold_rejected = search(folder / "search_0c", header, netlist, 0, supply)
-    hot, hot_rejected = search(folder / "search_70c", header, netlist, 70, supply)
+    low, high = SEARCH_TEMPERATURES
+    cold, cold_rejected = search(folder / f"search_{low}c", header, netlist, low, supply)
+    hot, hot_rejected = search(folder / f"search_{high}c", header, netlist, high, supply)
     rejected = sorted(set(cold_rejected) | set(hot_rejected))
     usable = [code for code in CODES if code not in rejected]
     code = pick_trim_code(usable, cold[usable], hot[usable], LOWEST, HIGHEST)

@@ -18,6 +18,11 @@ xM3_1b m3_1 vp vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58
 xM3_2a vg   vp m3_2 vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xM3_2b m3_2 vp vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Ties vp to vdd above the mirror's pole, so the output copy's V_SG
+* carries less of the supply ripple
+xCP_a vp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xCP_b vp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * M5, buffer: V_GS near 0.45 V at 5 nA keeps vy above 0.5 V
 xM5    vp   vy vx   vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

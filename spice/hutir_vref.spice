@@ -17,10 +17,10 @@ xM6 vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.6 
 * M7: zero-VGS leaker under forward body bias, sets the offset of V_X
 xM7 vq vy vy vw sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
-* M9: zero-VGS leaker, 16 trim units add beside it at code 16
-xM9 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* M9: zero-VGS leaker, the trim adds 8 um beside it at code 16
+xM9 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* M8: 2T partner of M9, W/L sets V_BS7 near 70 mV with a flat TC
+* M8: 2T partner of M9, W/L sets V_BS7 near 45 mV with a flat TC
 xM8 vw vw vy vy sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 

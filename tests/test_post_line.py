@@ -53,6 +53,12 @@ def test_settled_supply_outside_sweep_fails():
         check_sweep(SUPPLIES, currents(), 2.0, FINAL)
 
 
+def test_settled_supply_at_sweep_end_passes():
+    supplies = np.array(SUPPLIES, dtype=float)
+    supplies[-1] -= 1e-9
+    check_sweep(supplies, currents(), 1.98, FINAL)
+
+
 def test_garbled_current_fails():
     garbled = currents()
     garbled[3] = math.nan

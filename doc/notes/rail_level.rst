@@ -18,6 +18,7 @@ by about 5 mV.
 Fix
 ---
 
-The stack uses W = 0.42 um, L = 20 um devices, and the follower is 20 um
-wide, which puts vq at 0.88 to 0.94 V. The SCM was scaled to 11 and 8 units,
-which gives 5.2 nA at 27 and 70 C.
+The stack uses long devices (L = 20 um), and the follower is 20 um wide,
+which puts vq at 0.88 to 0.94 V. The SCM was scaled to 11 and 8 units at
+that point. W = 0.42 um in the stack later stopped the first time point at
+ss 0 C (a model bin fault at that size), so the stack now uses W = 1 um.

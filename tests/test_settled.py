@@ -1,0 +1,109 @@
+# ---------------------------------------------------------------------------
+# test_settled.py: settled-state guards and the mismatch post
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from hutir import post_mismatch
+from hutir.settled import AC_MATCH, INJECTORS, SettleError, run_folder, settled_output
+from rawcases import FINAL, write_run
+
+# ---------------------------------------------------------------------------
+# Guards
+# ---------------------------------------------------------------------------
+
+def test_settled_run_passes(tmp_path):
+    assert settled_output(write_run(tmp_path)) == pytest.approx(FINAL)
+
+
+def test_power_up_ending_off_the_operating_point_fails(tmp_path):
+    write_run(tmp_path, operating=FINAL * 1.005)
+    with pytest.raises(SettleError, match="power-up"):
+        settled_output(tmp_path)
+
+
+def test_ac_benches_allow_one_percent(tmp_path):
+    write_run(tmp_path, operating=FINAL * 1.005)
+    assert settled_output(tmp_path, match=AC_MATCH) == pytest.approx(FINAL * 1.005)
+    write_run(tmp_path, operating=FINAL * 1.015)
+    with pytest.raises(SettleError, match="power-up"):
+        settled_output(tmp_path, match=AC_MATCH)
+
+
+def test_slow_tail_fails_on_drift(tmp_path):
+    # Ends 0.18 % short, within the end match, but moves 0.22 % in the last fifth
+    time = np.linspace(0, 20e-3, 401)
+    write_run(tmp_path, powerup=FINAL * (1 - 0.1 * np.exp(-time / 5e-3)))
+    with pytest.raises(SettleError, match="drifts"):
+        settled_output(tmp_path)
+
+
+@pytest.mark.parametrize("current", [2e-9, 11e-9, 0.0, -FINAL])
+def test_current_outside_range_fails(tmp_path, current):
+    time = np.linspace(0, 20e-3, 401)
+    write_run(tmp_path, powerup=np.full_like(time, current), operating=current)
+    with pytest.raises(SettleError, match="outside"):
+        settled_output(tmp_path)
+
+
+@pytest.mark.parametrize("current", [2e-12, -2e-12])
+def test_injector_still_on_fails(tmp_path, current):
+    write_run(tmp_path, injector=current)
+    with pytest.raises(SettleError, match="injector"):
+        settled_output(tmp_path)
+
+
+def test_missing_injector_fails(tmp_path):
+    write_run(tmp_path, skip=(INJECTORS[-1],))
+    with pytest.raises(SettleError, match=INJECTORS[-1]):
+        settled_output(tmp_path)
+
+
+def test_confirming_transient_that_walks_away_fails(tmp_path):
+    short = np.linspace(0, 2e-3, 41)
+    write_run(tmp_path, confirm=FINAL * (1 + 0.02 * short / short[-1]))
+    with pytest.raises(SettleError, match="confirming"):
+        settled_output(tmp_path)
+
+
+def test_missing_file_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "confirm.raw").unlink()
+    with pytest.raises(OSError):
+        settled_output(tmp_path)
+
+
+def test_truncated_file_fails(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "powerup.raw"
+    path.write_text(path.read_text()[:-200])
+    with pytest.raises(ValueError):
+        settled_output(tmp_path)
+
+
+def test_run_folder_needs_signoff_dir(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SettleError):
+        run_folder()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    with pytest.raises(SettleError):
+        run_folder()
+
+
+# ---------------------------------------------------------------------------
+# Mismatch post
+# ---------------------------------------------------------------------------
+
+def test_mismatch_post_prints_settled_current(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(write_run(tmp_path)))
+    post_mismatch.main()
+    assert capsys.readouterr().out.strip() == "iref_na = 5"
+
+
+def test_mismatch_post_fails_without_figure(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(write_run(tmp_path, injector=1e-9)))
+    with pytest.raises(SystemExit) as exit_info:
+        post_mismatch.main()
+    assert exit_info.value.code not in (0, None)
+    assert capsys.readouterr().out == ""

@@ -1,0 +1,204 @@
+# ---------------------------------------------------------------------------
+# test_trim.py: trim search decks, checks and code pick
+# ---------------------------------------------------------------------------
+
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from hutir import trim
+from hutir.settled import INJECTORS
+from hutir.trim import (CODES, REPORTED_CODES, SWEEP_TEMPERATURES, TrimError, bits,
+                        checked_sweep, search_deck, trimmed_deck)
+from rawcases import injector_name, write_raw, write_run
+
+# ---------------------------------------------------------------------------
+# Synthetic reference
+# ---------------------------------------------------------------------------
+# I_OUT rises 1 % per code, and its slope in temperature is zero at code 12.
+
+BEST_CODE = 12
+
+
+def current(code, temperature):
+    return 5e-9 * (1 + 0.01 * (code - 16)) * (1 + 2e-5 * (code - BEST_CODE) * (temperature - 35))
+
+
+def write_search(path, temperature, override=None):
+    """search.raw: one operating-point plot per code, in code order."""
+    override = override or {}
+    text = ""
+    for code in CODES:
+        value, injector = override.get(code, (current(code, temperature), 1e-16))
+        point = {"i(vmeas)": value}
+        point.update({injector_name(device): injector for device in INJECTORS})
+        write_raw(path, "Operating Point", point)
+        text += path.read_text()
+    path.write_text(text)
+
+
+def fake_ngspice(override=None, sweep_error=1.0):
+    """Stands in for ngspice: writes what each trim deck would."""
+    override = override or {}
+
+    def run(folder, text):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        temperature = int(re.search(r"^\.temp (\d+)", text, re.M).group(1))
+        pins = dict(re.findall(r"^vtc(\d) code\d 0 dc \{(\d)\*vdd\}", text, re.M))
+        code = sum(int(pins[str(bit)]) << bit for bit in range(5))
+        write_run(folder, operating=current(code, temperature),
+                  powerup=current(code, temperature) * (1 - np.exp(-np.linspace(0, 20, 401))))
+        if folder.name.startswith("search"):
+            write_search(folder / "search.raw", temperature, override.get(temperature))
+            return
+        sweeps = {"sweep": code} | {f"sweep_{other}": other for other in REPORTED_CODES}
+        for name, swept in sweeps.items():
+            values = [current(swept, value) for value in SWEEP_TEMPERATURES]
+            values[-1] *= sweep_error
+            write_raw(folder / f"{name}.raw", "DC transfer characteristic",
+                      {"temp-sweep": SWEEP_TEMPERATURES, "i(vmeas)": values})
+        for other in REPORTED_CODES:
+            write_raw(folder / f"report_{other}.raw", "Operating Point",
+                      {"i(vmeas)": current(other, temperature)})
+    return run
+
+
+@pytest.fixture
+def signoff_run(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return folder
+
+
+def figures(lines):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in lines if not line.startswith("note:"))}
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def test_bits_are_tc4_first():
+    assert bits(16) == [1, 0, 0, 0, 0]
+    assert bits(5) == [0, 0, 1, 0, 1]
+    assert bits(31) == [1, 1, 1, 1, 1]
+    for code in (-1, 32):
+        with pytest.raises(TrimError):
+            bits(code)
+
+
+def test_search_deck_steps_every_code():
+    deck = search_deck("h.spice", "n.spice", 70, 1.8)
+    assert re.search(r"^\.temp 70$", deck, re.M)
+    assert deck.count("write search.raw") == len(CODES)
+    assert re.search(r"^vtc4 code4 0 dc \{1\*vdd\}", deck, re.M)
+    assert re.search(r"^vtc0 code0 0 dc \{0\*vdd\}", deck, re.M)
+    steps = re.findall(r"((?:alter @vtc\d\[dc\] = \S+\n){5})op\nwrite search.raw", deck)
+    for code, step in zip(CODES, steps):
+        driven = [float(value) for value in re.findall(r"= (\S+)", step)]
+        assert driven == [1.8 * bit for bit in bits(code)]
+    assert len(steps) == len(CODES)
+
+
+def test_trimmed_deck_powers_up_at_its_code():
+    deck = trimmed_deck("h.spice", "n.spice", 5, 1.62)
+    assert re.search(r"^\.temp 27$", deck, re.M)
+    pins = re.findall(r"^vtc(\d) code\d 0 dc \{(\d)\*vdd\}", deck, re.M)
+    assert pins == [("4", "0"), ("3", "0"), ("2", "1"), ("1", "0"), ("0", "1")]
+    assert deck.count("dc temp 0 70 5") == 1 + len(REPORTED_CODES)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_errors_fail_the_run(tmp_path):
+    good = "trim run test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    trim.run_ngspice(tmp_path / "good", good)
+    with pytest.raises(TrimError):
+        trim.run_ngspice(tmp_path / "bad", good.replace("op\n", "op\nlet x = nosuchvector\n"))
+    with pytest.raises(TrimError):
+        trim.run_ngspice(tmp_path / "quit", good.replace("op\n", "op\nquit 1\n"))
+
+
+def test_ngspice_must_exist(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OSError):
+        trim.run_ngspice(tmp_path / "run", "title\n.end\n")
+
+
+# ---------------------------------------------------------------------------
+# Sweep checks
+# ---------------------------------------------------------------------------
+
+def test_sweep_must_meet_the_search(tmp_path):
+    cold = np.array([current(code, 0) for code in CODES])
+    hot = np.array([current(code, 70) for code in CODES])
+    values = [current(7, temperature) for temperature in SWEEP_TEMPERATURES]
+    path = tmp_path / "sweep.raw"
+    write_raw(path, "DC transfer characteristic", {"temp-sweep": SWEEP_TEMPERATURES, "i(vmeas)": values})
+    temperatures, currents = checked_sweep(path, 7, cold, hot)
+    assert np.array_equal(temperatures, SWEEP_TEMPERATURES)
+
+    with pytest.raises(TrimError, match="70 C"):
+        checked_sweep(path, 7, cold, hot * 1.01)
+    write_raw(path, "DC transfer characteristic",
+              {"temp-sweep": SWEEP_TEMPERATURES[:-1], "i(vmeas)": values[:-1]})
+    with pytest.raises(TrimError, match="covers"):
+        checked_sweep(path, 7, cold, hot)
+
+
+# ---------------------------------------------------------------------------
+# Whole bench
+# ---------------------------------------------------------------------------
+
+def test_trim_picks_flattest_code(monkeypatch, signoff_run):
+    monkeypatch.setattr(trim, "run_ngspice", fake_ngspice())
+    printed = figures(trim.trim())
+    assert printed["code"] == BEST_CODE
+    assert printed["tc_ppm"] == pytest.approx(0, abs=1e-6)
+    assert printed["iref_27c_na"] == pytest.approx(current(BEST_CODE, 27) * 1e9, rel=1e-5)
+    # A straight line about 35 C has a box TC equal to its relative slope
+    for other, tc in zip(REPORTED_CODES, (240, 80, 380)):
+        assert printed[f"tc_code{other}_ppm"] == pytest.approx(tc, rel=1e-4)
+        assert printed[f"iref_27c_code{other}_na"] == pytest.approx(current(other, 27) * 1e9,
+                                                                    rel=1e-5)
+
+
+def test_codes_off_the_settled_state_are_left_out(monkeypatch, signoff_run):
+    # The best code leaves the range at 0 C, its neighbour keeps an injector on
+    override = {0: {BEST_CODE: (2e-9, 1e-16), BEST_CODE + 1: (current(BEST_CODE + 1, 0), 1e-9)}}
+    monkeypatch.setattr(trim, "run_ngspice", fake_ngspice(override))
+    lines = trim.trim()
+    assert figures(lines)["code"] == BEST_CODE - 1
+    assert sum(line.startswith("note: code") for line in lines) == 2
+
+
+def test_sweep_off_the_search_fails(monkeypatch, signoff_run):
+    monkeypatch.setattr(trim, "run_ngspice", fake_ngspice(sweep_error=1.01))
+    with pytest.raises(TrimError):
+        trim.trim()
+
+
+def test_search_that_disagrees_with_its_power_up_fails(monkeypatch, signoff_run):
+    override = {70: {16: (current(16, 70) * 1.01, 1e-16)}}
+    monkeypatch.setattr(trim, "run_ngspice", fake_ngspice(override))
+    with pytest.raises(TrimError, match="code 16"):
+        trim.trim()
+
+
+def test_main_prints_nothing_on_failure(monkeypatch, capsys, signoff_run):
+    monkeypatch.setattr(trim, "run_ngspice", fake_ngspice(sweep_error=1.01))
+    with pytest.raises(SystemExit) as exit_info:
+        trim.main()
+    assert exit_info.value.code not in (0, None)
+    assert capsys.readouterr().out == ""

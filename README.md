@@ -37,7 +37,35 @@ of Solid-State Circuits, 2024, Section II.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/hutir.toml` on the
+schematic netlists (no layout exists yet), at the typical corner tt (1.8 V,
+27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with the
+worst corner named. Rows marked open stand on the pending list
+`signoff/pending` with their reasons.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.12 nA | tt | met |
+| I_OUT at each corner, code 16 | 2.5 to 10 nA | 4.27 nA | slow_cold | met |
+| TC after trim, 0 to 70 C | at most 300 ppm/C | 661 ppm/C (code 31) | slow_cold | open |
+| I_REF at 27 C after trim | 3.75 to 6.25 nA | 5.52 nA | tt | met |
+| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 1.85 %/V | slow_cold | met |
+| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 30.5 %/V | slow_cold | open |
+| Mismatch sigma/mu, 50 samples | at most 4 % | 3.3 % | tt | met |
+| Start-up to 99 %, 0 and 70 C | at most 5 ms | 131 ms | slow_cold, 0 C | open |
+| Supply power | at most 130 nW | 55.5 nW | tt | met |
+| Least loop phase margin | at least 45 deg | 84 deg | fast_hot | met |
+| Model against transistors | at most 3 % | not built | | open |
+| TC after trim at typical (stretch) | at most 150 ppm/C | 76 ppm/C (code 25) | tt | met |
+| Start-up at typical (stretch) | at most 1 ms | 3.5 ms | tt | missed |
+
+The trim search picked code 25 at tt, 31 at slow_cold and 5 at fast_hot.
+Start-up takes 46 ms at tt and 0 C and 14 ms at fast_hot and 0 C, against
+1.2 ms and 0.7 ms at 70 C. The reported benches at tt (`make sim`,
+schematic) give an output current noise of 0.78 pA/sqrt(Hz) at 10 Hz and
+0.50 pA/sqrt(Hz) at 1 kHz, an estimate from .noise, and a peak I_OUT
+excursion of 24 % with 5.2 ms of recovery for a code step from 16 to 15 and
+back. The whole sign-off run takes about 90 s on 8 cores.
 
 ## Ports
 
@@ -57,9 +85,10 @@ make sim     # typical-corner benches and their table
 make test    # unit tests of the measurement code and the ACM equations
 ```
 
-`make sim` runs each bench at the typical corner through `signoff sim` and
-prints the rows. `make test` installs nothing; `.ci/run` first installs the
-Python packages of `requirements.txt` with pip.
+Both first install the Python packages of `requirements.txt` with pip.
+`make sim` then runs each bench at the typical corner through `signoff sim`
+and prints the rows, and `make test` runs the pytest cases. `make signoff`
+runs the whole sign-off of every configuration, as CI does.
 
 ## Required tools
 
