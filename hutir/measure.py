@@ -30,7 +30,8 @@ def _vector(name, values, minimum=2):
     return array
 
 
-def _pair(x_name, x_values, y_name, y_values, minimum=2):
+def paired_vectors(x_name, x_values, y_name, y_values, minimum=2):
+    """Two finite one-dimensional vectors of equal length, or MeasureError."""
     x = _vector(x_name, x_values, minimum)
     y = _vector(y_name, y_values, minimum)
     if len(x) != len(y):
@@ -58,7 +59,7 @@ def _increasing(name, time):
 # ---------------------------------------------------------------------------
 
 def _box(sweep_name, sweep, currents):
-    sweep, currents = _pair(sweep_name, sweep, "currents", currents)
+    sweep, currents = paired_vectors(sweep_name, sweep, "currents", currents)
     if np.any(currents <= 0):
         raise MeasureError("currents must all be positive")
     span = sweep.max() - sweep.min()
@@ -87,7 +88,7 @@ def settle_time(time, current, final, band=0.01, start=0.0):
     The crossing is interpolated linearly between samples, and 0 is returned
     when the trace is inside the band from `start` on.
     """
-    time, current = _pair("time", time, "current", current)
+    time, current = paired_vectors("time", time, "current", current)
     _increasing("time", time)
     final = _number("final", final)
     band = _number("band", band)
@@ -119,7 +120,7 @@ def settle_time(time, current, final, band=0.01, start=0.0):
 
 def end_drift(time, current, fraction=0.2):
     """(max - min) / mean of the current over the last `fraction` of the window."""
-    time, current = _pair("time", time, "current", current)
+    time, current = paired_vectors("time", time, "current", current)
     _increasing("time", time)
     fraction = _number("fraction", fraction)
     if not 0 < fraction <= 1:

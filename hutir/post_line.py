@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from hutir.benchio import POST_ERRORS, load, real_trace
-from hutir.measure import MeasureError, line_sensitivity_pct_per_v
+from hutir.measure import MeasureError, line_sensitivity_pct_per_v, paired_vectors
 from hutir.settled import (AC_MATCH, HIGHEST, LOWEST, SettleError, point_value,
                            run_folder, settled_output)
 
@@ -19,14 +19,8 @@ SUPPLY_SLACK   = 1e-3
 
 def check_sweep(supplies, currents, settled_supply, settled_current):
     """A sweep over the whole supply range on the settled branch."""
-    supplies = np.asarray(supplies, dtype=float)
-    currents = np.asarray(currents, dtype=float)
-    if supplies.ndim != 1 or currents.shape != supplies.shape:
-        raise MeasureError("supplies and currents must be equal vectors")
-    if not (np.all(np.isfinite(supplies)) and np.all(np.isfinite(currents))):
-        raise MeasureError("sweep holds a value that is not finite")
-    if len(supplies) < LEAST_POINTS:
-        raise MeasureError(f"sweep has {len(supplies)} points, needs {LEAST_POINTS}")
+    supplies, currents = paired_vectors("supplies", supplies, "currents", currents,
+                                        LEAST_POINTS)
     if not np.all(np.diff(supplies) > 0):
         raise MeasureError("supply sweep is not increasing")
     if (abs(supplies[0] - LOWEST_SUPPLY) > SUPPLY_SLACK

@@ -5,6 +5,9 @@
 * p-well tied to its source vy, both in the deep n-well on vq. M7's source
 * junction to vw is forward-biased by V_BS7 and carries part of the hot-end
 * current, so its as and ps must stay equal to the drawn values.
+* The sizing run (python3 -m hutir.sizing) gives S9/S6 = 5.4 and
+* S9/S8 = 2.5 for V_BS7 = 0.1 V from channel currents alone. The sizes below
+* were then set by whole-loop sweeps at tt, which include the junctions.
 * Leaker lengths of 1 um keep the vy and vw time constants short. The deep
 * n-well's diodes are not instantiated yet, because the kit's pw2dn and ps2dn
 * models stall the start-up transient (see the note on well diodes).
