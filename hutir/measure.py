@@ -49,7 +49,8 @@ def _number(name, value):
     return number
 
 
-def _increasing(name, time):
+def strictly_increasing(name, time):
+    """MeasureError unless every step of time is positive."""
     if not np.all(np.diff(time) > 0):
         raise MeasureError(f"{name} is not strictly increasing")
 
@@ -89,7 +90,7 @@ def settle_time(time, current, final, band=0.01, start=0.0):
     when the trace is inside the band from `start` on.
     """
     time, current = paired_vectors("time", time, "current", current)
-    _increasing("time", time)
+    strictly_increasing("time", time)
     final = _number("final", final)
     band = _number("band", band)
     start = _number("start", start)
@@ -121,7 +122,7 @@ def settle_time(time, current, final, band=0.01, start=0.0):
 def end_drift(time, current, fraction=0.2):
     """(max - min) / mean of the current over the last `fraction` of the window."""
     time, current = paired_vectors("time", time, "current", current)
-    _increasing("time", time)
+    strictly_increasing("time", time)
     fraction = _number("fraction", fraction)
     if not 0 < fraction <= 1:
         raise MeasureError(f"fraction must lie in (0, 1], is {fraction}")

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from hutir.benchio import POST_ERRORS, load, real_trace
-from hutir.measure import MeasureError
+from hutir.measure import MeasureError, paired_vectors, strictly_increasing
 from hutir.settled import AC_MATCH, run_folder, settled_output
 
 POINTS = {"noise_10hz_a_rthz": 10.0, "noise_1khz_a_rthz": 1e3}
@@ -15,14 +15,10 @@ POINTS = {"noise_10hz_a_rthz": 10.0, "noise_1khz_a_rthz": 1e3}
 
 def density_at(frequency, density, target):
     """Noise density at target, interpolated on log-log axes."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or len(frequency) < 2 or density.shape != frequency.shape:
-        raise MeasureError("frequency and density must be equal vectors of 2 or more points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasureError("noise sweep holds a value that is not finite")
-    if frequency[0] <= 0 or not np.all(np.diff(frequency) > 0):
-        raise MeasureError("frequency must be positive and increasing")
+    frequency, density = paired_vectors("frequency", frequency, "density", density)
+    strictly_increasing("frequency", frequency)
+    if frequency[0] <= 0:
+        raise MeasureError("frequency must be positive")
     if np.any(density <= 0):
         raise MeasureError("noise density is not positive everywhere")
     if not frequency[0] <= target <= frequency[-1]:

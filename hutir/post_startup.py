@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from hutir.benchio import POST_ERRORS, load, power_up_time_constants, real_trace
-from hutir.measure import MeasureError, settle_time
+from hutir.measure import MeasureError, paired_vectors, settle_time, strictly_increasing
 from hutir.settled import point_value, run_folder, settled_output
 
 
@@ -16,14 +16,8 @@ def last_fall(time, values, level):
 
     The trace must end below level, so a seed that never lets go fails.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or len(time) < 2 or values.shape != time.shape:
-        raise MeasureError("time and values must be equal vectors of 2 or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError("trace holds a value that is not finite")
-    if not np.all(np.diff(time) > 0):
-        raise MeasureError("time is not strictly increasing")
+    time, values = paired_vectors("time", time, "values", values)
+    strictly_increasing("time", time)
     if values[-1] >= level:
         raise MeasureError(f"trace ends at {values[-1]:.4g}, not below {level:.4g}")
 
