@@ -33,7 +33,8 @@ list.
      - M9 and every trim unit sit in M7's isolated p-well with their body on
        vw.
      - vref_leak bench at tt: drain and bulk currents of M9, of an on unit
-       and of an off unit at 27 and 70 C (bulk below 3 % of drain), and a
+       and of an off unit at 27 and 70 C (bulk at most 4.3 % of drain, an
+       on unit at 70 C), and a
        code sweep at 70 C in which V_X rises at every code. Run at tt only.
    * - 3
      - M7's forward-biased source junction rivals its channel and bends
@@ -54,7 +55,8 @@ list.
    * - 5
      - Deep n-well leakage on vw appears in no netlist.
      - moderate
-     - The deep n-well and its ring sit on vq. The kit's diodes stall the
+     - The deep n-well and its ring are to sit on vq in the layout, which
+       does not exist yet. The kit's diodes stall the
        start-up transient and are not instantiated yet (the well diode
        note).
      - Not covered yet.
