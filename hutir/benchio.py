@@ -88,7 +88,7 @@ def tail_time_constant(time, current, final):
     Taken from the last entries into the 2 % and 0.5 % bands, which an
     exponential tail passes ln(4) time constants apart.
     """
-    wide, narrow = (settle_time(time, current, final, band) for band in TAIL_BANDS)
+    wide, narrow = (settle_time(time, current, final, band, start=time[0]) for band in TAIL_BANDS)
     return max(narrow - wide, 0.0) / math.log(TAIL_BANDS[0] / TAIL_BANDS[1])
 
 

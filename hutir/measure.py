@@ -178,6 +178,28 @@ def pick_trim_code(codes, current_cold, current_hot, lowest=2.5e-9, highest=10e-
     return min(candidates)[2]
 
 
+def step_about(values, code):
+    """Change of a figure for one code step about code.
+
+    values maps codes to the figure. The step is the central difference over
+    code - 1 and code + 1, or the one-sided difference to the one that exists.
+    """
+    if not isinstance(values, Mapping):
+        raise MeasureError("values must be a mapping from code to figure")
+    figures = {}
+    for other, value in values.items():
+        if isinstance(other, bool) or not isinstance(other, (int, np.integer)):
+            raise MeasureError(f"code {other!r} is not an integer")
+        figures[int(other)] = _number(f"figure of code {other}", value)
+    if code not in figures:
+        raise MeasureError(f"no figure for code {code}")
+    low = code - 1 if code - 1 in figures else code
+    high = code + 1 if code + 1 in figures else code
+    if low == high:
+        raise MeasureError(f"neither code {code - 1} nor {code + 1} has a figure")
+    return (figures[high] - figures[low]) / (high - low)
+
+
 def worst(figures, key=None):
     """(label, value) whose key(value) is largest, from a mapping label -> value.
 

@@ -2,14 +2,11 @@
 # post_line.py: box-method line sensitivity and slope of vq
 # ---------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
-from hutir.benchio import POST_ERRORS, load, real_trace
+from hutir.benchio import load, real_trace
 from hutir.measure import MeasureError, line_sensitivity_pct_per_v, paired_vectors
-from hutir.settled import (AC_MATCH, HIGHEST, LOWEST, SettleError, point_value,
-                           run_folder, settled_output)
+from hutir.settled import AC_MATCH, HIGHEST, LOWEST, SettleError, point_value, settled_output
 
 LOWEST_SUPPLY  = 1.62
 HIGHEST_SUPPLY = 1.98
@@ -60,20 +57,13 @@ def read_sweep(folder, name):
             "vq": real_trace(sweep, "v(xdut.vq)")}
 
 
-def main():
-    try:
-        folder = run_folder()
-        current = settled_output(folder, match=AC_MATCH)
-        supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
-        sweep = join_sweeps(read_sweep(folder, "line_down"), read_sweep(folder, "line_up"))
-        check_sweep(sweep["supply"], sweep["current"], supply, current)
-        sensitivity = line_sensitivity_pct_per_v(sweep["supply"], sweep["current"])
-        slope = np.polyfit(sweep["supply"], sweep["vq"], 1)[0]
-    except POST_ERRORS as error:
-        sys.exit(f"line: {error}")
-    print(f"vq_slope_mv_per_v = {slope * 1e3:.4g}")
-    print(f"ls_pct_per_v = {sensitivity:.4g}")
-
-
-if __name__ == "__main__":
-    main()
+def line(folder):
+    """Printed lines of the line bench from its run folder."""
+    current = settled_output(folder, match=AC_MATCH)
+    supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
+    sweep = join_sweeps(read_sweep(folder, "line_down"), read_sweep(folder, "line_up"))
+    check_sweep(sweep["supply"], sweep["current"], supply, current)
+    sensitivity = line_sensitivity_pct_per_v(sweep["supply"], sweep["current"])
+    slope = np.polyfit(sweep["supply"], sweep["vq"], 1)[0]
+    return [f"vq_slope_mv_per_v = {slope * 1e3:.4g}",
+            f"ls_pct_per_v = {sensitivity:.4g}"]

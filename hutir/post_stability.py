@@ -2,14 +2,10 @@
 # post_stability.py: phase margins from Tian's double injection
 # ---------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
-from hutir.measure import MeasureError
-from hutir.rawfile import RawFileError, read_plot
-from hutir.settled import (AC_MATCH, OUTPUT, SettleError, point_value, run_folder,
-                           settled_output)
+from hutir.rawfile import read_plot
+from hutir.settled import AC_MATCH, OUTPUT, SettleError, point_value, settled_output
 
 # Split net and its series probe source
 LOOPS = {"vy": "vpy", "vp": "vpp", "vq": "vpq", "vg": "vpg"}
@@ -132,15 +128,3 @@ def stability(folder):
     lines += [f"iout_settled_na = {settled * 1e9:.6g}",
               f"phase_margin_deg = {min(margins.values(), default=UNLIMITED):.4g}"]
     return lines
-
-
-def main():
-    try:
-        lines = stability(run_folder())
-    except (StabilityError, SettleError, MeasureError, RawFileError, OSError, KeyError) as error:
-        sys.exit(f"stability: {error}")
-    print("\n".join(lines))
-
-
-if __name__ == "__main__":
-    main()

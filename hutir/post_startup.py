@@ -2,13 +2,11 @@
 # post_startup.py: start-up time, seed release and time constants
 # ---------------------------------------------------------------------------
 
-import sys
-
 import numpy as np
 
-from hutir.benchio import POST_ERRORS, load, power_up_time_constants, real_trace
+from hutir.benchio import load, power_up_time_constants, real_trace
 from hutir.measure import MeasureError, paired_vectors, settle_time, strictly_increasing
-from hutir.settled import point_value, run_folder, settled_output
+from hutir.settled import point_value, settled_output
 
 
 def last_fall(time, values, level):
@@ -41,25 +39,20 @@ def seed_level(seed, supply):
     return peak / 2
 
 
-def main():
-    try:
-        folder = run_folder()
-        final = settled_output(folder)
-        constants = power_up_time_constants(folder, final)
-        supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
-        powerup = load(folder, "powerup", "Transient")
-        time = real_trace(powerup, "time")
-        t99 = settle_time(time, real_trace(powerup, "i(vmeas)"), final, 0.01, start=0.0)
-        seed = real_trace(powerup, "v(xdut.xstart.seed)")
-        release = last_fall(time, seed, seed_level(seed, supply))
-    except POST_ERRORS as error:
-        sys.exit(f"startup: {error}")
-    print(f"tau_vy_ms = {constants['vy'] * 1e3:.4g}")
-    print(f"tau_vw_ms = {constants['vw'] * 1e3:.4g}")
-    print(f"tau_tail_ms = {constants['tail'] * 1e3:.4g}")
-    print(f"seed_fall_ms = {release * 1e3:.4g}")
-    print(f"t99_ms = {t99 * 1e3:.4g}")
-
-
-if __name__ == "__main__":
-    main()
+def startup(folder):
+    """Printed lines of the start-up bench from its run folder."""
+    final = settled_output(folder)
+    constants = power_up_time_constants(folder, final)
+    supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
+    powerup = load(folder, "powerup", "Transient")
+    time = real_trace(powerup, "time")
+    # The supply ramp starts at t = 0, a little ahead of the trace's first point
+    t99 = time[0] + settle_time(time, real_trace(powerup, "i(vmeas)"), final, 0.01,
+                                start=time[0])
+    seed = real_trace(powerup, "v(xdut.xstart.seed)")
+    release = last_fall(time, seed, seed_level(seed, supply))
+    return [f"tau_vy_ms = {constants['vy'] * 1e3:.4g}",
+            f"tau_vw_ms = {constants['vw'] * 1e3:.4g}",
+            f"tau_tail_ms = {constants['tail'] * 1e3:.4g}",
+            f"seed_fall_ms = {release * 1e3:.4g}",
+            f"t99_ms = {t99 * 1e3:.4g}"]

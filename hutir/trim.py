@@ -7,16 +7,19 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from hutir.measure import MeasureError, box_tc_ppm, pick_trim_code
+from hutir.measure import MeasureError, box_tc_ppm, pick_trim_code, step_about
 from hutir.rawfile import RawFileError, read_plot, read_raw
 from hutir.settled import (END_MATCH, HIGHEST, LOWEST, OUTPUT, SettleError,
                            check_operating_point, injector_currents, point_value,
                            run_folder, settled_output)
 
-TOP = Path(__file__).resolve().parent.parent / "spice" / "hutir.spice"
+ROOT   = Path(__file__).resolve().parent.parent
+TOP    = ROOT / "spice" / "hutir.spice"
+SETTLE = ROOT / "benches" / "settle.inc"
 
 SEARCH_TEMPERATURES = (0, 70)
 REPORT_TEMPERATURE  = 27
@@ -24,23 +27,17 @@ SWEEP_TEMPERATURES  = np.arange(0, 71, 5)
 CODES               = range(32)
 DEFAULT_CODE        = 16
 REPORTED_CODES      = (0, 16, 31)
-CONFIRM             = 2e-3
 
-# I_OUT approached its 0 C value with a tail near 10 ms (trim run, tt)
-POWERUP = 400e-3
+# The part is trimmed at 1.8 V, as the trim bench's rows state
+TRIM_SUPPLY = 1.8
 
-# Nets that seed the operating point, by parameter name
-NODESETS = {
-    "vp":   "xdut.vp",
-    "vg":   "xdut.vg",
-    "vx":   "xdut.vx",
-    "vy":   "xdut.vy",
-    "vw":   "xdut.vw",
-    "vq":   "xdut.vq",
-    "vb":   "xdut.vb",
-    "seed": "xdut.xstart.seed",
-    "load": "load",
-}
+# Start-up file of every run, with the settings of signoff's own deck runs.
+# Without it, ngspice spreads one run over several threads.
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
 
 # Lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix",
@@ -49,6 +46,13 @@ FAILURE = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix",
 
 class TrimError(RuntimeError):
     """A trim run that failed or left nothing to judge."""
+
+
+class Trim(NamedTuple):
+    code:     int
+    cold:     np.ndarray
+    hot:      np.ndarray
+    rejected: dict
 
 
 # ---------------------------------------------------------------------------
@@ -62,26 +66,22 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def circuit(header, netlist, temperature, code):
-    """The IP with its supply, code drivers and next stage, powering up at code."""
+def circuit(header, netlist, temperature, code, supply):
+    """The IP with its supply, code drivers and next stage, settled at code."""
     pins = "\n".join(
-        f"vtc{bit} code{bit} 0 dc {{{value}*vdd}} pwl(0 {{powered*{value}*vdd}} {{tramp}} {{{value}*vdd}})\n"
+        f"vtc{bit} code{bit} 0 dc {{{value}*trim_vdd}} "
+        f"pwl(0 {{powered*{value}*trim_vdd}} {{tramp}} {{{value}*trim_vdd}})\n"
         f"rtc{bit} tc{bit} code{bit} 10k"
         for bit, value in zip((4, 3, 2, 1, 0), bits(code)))
-    parameters = "  ".join(f"ns_{name} = 0" for name in NODESETS)
-    nodesets = " ".join(f"v({net})={{ns_{name}}}" for name, net in NODESETS.items())
     return f"""\
 * HUTIR trim run at {temperature} C
 .include {header}
 .include {netlist}
 .include {TOP}
 .temp {temperature}
+.param trim_vdd = {supply:g}
 
-.param powered = 0
-.param tramp   = 10u
-.param {parameters}
-
-vdd   vdd  0  pwl(0 {{powered*vdd}} {{tramp}} {{vdd}})
+vdd   vdd  0  pwl(0 {{powered*trim_vdd}} {{tramp}} {{trim_vdd}})
 xdut  vdd  0  iout tc4 tc3 tc2 tc1 tc0 hutir
 {pins}
 
@@ -89,46 +89,7 @@ vmeas  iout  load  0
 xload  load  load  0  0  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cload  load  0     100f
 
-.nodeset {nodesets}
-.options savecurrents
-"""
-
-
-def finished(window, what):
-    """Control lines that quit with an error unless a transient ran its whole window."""
-    return f"""\
-if time[length(time) - 1] ge {(window - 10e-6) * 1e3:g}m
-else
-  echo "{what} stopped early"
-  quit 1
-end"""
-
-
-def settle():
-    """Control lines: power-up, operating point from its end, device currents saved.
-
-    Gear integration, because the trapezoidal rule left 1 % step-to-step
-    ringing on I_OUT (trim search power-up, tt 0 C), which the drift guard
-    reads as drift.
-    """
-    saved = " ".join(f"v({net})" for net in NODESETS.values())
-    ends = "\n".join(f"let {name}_end = v({net})[last]\nalterparam ns_{name} = $&{name}_end"
-                     for name, net in NODESETS.items())
-    return f"""\
-set filetype = binary
-option reltol = 1e-3 method = gear
-delete all
-save i(vmeas) {saved}
-tran 20u {POWERUP * 1e3:g}m uic
-{finished(POWERUP, "power-up")}
-write powerup.raw i(vmeas)
-let last = length(time) - 1
-{ends}
-alterparam powered = 1
-reset
-save all
-op
-write settled.raw
+.include {SETTLE}
 """
 
 
@@ -138,49 +99,47 @@ def set_code(code, supply):
                      for bit, value in zip((4, 3, 2, 1, 0), bits(code)))
 
 
-def confirm(code, supply):
-    """Control lines: back to the power-up's code and a transient from its operating point."""
-    return f"""\
-{set_code(code, supply)}
-delete all
-save i(vmeas)
-tran 20u {CONFIRM * 1e3:g}m
-{finished(CONFIRM, "confirming transient")}
-write confirm.raw
-"""
-
-
 def search_deck(header, netlist, temperature, supply):
-    """Power-up at the default code, then an operating point for every code."""
+    """Settled at the default code, then an operating point for every code.
+
+    The injector check reads each point's device currents. The save list of
+    the confirming transient dropped them, and only a reset brings back those
+    that savecurrents adds.
+    """
     steps = "\n".join(f"{set_code(code, supply)}\nop\nwrite search.raw" for code in CODES)
     return f"""\
-{circuit(header, netlist, temperature, DEFAULT_CODE)}
+{circuit(header, netlist, temperature, DEFAULT_CODE, supply)}
 .control
-{settle()}
+delete all
+reset
+save all
 set appendwrite
 {steps}
 unset appendwrite
-{confirm(DEFAULT_CODE, supply)}
 .endc
 .end
 """
 
 
-def trimmed_deck(header, netlist, code, supply):
-    """Power-up at the trimmed code and 27 C, then sweeps of it and the reported codes."""
+def trimmed_deck(header, netlist, code, supply, neighbours=()):
+    """Settled at the trimmed code and 27 C, then sweeps of it and the reported codes.
+
+    The neighbouring codes get an operating point at 27 C each.
+    """
+    sweep = (f"dc temp {SWEEP_TEMPERATURES[0]} {SWEEP_TEMPERATURES[-1]} "
+             f"{SWEEP_TEMPERATURES[1] - SWEEP_TEMPERATURES[0]}")
     reported = "\n".join(
-        f"{set_code(other, supply)}\nop\nwrite report_{other}.raw\n"
-        f"dc temp {SWEEP_TEMPERATURES[0]} {SWEEP_TEMPERATURES[-1]} "
-        f"{SWEEP_TEMPERATURES[1] - SWEEP_TEMPERATURES[0]}\nwrite sweep_{other}.raw"
+        f"{set_code(other, supply)}\nop\nwrite report_{other}.raw\n{sweep}\nwrite sweep_{other}.raw"
         for other in REPORTED_CODES)
+    near = "\n".join(f"{set_code(other, supply)}\nop\nwrite near_{other}.raw"
+                     for other in neighbours)
     return f"""\
-{circuit(header, netlist, REPORT_TEMPERATURE, code)}
+{circuit(header, netlist, REPORT_TEMPERATURE, code, supply)}
 .control
-{settle()}
-{confirm(code, supply)}
-dc temp {SWEEP_TEMPERATURES[0]} {SWEEP_TEMPERATURES[-1]} {SWEEP_TEMPERATURES[1] - SWEEP_TEMPERATURES[0]}
+{sweep}
 write sweep.raw
 {reported}
+{near}
 .endc
 .end
 """
@@ -193,6 +152,7 @@ write sweep.raw
 def run_ngspice(folder, text):
     """Run a deck in its own folder, failing on any ngspice error."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
@@ -258,30 +218,54 @@ def checked_sweep(path, code, cold, hot):
 # Bench
 # ---------------------------------------------------------------------------
 
-def trim():
-    """Figures and notes of the trim bench, as printed lines."""
+def signoff_files():
+    """Run folder, header and netlist that signoff names, each checked."""
     folder = run_folder()
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
+    except KeyError as error:
         raise TrimError(f"signoff environment incomplete: {error}") from None
-    for path in (header, netlist, TOP):
+    for path in (header, netlist, TOP, SETTLE):
         if not path.is_file():
             raise TrimError(f"missing {path}")
+    return folder, header, netlist
 
-    # Search at both ends of the range
+
+def trimmed_code(folder, header, netlist, supply):
+    """The two-point trim: code, currents at both temperatures and rejected codes."""
     low, high = SEARCH_TEMPERATURES
     cold, cold_rejected = search(folder / f"search_{low}c", header, netlist, low, supply)
     hot, hot_rejected = search(folder / f"search_{high}c", header, netlist, high, supply)
-    rejected = sorted(set(cold_rejected) | set(hot_rejected))
+    rejected = cold_rejected | hot_rejected
     usable = [code for code in CODES if code not in rejected]
     code = pick_trim_code(usable, cold[usable], hot[usable], LOWEST, HIGHEST)
+    return Trim(code, cold, hot, dict(sorted(rejected.items())))
+
+
+def two_point_tc_ppm(cold, hot):
+    """Signed TC in ppm/C from I_OUT at the two search temperatures."""
+    span = SEARCH_TEMPERATURES[1] - SEARCH_TEMPERATURES[0]
+    return (hot - cold) / ((hot + cold) / 2) / span * 1e6
+
+
+def trim():
+    """Figures and notes of the trim bench, as printed lines."""
+    folder, header, netlist = signoff_files()
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise TrimError(f"signoff environment incomplete: {error}") from None
+
+    # Search at both ends of the range
+    result = trimmed_code(folder, header, netlist, supply)
+    code, cold, hot = result.code, result.cold, result.hot
+    neighbours = [other for other in (code - 1, code + 1)
+                  if other in CODES and other not in result.rejected]
 
     # Trimmed code, settled at 27 C, and its sweep
     final = folder / "trimmed"
-    run_ngspice(final, trimmed_deck(header, netlist, code, supply))
+    run_ngspice(final, trimmed_deck(header, netlist, code, supply, neighbours))
     try:
         current_27c = settled_output(final)
     except SettleError as error:
@@ -293,11 +277,18 @@ def trim():
         raise TrimError(f"trimmed code {code} leaves {LOWEST:g} to {HIGHEST:g} A at "
                         f"{', '.join(outside)}")
 
-    lines = [f"note: code {other} rejected, {(cold_rejected | hot_rejected)[other]}"
-             for other in rejected]
+    lines = [f"note: code {other} rejected, {reason}" for other, reason in result.rejected.items()]
     lines += [f"code = {code}",
               f"tc_ppm = {box_tc_ppm(temperatures, currents):.5g}",
               f"iref_27c_na = {current_27c * 1e9:.6g}"]
+
+    # One LSB about the trimmed code
+    tc = {other: two_point_tc_ppm(cold[other], hot[other]) for other in [code, *neighbours]}
+    iref = {code: current_27c}
+    for other in neighbours:
+        iref[other] = point_value(read_plot(final / f"near_{other}.raw"), OUTPUT)
+    lines += [f"tc_lsb_ppm = {step_about(tc, code):.4g}",
+              f"iref_lsb_pct = {step_about(iref, code) / current_27c * 100:.4g}"]
 
     # Reported codes
     for other in REPORTED_CODES:

@@ -10,7 +10,7 @@ import pytest
 
 from hutir.measure import (MeasureError, box_tc_ppm, end_drift,
                            line_sensitivity_pct_per_v, pick_trim_code,
-                           settle_time, worst)
+                           settle_time, step_about, worst)
 
 FINAL = 5e-9
 
@@ -242,6 +242,49 @@ def test_trim_range_is_inclusive_and_adjustable():
 def test_trim_rejects(codes, cold, hot):
     with pytest.raises(MeasureError):
         pick_trim_code(codes, cold, hot)
+
+
+# ---------------------------------------------------------------------------
+# One code step
+# ---------------------------------------------------------------------------
+# TC in ppm/C against code, 24 ppm/C a code with its zero between codes 12
+# and 13, as a trim search gives it.
+
+def signed_tc(code):
+    return 24.0 * (code - 12.5)
+
+
+def test_step_about_is_central():
+    values = {code: signed_tc(code) for code in (11, 12, 13)}
+    assert step_about(values, 12) == pytest.approx(24.0)
+    # A curved figure gives the mean of the two steps, not either one
+    assert step_about({4: 1.0, 5: 2.0, 6: 5.0}, 5) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("codes, code", [((30, 31), 31), ((0, 1), 0), ((7, 8, 10), 8)])
+def test_step_about_is_one_sided_at_an_edge(codes, code):
+    values = {other: signed_tc(other) for other in codes}
+    assert step_about(values, code) == pytest.approx(24.0)
+    assert step_about(dict(reversed(list(values.items()))), code) == pytest.approx(24.0)
+
+
+def test_step_about_keeps_the_sign():
+    falling = {code: -signed_tc(code) for code in (11, 12, 13)}
+    assert step_about(falling, 12) == pytest.approx(-24.0)
+
+
+@pytest.mark.parametrize("values, code", [
+    ({12: 1.0}, 12),
+    ({10: 1.0, 12: 2.0, 14: 3.0}, 12),
+    ({11: 1.0, 13: 2.0}, 12),
+    ({11: 1.0, 12: math.nan, 13: 2.0}, 12),
+    ({11: 1.0, 12: None}, 12),
+    ({11.5: 1.0, 12: 2.0}, 12),
+    ([(11, 1.0), (12, 2.0)], 12),
+])
+def test_step_about_rejects(values, code):
+    with pytest.raises(MeasureError):
+        step_about(values, code)
 
 
 # ---------------------------------------------------------------------------

@@ -10,8 +10,9 @@ import pytest
 from hutir.benchio import (check_window_length, load, node_time_constant,
                            real_trace, tail_time_constant)
 from hutir.measure import MeasureError
-from hutir.post_startup import last_fall
+from hutir.post_startup import last_fall, startup
 from hutir.settled import SettleError
+from rawcases import write_raw, write_run
 
 FINAL = 5e-9
 VDD   = 1.8
@@ -171,3 +172,41 @@ def test_trace_that_is_not_finite_fails(tmp_path):
               [[0.0, 0.0], [1e-3, math.nan]])
     with pytest.raises(SettleError, match="not finite"):
         real_trace(load(tmp_path, "powerup", "Transient"), "i(vmeas)")
+
+
+# ---------------------------------------------------------------------------
+# Whole post
+# ---------------------------------------------------------------------------
+
+def write_startup(folder, first):
+    """A run whose I_OUT rises as 1 - exp(-t / 1 ms) from t = 0, traced from first on."""
+    time = np.unique(np.concatenate(([first], np.linspace(0.5e-3, 40e-3, 800))))
+    seed = np.where(time < 0.6e-3, VDD, 0.0)
+    write_run(folder, operating=FINAL)
+    write_raw(folder / "powerup.raw", "Transient Analysis",
+              {"time": time, "i(vmeas)": FINAL * (1 - np.exp(-time / 1e-3)),
+               "v(xdut.xstart.seed)": seed})
+    frequency = np.logspace(-1, 7, 81)
+    for node, capacitance in (("vy", 200e-15), ("vw", 500e-15)):
+        write_raw(folder / f"impedance_{node}.raw", "AC Analysis",
+                  {"frequency": frequency + 0j,
+                   f"v(xdut.{node})": node_impedance(frequency, 1e9, capacitance)})
+    return folder
+
+
+@pytest.mark.parametrize("first", [1e-7, 0.5e-3])
+def test_startup_counts_from_the_ramp(tmp_path, first):
+    printed = dict(line.split(" = ") for line in startup(write_startup(tmp_path, first)))
+    assert float(printed["t99_ms"]) == pytest.approx(1e3 * 1e-3 * math.log(100), rel=1e-3)
+    assert float(printed["tau_vy_ms"]) == pytest.approx(0.2, rel=1e-3)
+    assert float(printed["tau_vw_ms"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(printed["tau_tail_ms"]) == pytest.approx(1.0, rel=0.01)
+
+
+def test_startup_with_a_short_window_fails(tmp_path):
+    folder = write_startup(tmp_path, 1e-7)
+    write_raw(folder / "impedance_vw.raw", "AC Analysis",
+              {"frequency": np.logspace(-1, 7, 81) + 0j,
+               "v(xdut.vw)": node_impedance(np.logspace(-1, 7, 81), 1e11, 500e-15)})
+    with pytest.raises(SettleError, match="window"):
+        startup(folder)

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from hutir import post_stability
-from hutir.post_stability import LOOPS, StabilityError, loop_gain, phase_margin
+from hutir.post_stability import LOOPS, StabilityError, loop_gain, phase_margin, stability
+from hutir.settled import SettleError
 from rawcases import write_raw, write_run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,13 +150,11 @@ def figures(text):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_post_picks_least_margin(monkeypatch, capsys, tmp_path, order):
+def test_post_picks_least_margin(tmp_path, order):
     low, high = (1e4, 3e2)[::order]
     gains = {"vy": two_pole(FREQUENCY, 100, 10, low), "vp": two_pole(FREQUENCY, 0.4, 10, 1e3),
              "vq": two_pole(FREQUENCY, 0.4, 10, 1e3), "vg": two_pole(FREQUENCY, 100, 10, high)}
-    monkeypatch.setenv("SIGNOFF_DIR", str(write_loops(write_run(tmp_path), gains)))
-    post_stability.main()
-    output = capsys.readouterr().out
+    output = "\n".join(stability(write_loops(write_run(tmp_path), gains)))
     printed = figures(output)
 
     expected = min(two_pole_margin(100, 10, 1e4)[1], two_pole_margin(100, 10, 3e2)[1])
@@ -166,17 +164,17 @@ def test_post_picks_least_margin(monkeypatch, capsys, tmp_path, order):
     assert "note: loop vq stays below unity gain" in output
 
 
-def test_post_without_crossings_says_so(monkeypatch, capsys, tmp_path):
+def test_post_without_crossings_says_so(tmp_path):
     gains = {name: two_pole(FREQUENCY, 0.5, 10, 1e3) for name in LOOPS}
-    monkeypatch.setenv("SIGNOFF_DIR", str(write_loops(write_run(tmp_path), gains)))
-    post_stability.main()
-    output = capsys.readouterr().out
+    output = "\n".join(stability(write_loops(write_run(tmp_path), gains)))
     assert figures(output)["phase_margin_deg"] == 180
     assert "no loop reaches unity gain" in output
 
 
-@pytest.mark.parametrize("damage", ["missing loop", "after ac moved", "unsettled"])
-def test_post_fails_without_figures(monkeypatch, capsys, tmp_path, damage):
+@pytest.mark.parametrize("damage, error", [("missing loop", OSError),
+                                           ("after ac moved", SettleError),
+                                           ("unsettled", SettleError)])
+def test_post_fails_without_figures(tmp_path, damage, error):
     gains = {name: two_pole(FREQUENCY, 100, 10, 1e4) for name in LOOPS}
     folder = write_loops(write_run(tmp_path, injector=1e-9 if damage == "unsettled" else 1e-16),
                          gains)
@@ -184,11 +182,8 @@ def test_post_fails_without_figures(monkeypatch, capsys, tmp_path, damage):
         (folder / "loop_vg_i.raw").unlink()
     if damage == "after ac moved":
         write_raw(folder / "after_ac.raw", "Operating Point", {"i(vmeas)": 5.2e-9})
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    with pytest.raises(SystemExit) as exit_info:
-        post_stability.main()
-    assert exit_info.value.code not in (0, None)
-    assert capsys.readouterr().out == ""
+    with pytest.raises(error):
+        stability(folder)
 
 
 # ---------------------------------------------------------------------------

@@ -9,77 +9,10 @@ import numpy as np
 import pytest
 
 from hutir import trim
-from hutir.settled import INJECTORS
-from hutir.trim import (CODES, REPORTED_CODES, SWEEP_TEMPERATURES, TrimError, bits,
-                        checked_sweep, search_deck, trimmed_deck)
-from rawcases import injector_name, write_raw, write_run
-
-# ---------------------------------------------------------------------------
-# Synthetic reference
-# ---------------------------------------------------------------------------
-# I_OUT rises 1 % per code, and its slope in temperature is zero at code 12.
-
-BEST_CODE = 12
-
-
-def current(code, temperature):
-    return 5e-9 * (1 + 0.01 * (code - 16)) * (1 + 2e-5 * (code - BEST_CODE) * (temperature - 35))
-
-
-def write_search(path, temperature, override=None):
-    """search.raw: one operating-point plot per code, in code order."""
-    override = override or {}
-    text = ""
-    for code in CODES:
-        value, injector = override.get(code, (current(code, temperature), 1e-16))
-        point = {"i(vmeas)": value}
-        point.update({injector_name(device): injector for device in INJECTORS})
-        write_raw(path, "Operating Point", point)
-        text += path.read_text()
-    path.write_text(text)
-
-
-def fake_ngspice(override=None, sweep_error=1.0):
-    """Stands in for ngspice: writes what each trim deck would."""
-    override = override or {}
-
-    def run(folder, text):
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(text)
-        temperature = int(re.search(r"^\.temp (\d+)", text, re.M).group(1))
-        pins = dict(re.findall(r"^vtc(\d) code\d 0 dc \{(\d)\*vdd\}", text, re.M))
-        code = sum(int(pins[str(bit)]) << bit for bit in range(5))
-        write_run(folder, operating=current(code, temperature),
-                  powerup=current(code, temperature) * (1 - np.exp(-np.linspace(0, 20, 401))))
-        if folder.name.startswith("search"):
-            write_search(folder / "search.raw", temperature, override.get(temperature))
-            return
-        sweeps = {"sweep": code} | {f"sweep_{other}": other for other in REPORTED_CODES}
-        for name, swept in sweeps.items():
-            values = [current(swept, value) for value in SWEEP_TEMPERATURES]
-            values[-1] *= sweep_error
-            write_raw(folder / f"{name}.raw", "DC transfer characteristic",
-                      {"temp-sweep": SWEEP_TEMPERATURES, "i(vmeas)": values})
-        for other in REPORTED_CODES:
-            write_raw(folder / f"report_{other}.raw", "Operating Point",
-                      {"i(vmeas)": current(other, temperature)})
-    return run
-
-
-@pytest.fixture
-def signoff_run(monkeypatch, tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    return folder
-
+from hutir.trim import (CODES, REPORTED_CODES, SETTLE, SWEEP_TEMPERATURES, TrimError, bits,
+                        checked_sweep, search_deck, trimmed_deck, two_point_tc_ppm)
+from rawcases import write_raw
+from trimcases import BEST_CODE, current, fake_ngspice
 
 def figures(lines):
     return {name: float(value) for name, value in
@@ -102,9 +35,13 @@ def test_bits_are_tc4_first():
 def test_search_deck_steps_every_code():
     deck = search_deck("h.spice", "n.spice", 70, 1.8)
     assert re.search(r"^\.temp 70$", deck, re.M)
+    assert re.search(r"^\.param trim_vdd = 1\.8$", deck, re.M)
     assert deck.count("write search.raw") == len(CODES)
-    assert re.search(r"^vtc4 code4 0 dc \{1\*vdd\}", deck, re.M)
-    assert re.search(r"^vtc0 code0 0 dc \{0\*vdd\}", deck, re.M)
+    assert re.search(r"^vtc4 code4 0 dc \{1\*trim_vdd\}", deck, re.M)
+    assert re.search(r"^vtc0 code0 0 dc \{0\*trim_vdd\}", deck, re.M)
+    # Settled by the shared block, and reset so that the points carry device currents
+    assert deck.count(f".include {SETTLE}") == 1
+    assert re.search(r"^\.control\ndelete all\nreset\nsave all\n", deck, re.M)
     steps = re.findall(r"((?:alter @vtc\d\[dc\] = \S+\n){5})op\nwrite search.raw", deck)
     for code, step in zip(CODES, steps):
         driven = [float(value) for value in re.findall(r"= (\S+)", step)]
@@ -113,17 +50,21 @@ def test_search_deck_steps_every_code():
 
 
 def test_trimmed_deck_powers_up_at_its_code():
-    deck = trimmed_deck("h.spice", "n.spice", 5, 1.62)
+    deck = trimmed_deck("h.spice", "n.spice", 5, 1.62, neighbours=(4, 6))
     assert re.search(r"^\.temp 27$", deck, re.M)
-    pins = re.findall(r"^vtc(\d) code\d 0 dc \{(\d)\*vdd\}", deck, re.M)
+    pins = re.findall(r"^vtc(\d) code\d 0 dc \{(\d)\*trim_vdd\}", deck, re.M)
     assert pins == [("4", "0"), ("3", "0"), ("2", "1"), ("1", "0"), ("0", "1")]
     assert deck.count("dc temp 0 70 5") == 1 + len(REPORTED_CODES)
+    assert re.findall(r"^write near_(\d+)\.raw$", deck, re.M) == ["4", "6"]
+    # Code 6 is 00110
+    assert "alter @vtc2[dc] = 1.62\nalter @vtc1[dc] = 1.62\nalter @vtc0[dc] = 0\nop\nwrite near_6.raw" in deck
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_errors_fail_the_run(tmp_path):
     good = "trim run test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
     trim.run_ngspice(tmp_path / "good", good)
+    assert "set num_threads=1" in (tmp_path / "good" / ".spiceinit").read_text()
     with pytest.raises(TrimError):
         trim.run_ngspice(tmp_path / "bad", good.replace("op\n", "op\nlet x = nosuchvector\n"))
     with pytest.raises(TrimError):
@@ -161,12 +102,29 @@ def test_sweep_must_meet_the_search(tmp_path):
 # Whole bench
 # ---------------------------------------------------------------------------
 
+def iref_step(low, high, code):
+    """I_REF change at 27 C per code, in % of code's."""
+    return (current(high, 27) - current(low, 27)) / (high - low) / current(code, 27) * 100
+
+
+def test_two_point_tc_is_signed():
+    # The synthetic slope is 2e-5 per code per C about a mean of I at 35 C
+    for code in (BEST_CODE - 3, BEST_CODE + 2):
+        tc = two_point_tc_ppm(current(code, 0), current(code, 70))
+        assert tc == pytest.approx(20 * (code - BEST_CODE), rel=1e-9)
+
+
 def test_trim_picks_flattest_code(monkeypatch, signoff_run):
     monkeypatch.setattr(trim, "run_ngspice", fake_ngspice())
     printed = figures(trim.trim())
     assert printed["code"] == BEST_CODE
     assert printed["tc_ppm"] == pytest.approx(0, abs=1e-6)
     assert printed["iref_27c_na"] == pytest.approx(current(BEST_CODE, 27) * 1e9, rel=1e-5)
+    # One LSB about code 12 moves TC by 20 ppm/C and I_REF by about 1.026 %
+    assert printed["tc_lsb_ppm"] == pytest.approx(20, rel=1e-3)
+    expected = iref_step(BEST_CODE - 1, BEST_CODE + 1, BEST_CODE)
+    assert expected == pytest.approx(1.026, abs=0.001)
+    assert printed["iref_lsb_pct"] == pytest.approx(expected, rel=1e-3)
     # A straight line about 35 C has a box TC equal to its relative slope
     for other, tc in zip(REPORTED_CODES, (240, 80, 380)):
         assert printed[f"tc_code{other}_ppm"] == pytest.approx(tc, rel=1e-4)
@@ -179,8 +137,14 @@ def test_codes_off_the_settled_state_are_left_out(monkeypatch, signoff_run):
     override = {0: {BEST_CODE: (2e-9, 1e-16), BEST_CODE + 1: (current(BEST_CODE + 1, 0), 1e-9)}}
     monkeypatch.setattr(trim, "run_ngspice", fake_ngspice(override))
     lines = trim.trim()
-    assert figures(lines)["code"] == BEST_CODE - 1
+    printed = figures(lines)
+    assert printed["code"] == BEST_CODE - 1
     assert sum(line.startswith("note: code") for line in lines) == 2
+    # Code 12 is rejected, so the step is taken towards code 10 alone
+    assert not (signoff_run / "trimmed" / f"near_{BEST_CODE}.raw").exists()
+    assert printed["tc_lsb_ppm"] == pytest.approx(20, rel=1e-3)
+    assert printed["iref_lsb_pct"] == pytest.approx(
+        iref_step(BEST_CODE - 2, BEST_CODE - 1, BEST_CODE - 1), rel=1e-3)
 
 
 def test_sweep_off_the_search_fails(monkeypatch, signoff_run):

@@ -1,0 +1,85 @@
+# ---------------------------------------------------------------------------
+# coded.py: settled benches at the corner's own trimmed code
+# ---------------------------------------------------------------------------
+
+import re
+import sys
+
+from hutir import post_line, post_ripple, post_stability, post_startup
+from hutir.benchio import POST_ERRORS
+from hutir.post_stability import StabilityError
+from hutir.trim import (ROOT, TRIM_SUPPLY, TrimError, bits, run_ngspice, signoff_files,
+                        trimmed_code)
+
+REPORTS = {
+    "startup":   post_startup.startup,
+    "line":      post_line.line,
+    "ripple":    post_ripple.ripple,
+    "stability": post_stability.stability,
+}
+
+# Code pin of a deck: a 10 kOhm resistor from tc<bit> to vdd or to ground
+PIN     = re.compile(r"^(rtc([0-4])\s+tc\2\s+)(vdd|0)(\s+10k[ \t]*)$", re.MULTILINE)
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
+
+
+class CodedError(RuntimeError):
+    """A bench deck that cannot be set to a code."""
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def coded_deck(text, header, netlist, code):
+    """The bench deck on signoff's header and cells, with its code pins at code.
+
+    The deck's own includes are made absolute, because the run folder is not
+    the project's root.
+    """
+    levels = dict(zip((4, 3, 2, 1, 0), bits(code)))
+    pins = PIN.findall(text)
+    if sorted(int(pin[1]) for pin in pins) != sorted(levels):
+        raise CodedError(f"deck drives code pins {[int(pin[1]) for pin in pins]}, "
+                         "expected each of tc4 to tc0 once")
+    text = PIN.sub(lambda match: match.group(1) + ("vdd" if levels[int(match.group(2))] else "0")
+                   + match.group(4), text)
+
+    def absolute(match):
+        path = ROOT / match.group(2)
+        if not path.is_file():
+            raise CodedError(f"deck includes {match.group(2)}, which does not exist")
+        return match.group(1) + str(path)
+
+    title, _, body = text.partition("\n")
+    body = INCLUDE.sub(absolute, body)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def coded(bench):
+    """Printed lines of a bench run at the code that the two-point trim picks."""
+    if bench not in REPORTS:
+        raise CodedError(f"no bench {bench!r}, expected one of {', '.join(REPORTS)}")
+    folder, header, netlist = signoff_files()
+    result = trimmed_code(folder, header, netlist, TRIM_SUPPLY)
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    run_ngspice(folder, coded_deck(deck, header, netlist, result.code))
+    lines = [f"note: code {other} rejected, {reason}" for other, reason in result.rejected.items()]
+    return lines + REPORTS[bench](folder) + [f"code = {result.code}"]
+
+
+def main():
+    bench = sys.argv[1] if len(sys.argv) == 2 else None
+    try:
+        lines = coded(bench)
+    except (CodedError, TrimError, StabilityError, *POST_ERRORS) as error:
+        sys.exit(f"{bench}: {error}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
