@@ -3,10 +3,11 @@
 # -----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/hutir.toml
 BENCHES := operating startup line ripple stability mismatch trim noise trim_step vref_leak
 
-.PHONY: all deps sim test signoff sizing clean
+.PHONY: all deps sim test signoff sizing layout layout-png clean
 
 all: test
 
@@ -31,11 +32,18 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off of every configuration
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# GDS of the drawn SCM and mirror, and their pictures in doc/layout
+layout:
+	$(KLAYOUT_PYTHON) layout/hutir_core.py --gds build/gds
+
+layout-png:
+	$(KLAYOUT_PYTHON) layout/hutir_core.py --gds build/gds --png doc/layout
 
 # ACM fit and sizing report
 sizing:
