@@ -8,11 +8,11 @@ xrail  vdd vp vb vq vss                     hutir_rail
 xvref  vq vx vy vw vss                      hutir_vref
 xtrim  vdd vq vw tc4 tc3 tc2 tc1 tc0 vss    hutir_trim
 xscm   vg vx vss                            hutir_scm
-xmir   vdd vp vg vy vx vss                  hutir_mirror
-xout   vdd vp iout                          hutir_output
+xmir   vdd vp vg vy vx iout vss             hutir_mirror
 xstart vdd vp vb vw vy vg vss               hutir_startup
 
-* Wire loads, estimated until the layout is extracted
+* Wire loads of the routes between blocks, estimated until the top level is
+* drawn. The drawn cells' extractions carry only the wiring inside them.
 cwp vp  vss 20f
 cwg vg  vss 20f
 cwq vq  vss 20f
