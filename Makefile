@@ -16,7 +16,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Typical-corner benches and their table
-sim: deps
+sim: deps layout
 	@mkdir -p build
 	@status=0; \
 	for bench in $(BENCHES); do \
