@@ -1,9 +1,36 @@
 #!/usr/bin/env bash
 # -----------------------------------------------------------------------------
-# trim_units.sh: types out the leaker unit rows of hutir_trim
+# trim_units.sh: types out the unit rows of hutir_trim and hutir_vref
 # -----------------------------------------------------------------------------
-for bit in 4 3 2 1 0; do
-  for ((unit = 0; unit < (1 << bit); unit++)); do
-    printf "xU%d_%-2d d%d vw vw vw sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58\n" "$bit" "$unit" "$bit"
-  done
-done
+# The argument picks the rows: trim (the 31 trim units), m9 (M9's 40 units)
+# or m8 (M8's 42 units). Every leaker unit is the same device, so the trim
+# tracks M9 across corners.
+
+set -euo pipefail
+
+leaker="sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+m8unit="sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+
+case "${1:-}" in
+  trim)
+    for bit in 4 3 2 1 0; do
+      for ((unit = 0; unit < (1 << bit); unit++)); do
+        printf "xU%d_%-2d d%d vw vw vw %s\n" "$bit" "$unit" "$bit" "$leaker"
+      done
+    done
+    ;;
+  m9)
+    for ((unit = 0; unit < 40; unit++)); do
+      printf "xM9_%-2d vq vw vw vw %s\n" "$unit" "$leaker"
+    done
+    ;;
+  m8)
+    for ((unit = 0; unit < 42; unit++)); do
+      printf "xM8_%-2d vw vw vy vy %s\n" "$unit" "$m8unit"
+    done
+    ;;
+  *)
+    echo "usage: trim_units.sh trim|m9|m8" >&2
+    exit 1
+    ;;
+esac
