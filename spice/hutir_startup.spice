@@ -18,12 +18,17 @@ xCS vdd seed sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xMN seed vy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * 4T injectors, followers into the rail bias and into vw
-xMI vdd seed vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xMW vdd seed vw vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* The vw follower is two L = 20 um devices in series, weaker than one. The
+* rail comes up after vw and lifts it by about 0.7 of the step of vq through
+* the leakers' drain junctions, and a stronger follower leaves vw high for
+* milliseconds at 0 C, since vw falls back only through M8.
+xMI  vdd seed vb  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xMW1 vdd seed mw1 vss sky130_fd_pr__nfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xMW  mw1 seed vw  vss sky130_fd_pr__nfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * SCM seed
 xMSG kick vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xCK vdd kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xCK vdd kick sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * SCM sense on vg, two in series so that the 0.3 V that M3's leakage puts
 * on vg in the zero-current state stays below their threshold
@@ -31,6 +36,12 @@ xMG1 kick vg sg  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 xMG2 sg   vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SCM injector, pull on vp
-xMP vp kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Four L = 20 um devices in series keep the pull to tens of nA, so the mirror
+* does not drive vx high enough for M6 to pull vy and vw back down, and the
+* rail's copy does not lift vq far above its final value.
+xMP  vp  kick mp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xMP1 mp1 kick mp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xMP2 mp2 kick mp3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xMP3 mp3 kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends hutir_startup
