@@ -10,7 +10,7 @@
 
 vsup  vdd 0 {vdd}
 vrail vq  0 0.9
-vyset vyref 0 0.45
+vyset vyref 0 0.47
 eamp  vx 0 vy vyref 1000
 
 * Code 16 through 10 kOhm
@@ -28,37 +28,69 @@ rbit0 b0 tc0 10k
 xvref vq vx vy vw 0 hutir_vref
 xtrim vdd vq vw tc4 tc3 tc2 tc1 tc0 0 hutir_trim
 
-.nodeset v(vw)=0.52 v(vx)=0.065
+* -----------------------------------------------------------------------------
+* Deep n-well junctions, DC check
+* -----------------------------------------------------------------------------
+* The kit's well diodes stall every transient of the reference (the well
+* diode note), so they sit here alone, between ideal copies of vw and vy and
+* the fixed vq, and only their leakage is read. Areas and perimeters are
+* estimates until the 4T is drawn: each device takes W*(L + 0.58) um^2 of
+* active area, packed at an aspect ratio of 1.5 with 1 um to the well edge
+* for taps, and the deep n-well adds a 1.5 um n-well ring and a 1.5 um strip
+* between the vw and vy p-wells.
+
+ecopyw vwcopy 0 vw 0 1
+ecopyy vycopy 0 vy 0 1
+xwellw vwcopy vq sky130_fd_pr__model__parasitic__diode_pw2dn area=439 perim=85
+xwelly vycopy vq sky130_fd_pr__model__parasitic__diode_pw2dn area=63  perim=32
+xwelln 0      vq sky130_fd_pr__model__parasitic__diode_ps2dn area=795 perim=119
+
+.nodeset v(vw)=0.64 v(vx)=0.06
 
 .control
 save v(vdd) v(vx) v(vy) v(vw)
-+ @m.xvref.xm9.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm9.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[ibs]
 + @m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + @m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @d.xwellw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
++ @d.xwelly.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
++ @d.xwelln.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
 
 * Currents at 27 and 70 C
+* M9 is 40 units and code 16 turns on 16 trim units, all of them the same
+* device, so the current that charges vw is 40 M9 units and 16 on units.
 foreach celsius 27 70
   set temp = $celsius
   op
   let vbs7_mv   = 1000*(v(vw) - v(vy))
-  let i9_pa     = 1e12*@m.xvref.xm9.msky130_fd_pr__nfet_01v8_lvt[id]
-  let ib9_pa    = 1e12*@m.xvref.xm9.msky130_fd_pr__nfet_01v8_lvt[ibd]
+  let i9_pa     = 1e12*@m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[id]
+  let ib9_pa    = 1e12*@m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
   let ion_pa    = 1e12*@m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id]
   let ibon_pa   = 1e12*@m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
   let ioff_pa   = 1e12*@m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id]
   let iboff_pa  = 1e12*@m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
   let j7_share  = @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[ibs]/@m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[id]
+  let charge_pa = 40*i9_pa + 16*ion_pa
+  let wellw_pa  = -1e12*@d.xwellw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+  let welly_pa  = -1e12*@d.xwelly.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
+  let welln_pa  = -1e12*@d.xwelln.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+  let well_share = wellw_pa/charge_pa
+  let vx_mv     = 1000*v(vx)
   echo "vbs7_mv_$celsius = $&vbs7_mv"
-  let vx_mv = 1000*v(vx)
   echo "vx_mv_$celsius = $&vx_mv"
-  echo "m9_id_pa_$celsius = $&i9_pa"
-  echo "m9_ibd_pa_$celsius = $&ib9_pa"
+  echo "m9_unit_id_pa_$celsius = $&i9_pa"
+  echo "m9_unit_ibd_pa_$celsius = $&ib9_pa"
   echo "unit_on_id_pa_$celsius = $&ion_pa"
   echo "unit_on_ibd_pa_$celsius = $&ibon_pa"
   echo "unit_off_id_pa_$celsius = $&ioff_pa"
   echo "unit_off_ibd_pa_$celsius = $&iboff_pa"
   echo "m7_junction_share_$celsius = $&j7_share"
+  echo "vw_charge_pa_$celsius = $&charge_pa"
+  echo "well_vw_pa_$celsius = $&wellw_pa"
+  echo "well_vy_pa_$celsius = $&welly_pa"
+  echo "well_dnw_pa_$celsius = $&welln_pa"
+  echo "well_vw_share_$celsius = $&well_share"
 end
 
 * Code sweep at 70 C, counted by the post script
