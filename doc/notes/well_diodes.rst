@@ -7,20 +7,68 @@ Failure
 With the kit's pw2dn diodes (vw and vy to vq) and ps2dn diode (vss to vq)
 instantiated in hutir_vref, the power-up transient at tt stopped with
 "timestep too small" in the first microseconds of the supply ramp, and a
-variant with gear integration crawled at steps near 1e-16 s. The same deck
-without the three diodes ran to 8 ms in under a minute.
+variant with gear integration crawled at steps near 1e-16 s. With the
+diodes inside the present hutir_vref, an operating point of the 4T and trim
+on a fixed vq (a private block deck like vref_leak, tt 27 C) returns
+vw = 0.6 mV instead of 0.65 V, with 27 nA flowing into vw through M8's
+junction and no path out, and ngspice reports no error.
 
 Cause
 -----
 
-Not settled. The p-wells rise ahead of vq during the ramp, so both pw2dn
-diodes are forward-biased while the injectors act, and ngspice also warns
-that the diodes' IKR is too small and disables it.
+The kit's diode models give the series resistance as rs = 900e-12, while
+area is given in um^2, so ngspice divides it by an area of a few hundred and
+the series resistance comes out near 2 pOhm. Its conductance of about 5e11 S
+sits in the same matrix as the 1e-15 S of gmin on the picoampere nodes, and
+the round-off of the solution appears as current noise in steps of 15 to
+30 uA. A dc sweep of one pw2dn diode (area 430 um^2) alone between two
+voltage sources returns such steps for the sources' current at every bias. Newton
+iteration at abstol = 1e-15 cannot converge on a node with that noise.
+A private copy of the two models with rs = 0 gives smooth currents of a few
+fA, and every transient of the reference runs with it.
+
+Check that stands in
+--------------------
+
+The diodes are left out of the simulated netlist. The vref_leak bench places
+them alone between ideal copies of vw and vy and the fixed vq, with the area
+and perimeter estimated there, and prints their leakage at 27 and 70 C
+against the current of M9 and the 16 trim units that charges vw. The table
+below gives fast_hot 70 C (vref_leak bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junction
+     - Area, perimeter
+     - Leakage
+     - Share of the 2.62 nA charging vw
+   * - vw p-well to deep n-well (pw2dn)
+     - 439 um^2, 85 um
+     - 1.31 pA
+     - 0.05 %
+   * - vy p-well to deep n-well (pw2dn)
+     - 63 um^2, 32 um
+     - 0.23 pA
+     - into vy
+   * - deep n-well to substrate (ps2dn)
+     - 795 um^2, 119 um
+     - 27.1 pA
+     - drawn from vq
+
+The leakage is negligible. The capacitance is not: with the private rs = 0
+copy in the netlist, the start-up to 99 % at 0 C grows from 10.0 to 36.1 ms
+at slow_cold, from 4.3 to 13.1 ms at tt and from 2.4 to 3.5 ms at fast_hot,
+and at 70 C it stays within 1.3 ms (private start-up deck, 60 ms window,
+schematic). The vw p-well's junction adds about 190 fF between vw and vq, so
+the rail's late rise lifts vw further. A deep n-well tied to vw instead
+removes that coupling and was tried once in the same deck, but vw then
+approached from below and the start-up took 27.2 ms at slow_cold 0 C.
 
 Status
 ------
 
-The diodes are left out of the netlist, and their leakage on vw (design
-review finding 5) is not simulated. The item stays on the pending list
-until the diodes run in the transient or are replaced by an equivalent the
-simulator handles.
+The pending row stays, because the kit's diodes cannot run in ngspice with
+the tolerances the picoampere nodes need. Their capacitance must come into
+the simulation with the layout of the 4T, and the start-up must be closed
+with it.

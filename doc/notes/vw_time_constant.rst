@@ -1,0 +1,150 @@
+Time constants of vw and vy
+===========================
+
+Failure
+-------
+
+With M7 carrying 95 % of the 4T current (W = 160 um, L = 1 um) and M9 a
+single W = 8 um, L = 1 um leaker, vw was charged by 0.38 pA at slow_cold 0 C.
+The startup bench gave tau_vw = 22.9 ms, tau_vy = 2.4 ms and a start-up of
+131 ms there (startup bench, settled operating point and impedance sweeps,
+schematic).
+
+Cause
+-----
+
+A zero-VGS lvt leaker delivers about 0.04 pA per um of width at slow_cold
+0 C at any length from 0.15 to 1 um, while its drain edge and its share of
+the p-well add about 0.8 fF per um, so every leaker brings roughly 20 fF per
+pA (single-device operating points at slow_cold 0 C, with the p-well's share
+taken from the kit's pw2dn model). Current through M7 does not charge vw at all, but M7's gate and both its
+junctions load it.
+
+Fix
+---
+
+M9 and the trim share one unit (lvt, W = 4 um, L = 0.5 um), and M9 is 40 of
+them, so vw is charged by about half of the 4T current. M7 shrank to
+W = 40 um, L = 0.7 um, which kept C_vw near 200 fF while the charging
+current grew 23 times. The table below gives the startup bench at slow_cold
+0 C before and after (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - C_vw, from the top of the impedance sweep
+     - 197 fF
+     - 222 fF
+   * - C_vy, from the top of the impedance sweep
+     - 213 fF
+     - 216 fF
+   * - Current charging vw
+     - 0.38 pA
+     - 8.8 pA
+   * - tau_vw
+     - 22.9 ms
+     - 2.2 ms
+   * - tau_vy
+     - 2.4 ms
+     - 1.1 ms
+
+Remaining gap at slow_cold 0 C
+------------------------------
+
+The start-up still takes 9.7 ms at slow_cold 0 C and 20.1 ms at ss, 0 C,
+1.98 V, against 4.2 ms at tt 0 C and 2.4 ms at fast_hot 0 C (startup bench,
+schematic). Two effects set it.
+
+vy and vw settle together, and their common level is restored only through
+M6, whose gate sees 0.33 of a change of vy at low frequency (impedance sweep
+of vy in the startup bench, slow_cold 0 C). The time constant of that mode
+is about (C_vw + C_vy) n U_T / (0.33 I_6). Since every leaker that raises I_6
+brings its own 20 fF per pA, it stays near 2 ms at slow_cold 0 C whatever the
+sizes, so the injectors would have to leave vy within about 7 mV of its final
+value, which they do not.
+
+The rail comes up after the 4T has been injected and lifts vw by about 0.7 of
+the step of vq through the leakers' drain junctions. vq itself is driven by
+a follower that can only source, and the 4T's 16 pA discharge its 2.9 pF, so
+any overshoot of vq also lasts milliseconds and moves I_OUT by about 1 % per
+14 mV.
+
+Attempts
+--------
+
+Each attempt below changed hutir_startup or added a device, and was run in a
+private copy of the startup bench with a 60 ms window (schematic). Most used
+an earlier 4T sizing with M8 as one W = 22 um device. The figures are the
+start-up to 99 % at slow_cold, tt and fast_hot, all at 0 C. Every case met
+5 ms at 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - slow_cold
+     - tt
+     - fast_hot
+   * - Earlier injectors with the new 4T
+     - 25.4 ms
+     - 13.6 ms
+     - 6.4 ms
+   * - vp pull as two devices in series, kick MIM 6 x 6 um
+     - 20.8 ms
+     - 9.5 ms
+     - 4.8 ms
+   * - vp pull as four devices in series, kick MIM 8 x 8 um
+     - 21.5 ms
+     - 4.0 ms
+     - 2.2 ms
+   * - as above, 4T sense moved from vy to vw
+     - 18.3 ms
+     - 4.7 ms
+     - 2.4 ms
+   * - as above, with a vq sink copying M6 twice
+     - 13.9 ms
+     - 4.6 ms
+     - 1.7 ms
+   * - four-device vp pull, no vw follower
+     - 14.8 ms
+     - 7.6 ms
+     - 3.9 ms
+   * - four-device vp pull, vw follower of three devices
+     - 12.0 ms
+     - 6.7 ms
+     - 3.4 ms
+   * - four-device vp pull, vw follower of two devices (kept)
+     - 9.6 ms
+     - 5.0 ms
+     - 2.3 ms
+   * - the same with the final 4T
+     - 10.0 ms
+     - 4.3 ms
+     - 2.4 ms
+   * - vw follower fed from vb instead of vdd
+     - 21.4 ms
+     - 3.8 ms
+     - 2.3 ms
+   * - seed MIM 8 x 8 um
+     - 18.3 ms
+     - 6.7 ms
+     - 4.3 ms
+
+Injecting the SCM gate vg directly instead of pulling vp left the reference
+at zero current at tt 0 C and slow_cold 0 C, because vq then rose only to
+0.4 V. A vq sink gated by vy (nfet_01v8, W = 1 um, L = 20 um) lowered vq by
+110 mV and let I_OUT dip to 0.9 nA for several milliseconds at slow_cold
+0 C.
+
+Status
+------
+
+startup_time is met at tt and fast_hot at 0 and 70 C and at slow_cold 70 C,
+and missed at slow_cold 0 C. Closing it needs a rail whose follower also
+sinks (a bias current of about 1 nA, which also shifts vq), a larger share of
+a change of vy reaching M6's gate, or injectors that place vy and vw within a
+few millivolts. The deep n-well's junctions, which are not simulated (the
+well diode note), make it slower still.
