@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/hutir.toml
 BENCHES := operating startup line ripple stability mismatch trim noise trim_step vref_leak
 
-.PHONY: all deps sim test signoff sizing layout layout-png clean
+.PHONY: all deps sim test signoff sizing layout layout-png crossings clean
 
 all: test
 
@@ -44,6 +44,19 @@ layout:
 
 layout-png:
 	$(KLAYOUT_PYTHON) layout/hutir_core.py --gds build/gds --png doc/layout
+
+# Shortest benches at the crossings of the specified ranges, outside CI.
+# Every run is kept in build/crossings.log, failures too.
+CROSSING_BENCHES := operating vref_leak startup
+
+crossings: deps layout
+	@mkdir -p build
+	@for crossing in "slow_cold --at vdd=1.98" "fast_hot --at vdd=1.62" "tt --at vdd=1.62 --at temp=0"; do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "=== $$bench at $$crossing"; \
+	    signoff sim $(CONFIG) $$bench --corner $$crossing || echo "=== $$bench at $$crossing failed"; \
+	  done; \
+	done 2>&1 | tee build/crossings.log
 
 # ACM fit and sizing report
 sizing:
