@@ -29,7 +29,7 @@
 
 .control
 set filetype = binary
-option reltol = 1e-3
+option reltol = 1e-4
 delete all
 save i(vmeas) v(xdut.vp) v(xdut.vg) v(xdut.vx) v(xdut.vy) v(xdut.vw) v(xdut.vq)
 + v(xdut.vb) v(xdut.xstart.seed) v(load)
