@@ -19,7 +19,7 @@
 
 xrail  vdd vp_r vb vq vss                   hutir_rail
 xvref  vq_r vx vy vw vss                    hutir_vref
-xtrim  vdd vq_r vw tc4 tc3 tc2 tc1 tc0 vss  hutir_trim
+xtrim  vq_r vw tc4 tc3 tc2 tc1 tc0 vss      hutir_trim
 xscm   vg_r vx vss                          hutir_scm
 xmir   vdd vp vg vy_r vx iout vss           hutir_mirror
 xstart vdd vp vb vw vy vg vss               hutir_startup

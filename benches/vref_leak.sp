@@ -26,7 +26,7 @@ rbit1 b1 tc1 10k
 rbit0 b0 tc0 10k
 
 xvref vq vx vy vw 0 hutir_vref
-xtrim vdd vq vw tc4 tc3 tc2 tc1 tc0 0 hutir_trim
+xtrim vq vw tc4 tc3 tc2 tc1 tc0 0 hutir_trim
 
 * -----------------------------------------------------------------------------
 * Deep n-well junctions, DC check

@@ -6,7 +6,7 @@
 
 xrail  vdd vp vb vq vss                     hutir_rail
 xvref  vq vx vy vw vss                      hutir_vref
-xtrim  vdd vq vw tc4 tc3 tc2 tc1 tc0 vss    hutir_trim
+xtrim  vq vw tc4 tc3 tc2 tc1 tc0 vss        hutir_trim
 xscm   vg vx vss                            hutir_scm
 xmir   vdd vp vg vy vx iout vss             hutir_mirror
 xstart vdd vp vb vw vy vg vss               hutir_startup

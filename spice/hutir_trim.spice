@@ -7,18 +7,20 @@
 * The unit is M9's unit, drawn in the vw p-well, so one code step adds 1/40
 * of M9 to the current that charges vw.
 
-.subckt hutir_trim vdd vq vw tc4 tc3 tc2 tc1 tc0 vss
+.subckt hutir_trim vq vw tc4 tc3 tc2 tc1 tc0 vss
 
-* Code inverters
-xI4p n4 tc4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Code inverters on vq, not vdd. An off switch's gate then sits at its own
+* source, because a gate at vdd carried the supply ripple into vq through
+* its accumulated oxide (design note on the supply ripple path).
+xI4p n4 tc4 vq  vq  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xI4n n4 tc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xI3p n3 tc3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xI3p n3 tc3 vq  vq  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xI3n n3 tc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xI2p n2 tc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xI2p n2 tc2 vq  vq  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xI2n n2 tc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xI1p n1 tc1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xI1p n1 tc1 vq  vq  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xI1n n1 tc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xI0p n0 tc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xI0p n0 tc0 vq  vq  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xI0n n0 tc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Drain switches, on for a high code bit
