@@ -38,16 +38,18 @@ cload  load  0     100f
 .include benches/settle.inc
 
 .control
-* Code step while running, from the settled operating point
+* Code step while running, from the settled operating point. Each code
+* holds for 60 ms, because vw took more than 20 ms to return after the step
+* back at slow_cold 0 C.
 alterparam tdown = 1e-3
-alterparam tup   = 6e-3
+alterparam tup   = 61e-3
 reset
 delete all
 save i(vmeas) v(tc4)
-tran 1u 16m 0 10u
-if time[length(time) - 1] ge 15.99m
+tran 1u 121m 0 10u
+if time[length(time) - 1] ge 120.99m
 else
-  echo "trim_step: step run stopped before 16 ms"
+  echo "trim_step: step run stopped before 121 ms"
   quit 1
 end
 write step.raw

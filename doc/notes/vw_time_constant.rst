@@ -139,12 +139,54 @@ at zero current at tt 0 C and slow_cold 0 C, because vq then rose only to
 110 mV and let I_OUT dip to 0.9 nA for several milliseconds at slow_cold
 0 C.
 
+Rail attempts
+-------------
+
+A power-up at slow_cold 0 C with more nodes saved (private deck of the
+startup bench's circuit, 60 ms window, code 17, extracted SCM and mirror,
+the rest schematic) showed vq creeping from 0.90 to 0.95 V over about 5 ms
+and back by 8 mV over the next 15 ms, because the rail's follower carries
+only the leakers' 25 pA and drives the 2.9 pF of vq with a time constant
+near 3.5 ms. vw started more than 30 mV above its final value and fell with
+it, and the start-up took 9.9 ms. The changes below were tried on hutir_rail
+in the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Start-up, slow_cold 0 C
+     - Effect
+   * - sink of a fifth of the stack current on vq (five nfet_01v8, W = 1 um,
+       L = 20 um, gates on the lower diode)
+     - 5.4 ms
+     - vq 110 mV lower, I_OUT 4.06 nA instead of 4.39 nA
+   * - the same with the upper diode doubled in length
+     - 5.6 ms
+     - vq only 26 mV higher again
+   * - the same in the startup bench (three corners)
+     - 6.2 ms
+     - the trim search picked code 0 at every corner
+   * - vq MIM cut from 2.9 pF to 0.8 pF, no sink
+     - 12.8 ms
+     - vq overshoots by 20 mV and returns through the leakers
+   * - zero-VGS lvt sink of 160 um on vq
+     - 16.8 ms
+     - vq lower, no faster
+
+A sink of nanoamperes makes vq fast, but its follower then runs at a fixed
+current instead of the leakers' current, so vq gains a temperature slope of
+about 0.7 mV/K. I_OUT moves about 0.07 % per mV of vq through the leakers'
+drain dependence, so the untrimmed TC moved by some 500 ppm/C and every best
+code fell off the range. The sink was therefore not kept.
+
 Status
 ------
 
 startup_time is met at tt and fast_hot at 0 and 70 C and at slow_cold 70 C,
-and missed at slow_cold 0 C. Closing it needs a rail whose follower also
-sinks (a bias current of about 1 nA, which also shifts vq), a larger share of
-a change of vy reaching M6's gate, or injectors that place vy and vw within a
+and missed at slow_cold 0 C (9.8 ms, startup bench, 400 ms power-up). The
+attempts above are the recorded ones. Closing it needs a rail that drives
+vq both ways without a temperature slope of its own, a larger share of a
+change of vy reaching M6's gate, or injectors that place vy and vw within a
 few millivolts. The deep n-well's junctions, which are not simulated (the
-well diode note), make it slower still.
+note on deep n-well diodes), make it slower still.
