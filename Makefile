@@ -54,7 +54,7 @@ crossings: deps layout
 	@for crossing in "slow_cold --at vdd=1.98" "fast_hot --at vdd=1.62" "tt --at vdd=1.62 --at temp=0"; do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "=== $$bench at $$crossing"; \
-	    signoff sim $(CONFIG) $$bench --corner $$crossing || echo "=== $$bench at $$crossing failed"; \
+	    signoff sim $(CONFIG) $$bench --corner $$crossing || echo "=== $$bench at $$crossing: signoff sim exited non-zero, a row missed or the bench failed"; \
 	  done; \
 	done 2>&1 | tee build/crossings.log
 

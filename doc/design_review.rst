@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan
-and the specification added four cases later. This table keeps every finding
+and the specification added four cases later (S1 to S4). The corner work
+added six more (C1 to C6). This table keeps every finding
 with its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now. "Not covered yet" means that no committed
 bench or recorded run shows the case, and the item stands on the pending
@@ -21,45 +22,49 @@ list.
      - At ss and 0 C the 4T nodes vy and vw settle with time constants of
        milliseconds, so start-up misses 5 ms.
      - serious
-     - Leakers at L = 1 um, no MIM on vy or vw, and injectors that lift vw
-       and the rail during the ramp. Start-up at 0 C is still slow (the
-       start-up note): 46 ms at tt and 131 ms at slow_cold.
-     - startup bench at every corner, 0 and 70 C. Not met at 0 C; the row
-       stands on the pending list.
+     - Leakers at L = 0.5 um, M9 as 40 units so that it carries about half
+       of the 4T current, no MIM on vy or vw, and injectors that lift vw and
+       the rail during the ramp (see C1).
+     - startup bench at every corner, 0 and 70 C, printing tau of vy and vw:
+       9.84 ms at slow_cold 0 C, 3.07 ms at tt 0 C, 2.53 ms at fast_hot 0 C.
+       Not met at slow_cold; the row stands on the pending list.
    * - 2
      - M9 and the trim units in the substrate lose their current and turn
        the trim backwards at 70 C.
      - serious
      - M9 and every trim unit sit in M7's isolated p-well with their body on
        vw.
-     - vref_leak bench at tt: drain and bulk currents of M9, of an on unit
-       and of an off unit at 27 and 70 C (bulk at most 4.3 % of drain, an
-       on unit at 70 C), and a
-       code sweep at 70 C in which V_X rises at every code. Run at tt only.
+     - vref_leak bench at every corner: drain and bulk currents of an M9
+       unit, of an on unit and of an off unit at 27 and 70 C (bulk 1.8 % of
+       drain for an on unit at tt 70 C), and a code sweep at 70 C in which
+       V_X rises at every code.
    * - 3
      - M7's forward-biased source junction rivals its channel and bends
        I_REF at the hot end.
      - serious
-     - V_BS7 of 40 to 70 mV, L = 1 um, and M7's as and ps carried in the
-       netlist as a modelled term.
-     - vref_leak bench prints the junction's share of M7's current (0.5 %
-       at 27 C, 3.5 % at 70 C, tt) and V_BS7. The design sweep with and
-       without the junction is in the M8 body note. The trim search with
-       as and ps zeroed is not run yet.
+     - Not fixed as planned. The faster 4T runs at a V_BS7 of 170 to
+       190 mV, so M7's source junction is a large, modelled term, carried by
+       M7's as and ps, which the layout must draw exactly.
+     - vref_leak bench prints the junction's share of M7's channel current
+       (12 % at 27 C and 66 % at 70 C at tt) and V_BS7. A private copy of
+       the trim search with M7's as and ps zeroed picked code 0 at every
+       corner (636, 1600 and 75 ppm/C against 17, 58 and 24 with them).
    * - 4
      - Leakers' drain dependence gives 11 to 38 %/V of line sensitivity.
      - serious
      - Leakers, trim switches and deep n-well run from the quiet rail vq,
        driven by an lvt follower from a diode stack.
-     - line bench, which prints the slope of vq, at every corner.
+     - line bench at every corner, which prints the slope of vq (8.8 to
+       9.1 mV/V) and gives 1.24 to 1.25 %/V.
    * - 5
      - Deep n-well leakage on vw appears in no netlist.
      - moderate
-     - The deep n-well and its ring are to sit on vq in the layout, which
-       does not exist yet. The kit's diodes stall the
-       start-up transient and are not instantiated yet (the well diode
-       note).
-     - Not covered yet.
+     - The deep n-well and its ring are to sit on vq. The kit's pw2dn and
+       ps2dn models stall every transient (see C6), so the diodes stay out of
+       hutir_vref.
+     - vref_leak bench, a DC check of the diodes' leakage at 27 and 70 C:
+       1.31 pA against 2.62 nA charging vw at fast_hot 70 C. Their
+       capacitance is not simulated; on the pending list.
    * - 6
      - A trim-code change while running drains vw and halves I_OUT for up to
        190 ms.
@@ -67,31 +72,34 @@ list.
      - Units keep gate and source on vw, and each bit switches the units'
        drains to vq through a long-L pfet. Benches drive the code from
        {vdd} through 10 kOhm.
-     - trim_step bench at tt: 24 % peak excursion and 5.2 ms back within
-       1 %. Not closed; on the pending list.
+     - trim_step bench at every corner: 33 % peak excursion and 0.7 ms back
+       within 1 % at tt, 60 % and 15.7 ms at slow_cold. Not closed; on the
+       pending list.
    * - 7
      - The trim beside M9 moves I_REF by several percent per step.
      - serious
-     - The trim stays beside M9. The unit is half of M9's (W = 0.5 um,
-       L = 1 um), which moves V_X by 0.17 to 0.26 mV a step at 70 C (about
-       0.6 % of I_REF). The size is not yet derived from the simulated TC
-       step.
-     - trim bench prints TC and I_REF at 27 C for codes 0, 16 and 31 at each
-       corner, and vref_leak the V_X step of every code at tt.
+     - The trim stays beside M9. Its unit is M9's unit, 1/40 of M9, and M8
+       is built of narrow units so that every corner trims near code 16
+       (see C2). One step moves TC by 26 to 43 ppm/C and I_REF by 1.5 to
+       1.6 %, just over the 40 ppm/C allocation at slow_cold.
+     - trim bench at every corner, printing TC and I_REF at 27 C for codes
+       0, 16 and 31 and the change of both for one LSB around the best
+       code, and vref_leak the V_X step of every code.
    * - 8
      - Start-up and operating benches read a wrong final value.
      - serious
      - Final values from the settled state, with end-drift, range and
        injector guards in every bench.
      - pytest cases for settle_time (flat zero trace, 3 % tail of 40 ms,
-       1 ms exponential, overshoot). The planted fault of 10 pF on vw is not
-       written yet.
+       1 ms exponential, overshoot), and the planted fault
+       tests/faults/startup_cap_vw.patch (10 pF of MIM on vw), which must
+       fail startup_time in the sign-off run.
    * - 9
      - AC benches linearise around an unchecked operating point.
      - moderate
      - AC decks check their operating point against the settled transient.
-     - ripple and stability benches. The runs with the injector removed are
-       not written yet.
+     - ripple and stability benches, both through the shared settle block.
+       The runs with the injector removed are not written yet.
    * - 10
      - The leakage seed fires too late at 0 C.
      - moderate
@@ -103,8 +111,10 @@ list.
      - The trim search and the settled power-ups need too much CPU time.
      - moderate
      - One power-up per corner and temperature, then operating points.
-     - The whole sign-off run took about 90 s on 8 cores, recorded in the
-       README. The trim bench at slow_cold alone is not timed.
+     - The trim bench at slow_cold took 35 s of CPU (signoff sim, one
+       thread). The stability bench at tt took 271 s, most of it in its
+       power-up at reltol 1e-4. The whole sign-off run is timed in the
+       README.
    * - 12
      - A model that computes V_X from fitted parameters misses by more than
        3 %.
@@ -121,11 +131,11 @@ list.
    * - S2
      - Trimming M9's width scales I_REF but hardly changes its TC.
      - serious
-     - Confirmed in a design sweep at tt with M8 at 40 um and an ideal vq:
-       changing M9 from 20 to 80 um moved I_REF by 64 %. The trim still
-       reaches 76 ppm/C at tt and 44 ppm/C at fast_hot, but slow_cold ends
-       on code 31 at 661 ppm/C. Still open, on the pending list.
-     - trim bench, codes 0, 16 and 31 at each corner.
+     - With M9 carrying half of the 4T current, the trim now spans 814 to
+       17 to 384 ppm/C over codes 0, 16 and 31 at tt, and each corner trims
+       on code 16 or 17.
+     - trim bench at every corner: 14.7, 52.2 and 23.8 ppm/C after trim at
+       tt, slow_cold and fast_hot.
    * - S3
      - Start-up time taken at the kick's overshoot instead of at settling.
      - serious
@@ -134,6 +144,59 @@ list.
    * - S4
      - Corner rows are judged at code 16, not at each corner's chosen code.
      - moderate
-     - Not fixed. A deck cannot see which corner it runs at, so the
-       per-corner code waits for the trim to close the corners.
-     - Not covered yet.
+     - Fixed as C4.
+     - startup, line, ripple and stability benches print the code they ran
+       at (16 at tt, 17 at slow_cold and fast_hot).
+   * - C1
+     - At slow_cold 0 C vw was charged by 0.38 pA through 197 fF, tau_vw was
+       22.9 ms and start-up 131 ms.
+     - serious
+     - 4T resized so that M9 and the trim carry half of its current (design
+       note on the time constants of vw and vy). tau_vw fell to 2.2 ms. The
+       common mode of vy and vw, vq's slow follower and the injectors still
+       leave 9.8 ms; eleven injector and five rail attempts are recorded
+       there.
+     - startup bench at every corner, 0 and 70 C. Not met at slow_cold 0 C;
+       on the pending list.
+   * - C2
+     - The best codes spanned 5 to beyond 31 (slow_cold 661 ppm/C on
+       code 31), and a first resize put them at 3 and 31 with iref_spread
+       failing.
+     - serious
+     - M8 as narrow units whose corner shift of V_T matches the leakers'
+       (design note on trim centring).
+     - trim bench at every corner: codes 16, 17 and 17, I_REF at 27 C of
+       5.02, 4.41 and 5.82 nA.
+   * - C3
+     - Supply ripple reached vq through the gates of the off trim switches,
+       driven to vdd, and then vy and vw: 30.5 %/V at slow_cold.
+     - moderate
+     - The code inverters run from vq (design note on the supply ripple
+       path).
+     - ripple bench at every corner, printing the ripple on each inner node
+       at the peak: 12.8, 17.7 and 11.3 %/V.
+   * - C4
+     - Rows after trim were judged at code 16 instead of each corner's code.
+     - moderate
+     - The startup, line, ripple and stability benches run the two-point
+       trim search first and then their deck at the picked code (design
+       note on corner codes).
+     - pytest cases of hutir/coded.py, and every run of those benches.
+   * - C5
+     - A block could stop working at the crossings of the specified ranges
+       (ss 0 C 1.98 V, ff 70 C 1.62 V, tt 0 C 1.62 V).
+     - moderate
+     - Recorded in the crossing record; cases that fail are listed on the
+       pending list.
+     - make crossings (operating, vref_leak and startup benches), outside
+       CI.
+   * - C6
+     - The kit's deep n-well diodes stall ngspice, so their leakage and
+       capacitance on vw are in no simulation.
+     - moderate
+     - Not fixed. The series resistance of the kit's model, a few pOhm after
+       division by the area, defeats the solver (design note on deep n-well
+       diodes). A DC check of their leakage stands in.
+     - vref_leak bench. The capacitance, which a private copy without the
+       series resistance showed to slow start-up to 36 ms at slow_cold 0 C,
+       is not covered; on the pending list.

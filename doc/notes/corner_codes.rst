@@ -20,38 +20,42 @@ stay at code 16, as their rows state.
 Results
 -------
 
-The runs below are ``signoff sim`` of each bench on the schematic. The
-picked codes are those of the trim bench (25, 31 and 5).
+The runs below are ``signoff sim`` of each bench after the 4T was resized
+(design note on the time constants of vw and vy) and the trim inverters
+moved to vq, with the drawn SCM and mirror extracted and the other blocks
+schematic.
 
 ===============================  ============  ============  ============
 Figure                           tt            slow_cold     fast_hot
 ===============================  ============  ============  ============
-code                             25            31            5
-t99 at 0 C (ms)                  26.7          100.8         30.3
-t99 at 70 C (ms)                 1.09          1.68          0.80
-line sensitivity (%/V)           1.04          1.08          1.11
-supply ripple (%/V)              19.5          16.4          12.0
-least phase margin (deg)         94.1          98.8          85.1
+code                             16            17            17
+t99 at 0 C (ms)                  3.07          9.84          2.53
+t99 at 70 C (ms)                 0.49          0.98          0.31
+line sensitivity (%/V)           1.25          1.25          1.24
+supply ripple (%/V)              12.8          17.7          11.3
+least phase margin (deg)         97.7          101.2         87.3
 ===============================  ============  ============  ============
 
-At code 16 the same benches gave 46, 131 and 14 ms at 0 C, and 25.6, 30.5
-and 12.6 %/V of ripple. The start-up at fast_hot and 0 C is slower at
-code 5 than at code 16, because fewer trim units charge vw.
+Before the resize the codes were 25, 31 and 5, and start-up at 0 C took
+26.7, 100.8 and 30.3 ms at them, against 46, 131 and 14 ms at code 16.
 
 CPU time
 --------
 
 Each run carries two trim searches, each a 400 ms power-up and 32
-operating points. The table below gives the CPU time of one run at
-slow_cold, one ngspice thread, measured around the command.
+operating points. The table below gives the CPU time of one run, one
+ngspice thread, measured around ``signoff sim`` with the settle block at
+reltol 1e-4.
 
-=========  ==============  ==================
-Bench      runs a corner   CPU time a run (s)
-=========  ==============  ==================
-startup    2 (0, 70 C)     19.2
-line       1               20.4
-ripple     1               19.5
-stability  1               19.7
-=========  ==============  ==================
+=========  ==============  ====================================
+Bench      runs a corner   CPU time a run, tt / slow_cold (s)
+=========  ==============  ====================================
+startup    2 (0, 70 C)     68 / 71, half of each pair's total
+line       1               50 / 45
+ripple     1               34 / 45
+stability  1               271 / 209
+=========  ==============  ====================================
 
-The two searches take about 14 s of each run (7.2 and 7.4 s at 0 and 70 C).
+The stability bench's power-up takes about four minutes of it at tt, in
+the deck that carries the probed copy of the top level, while the other
+decks power up in about 10 s at the same reltol.

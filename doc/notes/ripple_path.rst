@@ -81,7 +81,8 @@ Fix
 ---
 
 Both parts of the path lie in hutir_trim and hutir_mirror. The two changes
-below were simulated on copies of the netlists and are not yet in them.
+below were simulated on copies of the netlists. The first is now in
+hutir_trim, and the second was not needed.
 
 1. The code inverters of hutir_trim take their pfet source and n-well from
    vq instead of vdd. An off switch then has its gate at vq, the same
@@ -105,9 +106,9 @@ start-up.
 Status
 ------
 
-With each corner at its own trimmed code (codes 25, 31 and 5), the ripple
-bench gives 19.5 %/V at tt, 16.4 %/V at slow_cold and 12.0 %/V at fast_hot,
-so the row is met on the schematic. The margin at slow_cold comes from
-code 31, which leaves no bit off, and it will shrink when the trim range is
-re-centred. The ripple bench prints the share of the ripple on vp, vg, vx,
-vy, vw, vq and vb at its peak on every run, which keeps the path visible.
+With the code inverters on vq and the resized 4T, the ripple bench gives
+12.8 %/V at tt, 17.7 %/V at slow_cold and 11.3 %/V at fast_hot, at codes
+16, 17 and 17, with vq carrying 2.3 to 12 mV per volt of ripple at the peak
+(signoff sim of the ripple bench, drawn SCM and mirror extracted, the rest
+schematic). The bench prints the share of the ripple on vp, vg, vx, vy, vw,
+vq and vb at its peak on every run, which keeps the path visible.

@@ -73,8 +73,8 @@ The trim bench at slow_cold stops with "confirming transient ends at
 sets reltol = 1e-3, which lets ngspice accept vw within about 0.7 mV of the
 solution, and this 4T moves I_OUT by about 1 % per 0.5 mV of vw. The same deck
 with reltol = 1e-4 confirms the operating point within 0.03 % and gives the
-row above. The trim search code is outside this block, so the fix is left to
-it.
+row above. The shared settle block now runs every bench at reltol = 1e-4,
+and the trim bench at slow_cold gives code 17, 52 ppm/C and 4.41 nA.
 
 M7's source junction
 --------------------

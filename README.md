@@ -15,15 +15,15 @@ CMOS-Only Current Reference in 0.11-um Bulk and 22-nm FD-SOI", IEEE Journal
 of Solid-State Circuits, 2024, Section II.
 
 ```
-  vdd ──┬──────────────────────┬───────────────────────┬──────────────────
-        │                      │                       │
-  ┌─────┴──────┐        ┌──────┴─────────┐      ┌──────┴───────┐
-  │ hutir_rail │        │  hutir_mirror  │      │ hutir_output │
-  │ pfet copy, ├─vq─┐   │ M4 (1)  M3 (3) ├─vp───┤ pfet copy    ├──► iout
-  │ stack, lvt │    │   │ M5 buffer      │      └──────────────┘
-  │ follower   │    │   └──┬───┬──────┬──┘
-  └─────┬──────┘    │      │   │      │vg
-        vb          │      │   │vy    │
+  vdd ──┬──────────────────────┬───────────────────────────────────────────
+        │                      │
+  ┌─────┴──────┐        ┌──────┴──────────────┐
+  │ hutir_rail │        │    hutir_mirror     │
+  │ pfet copy, ├─vq─┐   │ M4 (1)  M3 (3)      │
+  │ stack, lvt │    │   │ M10 output copy (1) ├──► iout
+  │ follower   │    │   │ M5 buffer           │
+  └─────┬──────┘    │   └──┬───┬──────┬───────┘
+        vb          │      │   │vy    │vg
   ┌─────┴──────┐  ┌─┴──────┴───┴─┐    │    ┌───────────┐
   │ hutir_     │  │  hutir_vref  │    │    │ hutir_scm │
   │ startup    ├vw┤ M6 M7 M8 M9  ├────┴────┤ M2 top    │
@@ -35,37 +35,44 @@ of Solid-State Circuits, 2024, Section II.
   vss ────────────────────────────────────────────────────────────────────
 ```
 
+The SCM and the mirror are drawn as matched leaf cells (doc/layout.rst).
+The output copy M10 sits in the mirror's column beside M4.
+
 ## Results
 
-The figures below come from one `signoff run signoff/hutir.toml` on the
-schematic netlists (no layout exists yet), at the typical corner tt (1.8 V,
-27 C), slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), with the
-worst corner named. Rows marked open stand on the pending list
+The figures below come from `signoff sim signoff/hutir.toml BENCH --corner
+C`, one bench at one corner, on this revision. hutir_scm and hutir_mirror
+are simulated from the extraction of their layout, the 4T reference, trim,
+rail and start-up from their schematics. The corners are tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst
+corner is named. Rows marked open stand on the pending list
 `signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.12 nA | tt | met |
-| I_OUT at each corner, code 16 | 2.5 to 10 nA | 4.27 nA | slow_cold | met |
-| TC after trim, 0 to 70 C | at most 300 ppm/C | 661 ppm/C (code 31) | slow_cold | open |
-| I_REF at 27 C after trim | 3.75 to 6.25 nA | 5.52 nA | tt | met |
-| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 1.85 %/V | slow_cold | met |
-| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 30.5 %/V | slow_cold | open |
-| Mismatch sigma/mu, 50 samples | at most 4 % | 3.3 % | tt | met |
-| Start-up to 99 %, 0 and 70 C | at most 5 ms | 131 ms | slow_cold, 0 C | open |
-| Supply power | at most 130 nW | 55.5 nW | tt | met |
-| Least loop phase margin | at least 45 deg | 84 deg | fast_hot | met |
+| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.02 nA | tt | met |
+| I_OUT at each corner, code 16 | 2.5 to 10 nA | 4.33 nA | slow_cold | met |
+| TC after trim, 0 to 70 C | at most 300 ppm/C | 52.2 ppm/C (code 17) | slow_cold | met |
+| I_REF at 27 C after trim | 3.75 to 6.25 nA | 5.82 nA | fast_hot | met |
+| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 1.25 %/V | tt | met |
+| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 17.7 %/V | slow_cold | met |
+| Mismatch sigma/mu, 50 samples | at most 4 % | 3.41 % | tt | met |
+| Start-up to 99 %, 0 and 70 C | at most 5 ms | 9.84 ms | slow_cold, 0 C | open |
+| Supply power | at most 130 nW | 54.6 nW | tt | met |
+| Least loop phase margin | at least 45 deg | 87.3 deg | fast_hot | met |
 | Model against transistors | at most 3 % | not built | | open |
-| TC after trim at typical (stretch) | at most 150 ppm/C | 76 ppm/C (code 25) | tt | met |
-| Start-up at typical (stretch) | at most 1 ms | 3.5 ms | tt | missed |
+| TC after trim at typical (stretch) | at most 150 ppm/C | 14.7 ppm/C (code 16) | tt | met |
+| Start-up at typical (stretch) | at most 1 ms | 2.03 ms | tt | missed |
 
-The trim search picked code 25 at tt, 31 at slow_cold and 5 at fast_hot.
-Start-up takes 46 ms at tt and 0 C and 14 ms at fast_hot and 0 C, against
-1.2 ms and 0.7 ms at 70 C. The reported benches at tt (`make sim`,
-schematic) give an output current noise of 0.78 pA/sqrt(Hz) at 10 Hz and
-0.50 pA/sqrt(Hz) at 1 kHz, an estimate from .noise, and a peak I_OUT
-excursion of 24 % with 5.2 ms of recovery for a code step from 16 to 15 and
-back. The whole sign-off run takes about 90 s on 8 cores.
+The trim search picked code 16 at tt and 17 at slow_cold and fast_hot, and
+the startup, line, ripple and stability benches ran at those codes.
+Start-up takes 3.07 ms at tt and 2.53 ms at fast_hot at 0 C, and 0.31 to
+0.98 ms at 70 C. The reported benches at tt give an output current noise of
+0.45 pA/sqrt(Hz) at 10 Hz and 0.34 pA/sqrt(Hz) at 1 kHz, an estimate from
+.noise, and a peak I_OUT excursion of 33 % with 0.7 ms of recovery for a code
+step from 16 to 15 and back (60 % and 15.7 ms at slow_cold). The drawn cells
+each pass DRC, LVS and their own row in `signoff run signoff/hutir_scm.toml`
+and `signoff run signoff/hutir_mirror.toml`.
 
 ## Ports
 
@@ -86,15 +93,20 @@ make test    # unit tests of the measurement code and the ACM equations
 ```
 
 Both first install the Python packages of `requirements.txt` with pip.
-`make sim` then runs each bench at the typical corner through `signoff sim`
-and prints the rows, and `make test` runs the pytest cases. `make signoff`
-runs the whole sign-off of every configuration, as CI does.
+`make sim` then draws the layout of the SCM and the mirror (`make layout`,
+GDS in build/gds), runs each bench at the typical corner through `signoff
+sim` and prints the rows, and `make test` runs the pytest cases. `make
+signoff` runs the whole sign-off of every configuration, as CI does, and
+`make crossings` runs the shortest benches at the crossings of the specified
+ranges, outside CI (doc/crossings.rst).
 
 ## Required tools
 
 - ngspice 45 with the SKY130 kit under `$PDK_ROOT` (sky130A,
   `libs.tech/combined` models).
-- Python 3.11 with numpy, scipy, matplotlib and pytest.
+- Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module
+  (`$PYTHON_EXE` is used for the layout script where it is set).
+- Magic, netgen and KLayout, which signoff runs for DRC, LVS and extraction.
 - `signoff`, the project's sign-off command. `signoff run
   signoff/hutir.toml` runs every bench at the typical, slow and fast corners
   and judges each row of the specification. Only a last line of
@@ -107,8 +119,9 @@ runs the whole sign-off of every configuration, as CI does.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level hutir.spice |
-| benches/ | ngspice testbenches, one a row group |
+| layout/ | klayout.db script of the drawn SCM and mirror |
+| benches/ | ngspice testbenches, one a row group, and the shared settle block |
 | hutir/ | measurement code, bench post-processing, trim search, ACM sizing |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, drawn core, crossing record, design notes and layout pictures |
