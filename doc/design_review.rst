@@ -92,8 +92,10 @@ list.
        injector guards in every bench.
      - pytest cases for settle_time (flat zero trace, 3 % tail of 40 ms,
        1 ms exponential, overshoot), and the planted fault
-       tests/faults/startup_cap_vw.patch (10 pF of MIM on vw), which must
-       fail startup_time in the sign-off run.
+       tests/faults/startup_cap_vw.patch (10 pF of MIM on vw) on
+       startup_time. signoff cannot judge that catch while the row fails at
+       slow_cold without the fault, so the fault stands on the pending
+       list.
    * - 9
      - AC benches linearise around an unchecked operating point.
      - moderate

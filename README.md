@@ -72,7 +72,8 @@ Start-up takes 3.07 ms at tt and 2.53 ms at fast_hot at 0 C, and 0.31 to
 .noise, and a peak I_OUT excursion of 33 % with 0.7 ms of recovery for a code
 step from 16 to 15 and back (60 % and 15.7 ms at slow_cold). The drawn cells
 each pass DRC, LVS and their own row in `signoff run signoff/hutir_scm.toml`
-and `signoff run signoff/hutir_mirror.toml`.
+and `signoff run signoff/hutir_mirror.toml`. The whole of `.ci/run` took
+8.2 minutes on 8 cores (36 CPU-minutes) in a fresh clone.
 
 ## Ports
 
