@@ -16,13 +16,9 @@
 * -----------------------------------------------------------------------------
 * Settings
 * -----------------------------------------------------------------------------
-* powered = 0 ramps the supply from 0 V, 1 holds it at vdd from t = 0. The ns_
-* values are overwritten with the power-up's end, the core_ values with the
-* settled operating point of the whole reference.
+* The core_ values are overwritten with the settled operating point of the
+* whole reference.
 
-.param powered = 0
-.param ns_vp = 0  ns_vg = 0  ns_vx = 0  ns_vy = 0  ns_vw = 0
-.param ns_vq = 0  ns_vb = 0  ns_seed = 0  ns_load = 0
 .param core_vy = 0  core_vp = 0  core_vg = 0  core_vx = 0  core_load = 0
 .param step = 0
 .param core_supply = {vdd}
@@ -31,7 +27,7 @@
 * Whole reference, code 16, next stage
 * -----------------------------------------------------------------------------
 
-vdd   vdd  0  pwl(0 {powered*vdd} 10u {vdd})
+vdd   vdd  0  pwl(0 {powered*vdd} {tramp} {vdd})
 xdut  vdd  0  iout tc4 tc3 tc2 tc1 tc0 hutir
 
 rtc4  tc4  vdd  10k
@@ -43,10 +39,6 @@ rtc0  tc0  0    10k
 vmeas  iout  load  0
 xload  load  load  0  0  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cload  load  0     100f
-
-.nodeset v(xdut.vp)={ns_vp} v(xdut.vg)={ns_vg} v(xdut.vx)={ns_vx} v(xdut.vy)={ns_vy}
-.nodeset v(xdut.vw)={ns_vw} v(xdut.vq)={ns_vq} v(xdut.vb)={ns_vb}
-.nodeset v(xdut.xstart.seed)={ns_seed} v(load)={ns_load}
 
 * -----------------------------------------------------------------------------
 * Core loop alone: mirror, buffer and SCM with vy held at its settled value
@@ -66,46 +58,12 @@ xcload core_load core_load 0  0  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58
 .nodeset v(core_vp)={core_vp} v(core_vg)={core_vg} v(core_vgm)={core_vg}
 .nodeset v(core_vx)={core_vx} v(core_vxm)={core_vx} v(core_load)={core_load}
 
+.include benches/settle.inc
+
 .control
-set filetype = binary
-option reltol = 1e-3 method = gear
+* Settled whole reference, again as the current plot, with every node saved
 delete all
-save i(vmeas) v(xdut.vp) v(xdut.vg) v(xdut.vx) v(xdut.vy) v(xdut.vw) v(xdut.vq)
-+ v(xdut.vb) v(xdut.xstart.seed) v(load)
-
-* Power-up from every node at 0 V
-tran 20u 20m uic
-* The else branch is also taken when the time vector is missing
-if time[length(time) - 1] ge 19.99m
-else
-  echo "core_cells: power-up stopped early"
-  quit 1
-end
-
-* Settled whole reference
-let last = length(time) - 1
-let value = v(xdut.vp)[last]
-alterparam ns_vp = $&value
-let value = v(xdut.vg)[last]
-alterparam ns_vg = $&value
-let value = v(xdut.vx)[last]
-alterparam ns_vx = $&value
-let value = v(xdut.vy)[last]
-alterparam ns_vy = $&value
-let value = v(xdut.vw)[last]
-alterparam ns_vw = $&value
-let value = v(xdut.vq)[last]
-alterparam ns_vq = $&value
-let value = v(xdut.vb)[last]
-alterparam ns_vb = $&value
-let value = v(xdut.xstart.seed)[last]
-alterparam ns_seed = $&value
-let value = v(load)[last]
-alterparam ns_load = $&value
-alterparam powered = 1
-reset
-* The ratios and the 1 mV steps need a tighter tolerance than the power-up
-option reltol = 1e-4
+save all
 op
 * Each analysis makes a new plot, so values that later plots need are kept
 * in variables

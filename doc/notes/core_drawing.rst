@@ -31,8 +31,10 @@ Fix
 Every strap is 0.6 um high, whatever the strip width. The dummies are in
 both schematics (drain and source on the rail, gate on vg or vp), so LVS
 matches with them and the simulations carry their gate capacitance. The
-bench holds the supply at vdd for the operating points, keeps values in
-variables, and runs the power-up at a tolerance of 1e-3 and only the
-operating points at 1e-4. Lowering gmin and abstol from 1e-15 to 1e-17
+bench holds the supply at vdd for the operating points and keeps values in
+variables. The power-up first ran at a tolerance of 1e-3 and only the
+operating points at 1e-4; the bench now settles through the shared settle
+block at 1e-4, which took 18 to 20 s of CPU a corner (signoff sim of the
+core bench, extracted SCM). Lowering gmin and abstol from 1e-15 to 1e-17
 moved I_REF by 0.3 %, S_IREF by 0.2 % and the ratio line figure by 0.1 %
 at slow_cold (core bench, extracted mirror).
