@@ -157,7 +157,8 @@ list.
        note on the time constants of vw and vy). tau_vw fell to 2.2 ms. The
        common mode of vy and vw, vq's slow follower and the injectors still
        leave 9.8 ms; eleven injector and five rail attempts are recorded
-       there.
+       there, and a bound with an ideal vq still gives 13 ms, since that
+       common mode settles with tau near 2.8 ms.
      - startup bench at every corner, 0 and 70 C. Not met at slow_cold 0 C;
        on the pending list.
    * - C2

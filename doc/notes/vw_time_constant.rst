@@ -190,3 +190,60 @@ vq both ways without a temperature slope of its own, a larger share of a
 change of vy reaching M6's gate, or injectors that place vy and vw within a
 few millivolts. The deep n-well's junctions, which are not simulated (the
 note on deep n-well diodes), make it slower still.
+
+Bound with an ideal rail
+------------------------
+
+A later round asked whether any change of the rail or of the injectors alone
+can close the gap. Each case below is a private power-up deck (not in the
+repository) with the circuit of this revision at slow_cold, 0 C and code 16,
+a 100 ms window and the rest as in the startup bench (schematic). The
+reference case of the same deck gives 9.8 ms, and its AC run gives 16.5 %/V
+of supply ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Start-up, slow_cold 0 C
+     - Note
+   * - drains of M9 and of the trim units shared in pairs (ad halved)
+     - 11.1 ms
+     - vw no longer lifted early; vq's slow rise then lifts I_OUT by 14 %
+   * - M7 at L = 0.35 um
+     - 9.6 ms
+     - I_OUT moves to 4.66 nA, untrimmed
+   * - M7 with no junction area, as a bound
+     - 10.0 ms
+     -
+   * - vq's MIM moved to vb
+     - 9.3 ms
+     - ripple 38.5 %/V
+   * - vq's MIM halved
+     - 15.6 ms
+     - vq overshoots by 15 mV; ripple 17.1 %/V
+   * - vq an ideal source at its settled value
+     - 13.1 ms
+     - I_OUT comes up 80 % low and rises with tau = 2.7 to 3.0 ms
+   * - the same, vw follower of one, four or no devices
+     - 16.8, 13.0, 13.0 ms
+     -
+   * - ideal vq, drains of M6, M7, M9 and the trim units halved
+     - 12.1 ms
+     - tau = 2.2 to 2.6 ms
+
+Analysis. With vq held ideal, the last per cent of I_OUT settles with the
+common mode of vy and vw, whose time constant at slow_cold 0 C is 2.7 to
+3.0 ms (fitted to I_OUT from 3 to 10 ms). I_OUT moves by about 1.5 % per mV
+of vy there (the traces at 10 ms). To be within 1 % at 5 ms, the error when
+the injectors let go must then stay under about 6 %, that is vy within some
+4 mV of a final value that itself moves by tens of millivolts over the
+corners. The injectors let go at about 0.2 ms with errors of +85 % to -80 %
+in these runs. Halving every drain junction of the 4T shortens the time
+constant by only a fifth, because M7's gate and body and M8 load the same
+nodes, and every leaker added for current brings its own capacitance (the
+cause above). A rail alone therefore cannot close the row: an ideal one
+leaves 13 ms. Meeting 5 ms at slow_cold 0 C needs the common mode's time
+constant below about 1.3 ms, which the zero-VGS leakers of this kit do not
+give at this current, or injectors that land within a few millivolts at
+every corner. The row stays unmet at 9.8 ms.
