@@ -68,8 +68,7 @@ def coded(bench):
     result = trimmed_code(folder, header, netlist, TRIM_SUPPLY)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     run_ngspice(folder, coded_deck(deck, header, netlist, result.code))
-    lines = [f"note: code {other} rejected, {reason}" for other, reason in result.rejected.items()]
-    return lines + REPORTS[bench](folder) + [f"code = {result.code}"]
+    return result.notes() + REPORTS[bench](folder) + [f"code = {result.code}"]
 
 
 def main():

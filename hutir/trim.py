@@ -54,6 +54,10 @@ class Trim(NamedTuple):
     hot:      np.ndarray
     rejected: dict
 
+    def notes(self):
+        """Printed note lines, one for each code that the search rejected."""
+        return [f"note: code {other} rejected, {reason}" for other, reason in self.rejected.items()]
+
 
 # ---------------------------------------------------------------------------
 # Decks
@@ -277,7 +281,7 @@ def trim():
         raise TrimError(f"trimmed code {code} leaves {LOWEST:g} to {HIGHEST:g} A at "
                         f"{', '.join(outside)}")
 
-    lines = [f"note: code {other} rejected, {reason}" for other, reason in result.rejected.items()]
+    lines = result.notes()
     lines += [f"code = {code}",
               f"tc_ppm = {box_tc_ppm(temperatures, currents):.5g}",
               f"iref_27c_na = {current_27c * 1e9:.6g}"]
