@@ -17,12 +17,12 @@
 
 .subckt hutir_probe vdd vss iout tc4 tc3 tc2 tc1 tc0
 
-xrail  vdd vp_r vb vq vss                   hutir_rail
+xrail  vdd vp_r vb vq vw vss                hutir_rail
 xvref  vq_r vx vy vw vss                    hutir_vref
 xtrim  vq_r vw tc4 tc3 tc2 tc1 tc0 vss      hutir_trim
 xscm   vg_r vx vss                          hutir_scm
 xmir   vdd vp vg vy_r vx iout vss           hutir_mirror
-xstart vdd vp vb vw vy vg vss               hutir_startup
+xstart vdd vp vw vy vg vss                  hutir_startup
 
 cwp vp  vss 20f
 cwg vg  vss 20f

@@ -20,7 +20,7 @@ INJECTOR_LIMIT = 1e-12
 OUTPUT = "i(vmeas)"
 
 # Devices of hutir_startup that push current into the loop until it runs
-INJECTORS = ("xmi", "xmw", "xmp")
+INJECTORS = ("xmw", "xmp")
 
 
 class SettleError(RuntimeError):

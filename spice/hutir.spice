@@ -4,12 +4,12 @@
 
 .subckt hutir vdd vss iout tc4 tc3 tc2 tc1 tc0
 
-xrail  vdd vp vb vq vss                     hutir_rail
+xrail  vdd vp vb vq vw vss                  hutir_rail
 xvref  vq vx vy vw vss                      hutir_vref
 xtrim  vq vw tc4 tc3 tc2 tc1 tc0 vss        hutir_trim
 xscm   vg vx vss                            hutir_scm
 xmir   vdd vp vg vy vx iout vss             hutir_mirror
-xstart vdd vp vb vw vy vg vss               hutir_startup
+xstart vdd vp vw vy vg vss                  hutir_startup
 
 * Wire loads of the routes between blocks, estimated until the top level is
 * drawn. The drawn cells' extractions carry only the wiring inside them.

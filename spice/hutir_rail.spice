@@ -1,26 +1,36 @@
 * -----------------------------------------------------------------------------
-* hutir_rail.spice: quiet rail vq for the leakers and deep n-well
+* hutir_rail.spice: rail vq for the leakers and deep n-well, led by vw
 * -----------------------------------------------------------------------------
-* A copy of I_REF biases a diode stack, and an nfet follower from vdd drives
-* vq from that stack, so vq tracks the stack rather than vdd. The follower
-* sources whatever the leakers draw, from pA at ss 0 C to tens of nA at
-* ff 70 C.
+* vq follows vw at a fixed offset, so the leakers' drain junctions, M7's
+* drain and the deep n-well, which tie vw and vy to vq, are not charged while
+* the 4T settles. A pfet follower lifts vw to vb on a copy of I_REF, and an
+* nfet follower from vdd drops vb to vq, sourcing the leakers' current on top
+* of a sink that copies I_REF again. The two V_GS nearly cancel, leaving
+* vq - vw of 0.19 to 0.24 V with the slope of the earlier diode-stack rail
+* (private operating points at tt, slow_cold and fast_hot, 0 and 70 C,
+* schematic; design note on the rail led by vw).
 
-.subckt hutir_rail vdd vp vb vq vss
+.subckt hutir_rail vdd vp vb vq vw vss
 
-* Copy of M4 into the stack
+* Copy of M4, biases the pfet follower
 xMR_a vb   vp mr_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xMR_b mr_1 vp vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Diode stack, long L puts vb near 1.2 V at 5 nA
-xMD1 vb  vb  ds1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xMD2 ds1 ds1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet follower from vw, in its own n-well on vb; its gate is the only load
+* that the rail puts on vw. W/L = 4 against the nfet follower's 20 sets the
+* offset and its slope, and keeps vb below 1.45 V at 1.62 V.
+xMLS kd vw vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Follower, wide for a small V_GS, so vq sits near 0.9 V from 0 to 70 C
-xMF vdd vb vq vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The follower's current, mirrored 1:1 into the sink on vq. A change of
+* I_REF then moves both V_GS the same way.
+xMKD kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xMK  vq kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Decoupling of vq, 2.9 pF, which takes the ripple figure at tt from 108
-* to 25 %/V (ripple bench, schematic)
+* nfet follower into vq. L = 2 um holds the supply's reach into vq through
+* the drain, which the nanoamperes of the sink would otherwise pass to vw.
+xMF vdd vb vq vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Decoupling of vq, 2.9 pF, the vq loop's dominant pole
 xCQ_a vq vss sky130_fd_pr__cap_mim_m3_1 w=26 l=28
 xCQ_b vq vss sky130_fd_pr__cap_mim_m3_1 w=26 l=28
 

@@ -2,13 +2,13 @@
 * hutir_startup.spice: leakage-seeded start-up injectors
 * -----------------------------------------------------------------------------
 * Two injectors, each held on by a leaking seed and released by its own
-* sense device. The 4T injector lifts the rail's bias vb, so vq comes up,
-* and lifts vw, so vy follows through M8, until vy is up. The SCM injector
+* sense device. The 4T injector lifts vw, so vy follows through M8 and vq
+* through the rail, until vy is up. The SCM injector
 * pulls vp, so M3 charges the SCM gate vg, until vg is up. Releasing the vp
 * pull on vg, not on vy, avoids a state in which the pull holds vx high and
 * M6 holds vy low.
 
-.subckt hutir_startup vdd vp vb vw vy vg vss
+.subckt hutir_startup vdd vp vw vy vg vss
 
 * 4T seed, 8 pA of leakage at tt 27 C, held up by its MIM during the ramp
 xMS seed vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -17,12 +17,11 @@ xCS vdd seed sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 4T sense on vy, long L for a threshold near 0.4 V and a small gate load
 xMN seed vy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* 4T injectors, followers into the rail bias and into vw
-* The vw follower is two L = 20 um devices in series, weaker than one. The
-* rail comes up after vw and lifts it by about 0.7 of the step of vq through
-* the leakers' drain junctions, and a stronger follower leaves vw high for
-* milliseconds at 0 C, since vw falls back only through M8.
-xMI  vdd seed vb  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 4T injector, a follower into vw, two L = 20 um devices in series. The rail
+* follows vw, so it needs no injector of its own: an earlier follower into
+* the rail's bias lifted vq above its final value and vw with it, and
+* dropping it took the start-up at ss, 0 C, 1.98 V from 4.3 to 2.6 ms
+* (private power-ups, schematic).
 xMW1 vdd seed mw1 vss sky130_fd_pr__nfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xMW  mw1 seed vw  vss sky130_fd_pr__nfet_01v8 w=0.5  l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
