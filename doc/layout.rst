@@ -24,8 +24,9 @@ hutir_scm               M2 (11 units), M1 (8 units), 2 dummies, nfet    33.1 x 3
                         W = 1.2 um, L = 20 um, p+ ring on vss
 hutir_mirror            M3 (3 units), M4, M10, 2 dummies, pfet          27.7 x 67.4 um    1864 um2
                         W = 4 um, L = 20 um, two in series a unit,
-                        n+ ring on vdd; M5 nfet W = 4 um, L = 4 um in
-                        its own p+ ring; two MIMs 22 x 22 um
+                        n+ ring on vdd; M5 nfet W = 4 um, L = 4 um and
+                        its cascode M5c, W = 4 um, L = 1 um, in one p+
+                        ring; two MIMs 22 x 22 um
 ======================  ==============================================  ================  ==========
 
 The output copy M10 moved from its own block into hutir_mirror, so that it
@@ -45,11 +46,15 @@ half, which sit at mirrored places in the column of ten. The pairs of places
 are M3, M10, M3, M4 and M3 from the outside in, so M3, M4 and M10 share the
 centroid of the column.
 
-M5 sits below the mirror's n-well, with its drain track under the mirror's
-vp track. Its gate is contacted below the device only and its drain has a
-single contact at the far end, which keeps the wiring from vy to vp at
-0.07 fF (design note "Buffer gate coupling in the drawn mirror"). The MIMs
-lie over the column, bottom plate on vdd on met3 and top plate on vp on met4.
+M5 and its cascode M5c sit below the mirror's n-well in one p+ ring. The
+drain track of M5c continues the mirror's vp track, and vg crosses under it
+on met1 to the gate of M5c. M5 is placed 4 um further from M5c than its
+tracks need, with its gate track on the far side. Its gate is contacted
+below the device only and its drain has a single contact at the far end,
+as in the design note "Buffer gate coupling in the drawn mirror". Magic's
+extraction in the sign-off of hutir_mirror holds 0.016 fF from vy to vp and
+0.008 fF from vy to vg. The MIMs lie over the column, bottom plate on vdd
+on met3 and top plate on vp on met4.
 
 3. Ports
 --------

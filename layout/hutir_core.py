@@ -220,17 +220,36 @@ def hutir_mirror(layout):
     ring(cell, *inner, NSDM)
     box(cell, NWELL, inner[0] - RING - 0.18, inner[1] - RING - 0.18, inner[2] + RING + 0.18, inner[3] + RING + 0.18)
 
-    # M5 below the well, its drain track under the mirror's vp track. The gate's
-    # track lies on the far side, its contacts below the device only, and the
-    # drain has one contact at the far end, because 0.9 fF of wiring from vy to
-    # vp raised the ripple figure from 25.2 to 30.4 %/V (ripple bench, tt,
-    # extracted mirror).
+    # M5 and its cascode M5c below the well, in one p+ ring. M5c's drain track
+    # continues the mirror's vp track, and vg crosses under it on met1. M5's
+    # gate track lies on the far side, its contacts below the device only, and
+    # the drain has one contact at the far end, because 0.9 fF of wiring from
+    # vy to vp raised the ripple figure from 25.2 to 30.4 %/V (ripple bench,
+    # tt, extracted mirror). M5 stands 4 um further off M5c than its tracks
+    # need, which takes vy to vg from 0.04 to 0.008 fF (extracted mirror).
     vp_x = tracks["vp"][0]
     m5_y = inner[1] - RING - 0.18 - 1.0 - RING - GAP - END - 4.0
-    m5_tracks, m5_inner = column(cell, [("vp", "vx")], 4.0, 4.0, 4.5, "vy", "vss", NSDM, vp_x + 0.9, m5_y,
+    m5c_tracks, m5c_inner = column(cell, [("vp", "m5d")], 4.0, 1.0, 4.5, "vg", "vss", NSDM, vp_x + 1.4, m5_y)
+    m5d_x = m5c_tracks["m5d"][0]
+    m5_tracks, m5_inner = column(cell, [("m5d", "vx")], 4.0, 4.0, 4.5, "vy", "vss", NSDM, m5d_x + 4.9, m5_y,
                                  top_row=False, contact=0.6, gate_right=True)
+    m5_inner = (m5c_inner[0],) + m5_inner[1:]
     ring(cell, *m5_inner, PSDM)
-    box(cell, MET2, vp_x - 0.15, m5_tracks["vp"][2], vp_x + 0.15, tracks["vp"][1])
+    box(cell, MET2, vp_x - 0.15, m5c_tracks["vp"][2], vp_x + 0.15, tracks["vp"][1])
+
+    # m5d across
+    link_y = m5_tracks["m5d"][2]
+    box(cell, MET2, m5d_x - 0.15, m5c_tracks["m5d"][1], m5d_x + 0.15, link_y + 0.2)
+    box(cell, MET2, m5d_x - 0.15, link_y - 0.2, m5_tracks["m5d"][0] + 0.15, link_y + 0.2)
+
+    # vg down to M5c
+    vg_x, m5c_vg_x = tracks["vg"][0], m5c_tracks["vg"][0]
+    jog_y = (inner[1] + m5_inner[3]) / 2
+    box(cell, MET2, vg_x - 0.15, jog_y - 0.2, vg_x + 0.15, tracks["vg"][1])
+    box(cell, MET1, vg_x - 0.15, jog_y - 0.2, m5c_vg_x + 0.15, jog_y + 0.2)
+    box(cell, MET2, m5c_vg_x - 0.15, m5c_tracks["vg"][2], m5c_vg_x + 0.15, jog_y + 0.2)
+    via1(cell, vg_x, jog_y)
+    via1(cell, m5c_vg_x, jog_y)
 
     # MIMs, 22 um square, one above the other over the column
     centre_x = 10.0
