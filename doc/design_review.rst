@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan
 and the specification added four cases later (S1 to S4). The corner work
-added six more (C1 to C6). This table keeps every finding
+added six more (C1 to C6), and the rail that follows vw was reviewed
+again as C7 to C9. This table keeps every finding
 with its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now. "Not covered yet" means that no committed
 bench or recorded run shows the case, and the item stands on the pending
@@ -23,11 +24,11 @@ list.
        milliseconds, so start-up misses 5 ms.
      - serious
      - Leakers at L = 0.5 um, M9 as 40 units so that it carries about half
-       of the 4T current, no MIM on vy or vw, and injectors that lift vw and
-       the rail during the ramp (see C1).
+       of the 4T current, no MIM on vy or vw, an injector that lifts vw
+       during the ramp (see C1), and a rail vq that follows vw (see C7).
      - startup bench at every corner, 0 and 70 C, printing tau of vy and vw:
-       9.84 ms at slow_cold 0 C, 3.07 ms at tt 0 C, 2.53 ms at fast_hot 0 C.
-       Not met at slow_cold; the row stands on the pending list.
+       2.43 ms at slow_cold 0 C, 1.58 ms at tt 0 C, 0.88 ms at fast_hot
+       0 C.
    * - 2
      - M9 and the trim units in the substrate lose their current and turn
        the trim backwards at 70 C.
@@ -52,10 +53,11 @@ list.
    * - 4
      - Leakers' drain dependence gives 11 to 38 %/V of line sensitivity.
      - serious
-     - Leakers, trim switches and deep n-well run from the quiet rail vq,
-       driven by an lvt follower from a diode stack.
-     - line bench at every corner, which prints the slope of vq (8.8 to
-       9.1 mV/V) and gives 1.24 to 1.25 %/V.
+     - Leakers, trim switches and deep n-well run from the rail vq, which
+       follows vw through a pfet follower and a cascoded nfet follower
+       (see C7).
+     - line bench at every corner, which prints the slope of vq (0.07 to
+       0.12 mV/V) and gives 0.15 to 0.18 %/V.
    * - 5
      - Deep n-well leakage on vw appears in no netlist.
      - moderate
@@ -127,8 +129,8 @@ list.
    * - S1
      - The rail's 5 to 10 nA cannot feed the leakers at ff and 70 C.
      - serious
-     - The rail is an lvt follower from vdd whose gate sits on a diode
-       stack, so it sources whatever the leakers draw.
+     - The rail's nfet follower runs from vdd, so it sources whatever the
+       leakers draw on top of its own sink of one I_REF.
      - operating and line benches at fast_hot.
    * - S2
      - Trimming M9's width scales I_REF but hardly changes its TC.

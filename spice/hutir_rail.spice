@@ -1,14 +1,13 @@
 * -----------------------------------------------------------------------------
 * hutir_rail.spice: rail vq for the leakers and deep n-well, led by vw
 * -----------------------------------------------------------------------------
-* vq follows vw at a fixed offset, so the leakers' drain junctions, M7's
-* drain and the deep n-well, which tie vw and vy to vq, are not charged while
-* the 4T settles. A pfet follower lifts vw to vb on a copy of I_REF, and an
-* nfet follower from vdd drops vb to vq, sourcing the leakers' current on top
-* of a sink that copies I_REF again. The two V_GS nearly cancel, leaving
-* vq - vw of 0.19 to 0.24 V with the slope of the earlier diode-stack rail
-* (private operating points at tt, slow_cold and fast_hot, 0 and 70 C,
-* schematic; design note on the rail led by vw).
+* vq follows vw at an offset, so the leakers' drain junctions, M7's drain and
+* the deep n-well, which tie vw and vy to vq, are not recharged while the 4T
+* settles. A pfet follower lifts vw to vb on a copy of I_REF, and an nfet
+* follower from vdd drops vb to vq, sourcing the leakers' current on top of
+* a sink that copies I_REF again. The two V_GS nearly cancel and leave vq - vw
+* at 0.24 to 0.27 V, falling 0.35 to 0.5 mV/K (design note on the rail led
+* by vw).
 
 .subckt hutir_rail vdd vp vb vq vw vss
 
@@ -16,9 +15,9 @@
 xMR_a vb   vp mr_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xMR_b mr_1 vp vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pfet follower from vw, in its own n-well on vb; its gate is the only load
-* that the rail puts on vw. W/L = 4 against the nfet follower's 20 sets the
-* offset and its slope, and keeps vb below 1.45 V at 1.62 V.
+* pfet follower from vw, in its own n-well on vb. Its gate is the only load
+* that the rail puts on vw. Its W/L of 4, against the nfet follower's 80,
+* sets the offset and its slope, and keeps vb below 1.44 V at 1.62 V.
 xMLS kd vw vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The follower's current, mirrored 1:1 into the sink on vq. A change of
@@ -26,9 +25,15 @@ xMLS kd vw vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.
 xMKD kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xMK  vq kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nfet follower into vq. L = 2 um holds the supply's reach into vq through
-* the drain, which the nanoamperes of the sink would otherwise pass to vw.
-xMF vdd vb vq vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* nfet follower into vq, its width sets the trimmed codes
+xMF mfd vb vq vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+
+* Cascode of the follower's drain, gate also on vb. An lvt device leaves MF
+* 0.12 V of V_DS. Without it the supply reached vq through MF's drain, vw
+* followed through the deep n-well's junction, and the ripple figure at
+* slow_cold rose from 14 to 56 %/V with the well diodes in a private copy
+* (design note on the rail led by vw).
+xMC vdd vb mfd vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * Decoupling of vq, 2.9 pF, the vq loop's dominant pole
 xCQ_a vq vss sky130_fd_pr__cap_mim_m3_1 w=26 l=28

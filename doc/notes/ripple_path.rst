@@ -112,3 +112,7 @@ With the code inverters on vq and the resized 4T, the ripple bench gives
 (signoff sim of the ripple bench, drawn SCM and mirror extracted, the rest
 schematic). The bench prints the share of the ripple on vp, vg, vx, vy, vw,
 vq and vb at its peak on every run, which keeps the path visible.
+
+The rail led by vw later made the second change necessary. The cascode's
+gate sits on vg rather than on vq, because vq now follows vw, and hutir_mirror
+keeps its ports (design note on the rail led by vw).

@@ -242,8 +242,16 @@ corners. The injectors let go at about 0.2 ms with errors of +85 % to -80 %
 in these runs. Halving every drain junction of the 4T shortens the time
 constant by only a fifth, because M7's gate and body and M8 load the same
 nodes, and every leaker added for current brings its own capacitance (the
-cause above). A rail alone therefore cannot close the row: an ideal one
+cause above). A fixed rail therefore cannot close the row: an ideal one
 leaves 13 ms. Meeting 5 ms at slow_cold 0 C needs the common mode's time
 constant below about 1.3 ms, which the zero-VGS leakers of this kit do not
 give at this current, or injectors that land within a few millivolts at
 every corner. The row stays unmet at 9.8 ms.
+
+Closure
+-------
+
+The bound above held vq fixed, and the junctions to vq were most of what
+the common mode of vy and vw had to recharge. A rail that follows vw removes
+that charge, and the start-up at slow_cold 0 C fell to about 2 ms (design
+note on the rail led by vw).

@@ -65,10 +65,18 @@ the rail's late rise lifts vw further. A deep n-well tied to vw instead
 removes that coupling and was tried once in the same deck, but vw then
 approached from below and the start-up took 27.2 ms at slow_cold 0 C.
 
+With the rail led by vw (design note on the rail led by vw) the same
+private copy gives a start-up of 3.8 ms at slow_cold 0 C, 3.0 ms at tt 0 C,
+2.1 ms at fast_hot 0 C and 0.3 ms at fast_hot 70 C, against 2.5, 1.6, 0.9
+and 0.2 ms without the diodes, and a ripple figure of 14, 11, 13 and
+11 %/V (private power-ups with a 60 ms window and AC runs, code 16,
+schematic). The junction from vw to the deep n-well now moves with vq and
+costs little.
+
 Status
 ------
 
 The pending row stays, because the kit's diodes cannot run in ngspice with
 the tolerances the picoampere nodes need. Their capacitance must come into
-the simulation with the layout of the 4T, and the start-up must be closed
-with it.
+the simulation with the layout of the 4T, and the start-up and ripple rows
+must be run again with it.

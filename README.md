@@ -5,25 +5,25 @@ microcontroller, trimmed in temperature coefficient by a 5-bit code. It
 biases the RTC oscillator and the brown-out monitor from the 1.8 V rail
 (1.62 to 1.98 V, 0 to 70 C). A self-cascode MOSFET (SCM) converts the
 voltage V_X into the current. V_X is the output of a four-transistor
-ultra-low-power reference (4T), whose M7 is forward body-biased in an
-isolated p-well by the 2T pair M8 and M9, buffered onto the SCM by the
-source follower M5. A 1:3 pMOS mirror closes the loop, a pfet mirror
-delivers the current, a quiet rail vq feeds the picoampere leakers, and a
-leakage-seeded injector starts the loop. The design follows M. Lefebvre and
-D. Bol, "A 2.5-nA Area-Efficient Temperature-Independent 176-/82-ppm/C
-CMOS-Only Current Reference in 0.11-um Bulk and 22-nm FD-SOI", IEEE Journal
-of Solid-State Circuits, 2024, Section II.
+ultra-low-power reference (4T), whose M7 is forward body-biased in an isolated
+p-well by the 2T pair M8 and M9, buffered onto the SCM by the source
+follower M5 and its cascode M5c. A 1:3 pMOS mirror closes the loop, a pfet
+mirror delivers the current, a rail vq that follows vw feeds the picoampere
+leakers, and a leakage-seeded injector starts the loop. The design follows
+M. Lefebvre and D. Bol, "A 2.5-nA Area-Efficient Temperature-Independent
+176-/82-ppm/C CMOS-Only Current Reference in 0.11-um Bulk and 22-nm FD-SOI",
+IEEE Journal of Solid-State Circuits, 2024, Section II.
 
 ```
   vdd ──┬──────────────────────┬───────────────────────────────────────────
         │                      │
   ┌─────┴──────┐        ┌──────┴──────────────┐
   │ hutir_rail │        │    hutir_mirror     │
-  │ pfet copy, ├─vq─┐   │ M4 (1)  M3 (3)      │
-  │ stack, lvt │    │   │ M10 output copy (1) ├──► iout
-  │ follower   │    │   │ M5 buffer           │
+  │ followers  ├─vq─┐   │ M4 (1)  M3 (3)      │
+  │ from vw,   │    │   │ M10 output copy (1) ├──► iout
+  │ sink       │    │   │ M5 buffer, M5c      │
   └─────┬──────┘    │   └──┬───┬──────┬───────┘
-        vb          │      │   │vy    │vg
+        vw          │      │   │vy    │vg
   ┌─────┴──────┐  ┌─┴──────┴───┴─┐    │    ┌───────────┐
   │ hutir_     │  │  hutir_vref  │    │    │ hutir_scm │
   │ startup    ├vw┤ M6 M7 M8 M9  ├────┴────┤ M2 top    │
