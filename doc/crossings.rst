@@ -25,14 +25,14 @@ the specification's start-up row.
 ==========================  ===========  ==========  ===============  =====================
 Crossing                    I_OUT (nA)   Power (nW)  V_X at 27 C (mV)  Start-up, 0 / 70 C (ms)
 ==========================  ===========  ==========  ===============  =====================
-ss, 0 C, 1.98 V             4.35         51.6        56.5             **20.1** / 0.74
-ff, 70 C, 1.62 V            5.72         66.3        61.5             3.40 / 0.34
-tt, 0 C, 1.62 V             5.00         48.6        59.0             **5.88** / not run
+ss, 0 C, 1.98 V             4.33         60.3        56.5             3.00 / 0.43
+ff, 70 C, 1.62 V            5.89         77.9        61.5             1.36 / 0.23
+tt, 0 C, 1.62 V             5.08         57.9        59.0             1.85 / not run
 ==========================  ===========  ==========  ===============  =====================
 
 Every block worked at every crossing: the reference settled at 4.3 to
-5.7 nA, the injectors let go (seed released within 0.08 to 0.20 ms), and the
-4T and trim kept a V_X step of the same sign at every code. The start-up row
-is missed at ss, 0 C, 1.98 V and at tt, 0 C, 1.62 V, for the same reason as
-at slow_cold 0 C (design note on the time constants of vw and vy). Both
-cases stand on the pending list.
+5.9 nA, the injectors let go (seed released within 0.14 to 0.40 ms), and the
+4T and trim kept a V_X step of the same sign at every code. Every start-up
+meets the specification's 5 ms. The earlier rail, which did not follow vw,
+took 20.1 ms at ss, 0 C, 1.98 V and 5.88 ms at tt, 0 C, 1.62 V (design note
+on the rail led by vw).

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and a second reading of the plan
 and the specification added four cases later (S1 to S4). The corner work
 added six more (C1 to C6), and the rail that follows vw was reviewed
-again as C7 to C9. This table keeps every finding
+again as C7 and later. This table keeps every finding
 with its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now. "Not covered yet" means that no committed
 bench or recorded run shows the case, and the item stands on the pending
@@ -27,7 +27,7 @@ list.
        of the 4T current, no MIM on vy or vw, an injector that lifts vw
        during the ramp (see C1), and a rail vq that follows vw (see C7).
      - startup bench at every corner, 0 and 70 C, printing tau of vy and vw:
-       2.43 ms at slow_cold 0 C, 1.58 ms at tt 0 C, 0.88 ms at fast_hot
+       2.45 ms at slow_cold 0 C, 1.58 ms at tt 0 C, 0.91 ms at fast_hot
        0 C.
    * - 2
      - M9 and the trim units in the substrate lose their current and turn
@@ -56,8 +56,8 @@ list.
      - Leakers, trim switches and deep n-well run from the rail vq, which
        follows vw through a pfet follower and a cascoded nfet follower
        (see C7).
-     - line bench at every corner, which prints the slope of vq (0.07 to
-       0.12 mV/V) and gives 0.15 to 0.18 %/V.
+     - line bench at every corner, which prints the slope of vq (0.09 to
+       0.16 mV/V) and gives 0.16 to 0.22 %/V.
    * - 5
      - Deep n-well leakage on vw appears in no netlist.
      - moderate
@@ -95,9 +95,10 @@ list.
      - pytest cases for settle_time (flat zero trace, 3 % tail of 40 ms,
        1 ms exponential, overshoot), and the planted fault
        tests/faults/startup_cap_vw.patch (10 pF of MIM on vw) on
-       startup_time. signoff cannot judge that catch while the row fails at
-       slow_cold without the fault, so the fault stands on the pending
-       list.
+       startup_time. With the fault the trim search's power-up at 0 C does
+       not settle in its window, so the bench gives no value instead of a
+       failing one, and signoff does not count the catch; the fault stands
+       on the pending list as a miss.
    * - 9
      - AC benches linearise around an unchecked operating point.
      - moderate
@@ -135,10 +136,10 @@ list.
    * - S2
      - Trimming M9's width scales I_REF but hardly changes its TC.
      - serious
-     - With M9 carrying half of the 4T current, the trim now spans 814 to
-       17 to 384 ppm/C over codes 0, 16 and 31 at tt, and each corner trims
-       on code 16 or 17.
-     - trim bench at every corner: 14.7, 52.2 and 23.8 ppm/C after trim at
+     - With M9 carrying half of the 4T current, the trim now spans 841 to
+       63 to 376 ppm/C over codes 0, 16 and 31 at tt, and each corner trims
+       on code 17 or 18.
+     - trim bench at every corner: 54.8, 52.9 and 44.3 ppm/C after trim at
        tt, slow_cold and fast_hot.
    * - S3
      - Start-up time taken at the kick's overshoot instead of at settling.
@@ -150,7 +151,7 @@ list.
      - moderate
      - Fixed as C4.
      - startup, line, ripple and stability benches print the code they ran
-       at (16 at tt, 17 at slow_cold and fast_hot).
+       at (17 at tt, 18 at slow_cold and fast_hot).
    * - C1
      - At slow_cold 0 C vw was charged by 0.38 pA through 197 fF, tau_vw was
        22.9 ms and start-up 131 ms.
@@ -158,11 +159,11 @@ list.
      - 4T resized so that M9 and the trim carry half of its current (design
        note on the time constants of vw and vy). tau_vw fell to 2.2 ms. The
        common mode of vy and vw, vq's slow follower and the injectors still
-       leave 9.8 ms; eleven injector and five rail attempts are recorded
-       there, and a bound with an ideal vq still gives 13 ms, since that
-       common mode settles with tau near 2.8 ms.
-     - startup bench at every corner, 0 and 70 C. Not met at slow_cold 0 C;
-       on the pending list.
+       left 9.8 ms; eleven injector and five rail attempts are recorded
+       there, and a bound with an ideal fixed vq still gave 13 ms, since
+       that common mode settled with tau near 2.8 ms. Closed by C7.
+     - startup bench at every corner, 0 and 70 C: 2.45 ms at slow_cold
+       0 C.
    * - C2
      - The best codes spanned 5 to beyond 31 (slow_cold 661 ppm/C on
        code 31), and a first resize put them at 3 and 31 with iref_spread
@@ -170,8 +171,8 @@ list.
      - serious
      - M8 as narrow units whose corner shift of V_T matches the leakers'
        (design note on trim centring).
-     - trim bench at every corner: codes 16, 17 and 17, I_REF at 27 C of
-       5.02, 4.41 and 5.82 nA.
+     - trim bench at every corner: codes 17, 18 and 18, I_REF at 27 C of
+       5.18, 4.48 and 6.09 nA.
    * - C3
      - Supply ripple reached vq through the gates of the off trim switches,
        driven to vdd, and then vy and vw: 30.5 %/V at slow_cold.
@@ -179,7 +180,7 @@ list.
      - The code inverters run from vq (design note on the supply ripple
        path).
      - ripple bench at every corner, printing the ripple on each inner node
-       at the peak: 12.8, 17.7 and 11.3 %/V.
+       at the peak: 13.1, 12.4 and 11.9 %/V.
    * - C4
      - Rows after trim were judged at code 16 instead of each corner's code.
      - moderate
@@ -203,5 +204,65 @@ list.
        division by the area, defeats the solver (design note on deep n-well
        diodes). A DC check of their leakage stands in.
      - vref_leak bench. The capacitance, which a private copy without the
-       series resistance showed to slow start-up to 36 ms at slow_cold 0 C,
-       is not covered; on the pending list.
+       series resistance showed to slow start-up to 36 ms at slow_cold 0 C
+       with the earlier rail and to 3.8 ms with the rail led by vw, is not
+       covered by a committed run; on the pending list.
+   * - C7
+     - With vq fixed, the junctions that tie vw and vy to vq (the leakers'
+       drains, M7's drain and the deep n-well) are recharged through
+       picoamperes, and the common mode of vy and vw settles with tau near
+       2.8 ms: 9.8 ms at slow_cold 0 C, and 13 ms even with an ideal vq.
+     - serious
+     - vq follows vw through a pfet follower and a cascoded nfet follower
+       with a sink of one I_REF; the rail's injector was dropped (design
+       note on the rail led by vw).
+     - startup bench at every corner, 0 and 70 C, and make crossings. A
+       private copy with the deep n-well's diodes at rs = 0 gave 3.8 ms at
+       slow_cold 0 C (design note on deep n-well diodes).
+   * - C8
+     - Once vy and vw no longer lean on the junctions to a quiet vq, M5's
+       gate-drain capacitance to vp, which rides vdd, carries the supply
+       ripple into vy: 47 %/V at slow_cold.
+     - serious
+     - M5's cascode M5c, gate on vg, drawn in hutir_mirror.
+     - ripple bench at every corner, and hutir_mirror's own sign-off for
+       the drawn cascode.
+   * - C9
+     - The nfet follower's drain carries the supply into vq, and the deep
+       n-well's junction passes it on to vw: 56 %/V at slow_cold in a
+       private copy with the diodes at rs = 0.
+     - serious
+     - A cascode on the follower's drain, gate on vb.
+     - ripple bench at every corner without the diodes; the private copy
+       with them gave 11 to 14 %/V. A committed run with the diodes waits
+       for them to run in ngspice (C6).
+   * - C10
+     - The rail's positive loop from vw through vq back into vw peaks at a
+       loop gain of -0.77 near 450 Hz, and with the deep n-well's junctions
+       at their estimated area (private copy, rs = 0) at -0.90, which leaves
+       the vy loop 46.5 deg at slow_cold 0 C and 43.1 deg with 1.5 times the
+       area, against the specification's 45 deg.
+     - serious
+     - Not fixed. Doubling and halving vq's MIM gave 41.6 and 43.9 deg at
+       1.5 times the area (private stability runs, code 17, schematic). The
+       margin depends on a capacitance that no committed run holds, so the
+       item stays on the pending list with the deep n-well diodes.
+     - stability bench at every corner on the committed netlist (56.9 to
+       62.6 deg, schematic). The cases with the diodes are private runs.
+   * - C11
+     - At ss, 0 C, 1.98 V the start-up takes 1.6 ms without the deep n-well's
+       junctions, 4.5 ms with them at the estimated area and 5.3 ms at 1.5
+       times it (private power-ups, code 18, schematic).
+     - moderate
+     - Not fixed. The drawn p-well area decides it, and the 4T is not drawn
+       yet.
+     - make crossings on the committed netlist. With the diodes, private
+       runs only; on the pending list with the deep n-well diodes.
+   * - C12
+     - The rail's offset vq - vw falls to 0.215 V at fast_hot 70 C, close
+       to the 0.2 V that the leakers' drains were planned to keep.
+     - minor
+     - Figures corrected in the rail's comments and the design note. No
+       mismatch run of the two followers' offset yet.
+     - Private operating points at every corner. No committed bench prints
+       vq - vw, and its mismatch is not covered yet; on the pending list.

@@ -26,11 +26,11 @@ Fix
 The rail now follows vw. A pfet follower (W = 2 um, L = 0.5 um) lifts vw to
 vb on a copy of I_REF, and an nfet follower (W = 160 um, L = 2 um) drops vb
 to vq and sources the leakers' current on top of a sink that mirrors the
-pfet follower's current. The two V_GS nearly cancel. vq - vw is 0.24 to
-0.27 V and falls 0.35 to 0.5 mV/K, close to the stack rail's 0.18 to
-0.26 V and 0.44 to 0.65 mV/K (private operating points of the two followers
-with vw and I_REF as in the settled reference, at tt, slow_cold and fast_hot,
-0 and 70 C). The junctions between vw, vy and vq then carry almost no
+pfet follower's current. The two V_GS nearly cancel. vq - vw is 0.22 to
+0.26 V and falls 0.5 to 0.7 mV/K, close to the stack rail's 0.18 to 0.26 V
+and 0.44 to 0.7 mV/K (settled operating points of the whole reference at
+code 16, slow_cold and fast_hot at 0 and 70 C, tt at 0 and 27 C, private
+runs, schematic). The junctions between vw, vy and vq then carry almost no
 charge while the 4T settles.
 
 Three further changes came with it.
@@ -66,7 +66,7 @@ Results
 -------
 
 The table below gives the benches at each corner's trimmed code (signoff
-sim, one bench at one corner, schematic).
+run, drawn SCM and mirror extracted, the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -76,37 +76,47 @@ sim, one bench at one corner, schematic).
      - slow_cold
      - fast_hot
    * - Trimmed code
-     - 16
-     - 18
      - 17
+     - 18
+     - 18
    * - TC after trim
-     - 58.5 ppm/C
-     - 53.2 ppm/C
-     - 37.3 ppm/C
+     - 54.8 ppm/C
+     - 52.9 ppm/C
+     - 44.3 ppm/C
    * - I_REF at 27 C after trim
-     - 5.11 nA
-     - 4.50 nA
-     - 6.02 nA
+     - 5.18 nA
+     - 4.48 nA
+     - 6.09 nA
    * - Start-up to 99 %, 0 C
-     - STARTUP_TT0
-     - STARTUP_SC0
-     - STARTUP_FF0
+     - 1.58 ms
+     - 2.45 ms
+     - 0.91 ms
    * - Start-up to 99 %, 70 C
-     - STARTUP_TT70
-     - STARTUP_SC70
-     - STARTUP_FF70
-   * - tau_vw at 0 C
-     - TAUVW_TT
-     - TAUVW_SC
-     - TAUVW_FF
+     - 0.34 ms
+     - 0.60 ms
+     - 0.22 ms
    * - Supply ripple
-     - RIPPLE_TT
-     - RIPPLE_SC
-     - RIPPLE_FF
+     - 13.1 %/V
+     - 12.4 %/V
+     - 11.9 %/V
    * - Least phase margin
-     - PM_TT
-     - PM_SC
-     - PM_FF
+     - 56.8 deg
+     - 62.8 deg
+     - 59.6 deg
+
+Line sensitivity fell from 1.25 to 0.22 %/V, and the slope of vq from
+about 9 to at most 0.16 mV/V (line bench at every corner). Power at tt rose from 54.6 to
+64.9 nW with the sink's extra I_REF. The code step of the trim_step bench
+now moves I_OUT by 92 % at tt and 241 % at slow_cold within the first
+microsecond, against 33 % and 60 % before, because the switches' charge
+lands on lighter nodes, and I_OUT is back within 1 % after 0.72 and 2.5 ms
+instead of 0.7 and 15.7 ms (trim_step bench, extracted SCM and mirror).
+
+The deep n-well's diodes are not in the netlist. A private copy with them
+at rs = 0 and their estimated area gave 3.8 ms at slow_cold 0 C, and 4.5 ms
+at ss, 0 C, 1.98 V, and it left the vy loop 46.5 deg of phase margin at
+slow_cold 0 C, because the rail's positive loop through vq then peaks at a
+gain of -0.90 (design review, findings C10 and C11).
 
 Attempts
 --------

@@ -5,14 +5,15 @@ microcontroller, trimmed in temperature coefficient by a 5-bit code. It
 biases the RTC oscillator and the brown-out monitor from the 1.8 V rail
 (1.62 to 1.98 V, 0 to 70 C). A self-cascode MOSFET (SCM) converts the
 voltage V_X into the current. V_X is the output of a four-transistor
-ultra-low-power reference (4T), whose M7 is forward body-biased in an isolated
-p-well by the 2T pair M8 and M9, buffered onto the SCM by the source
-follower M5 and its cascode M5c. A 1:3 pMOS mirror closes the loop, a pfet
-mirror delivers the current, a rail vq that follows vw feeds the picoampere
-leakers, and a leakage-seeded injector starts the loop. The design follows
-M. Lefebvre and D. Bol, "A 2.5-nA Area-Efficient Temperature-Independent
-176-/82-ppm/C CMOS-Only Current Reference in 0.11-um Bulk and 22-nm FD-SOI",
-IEEE Journal of Solid-State Circuits, 2024, Section II.
+ultra-low-power reference (4T), whose M7 is forward body-biased in an
+isolated p-well by the 2T pair M8 and M9, buffered onto the SCM by the
+source follower M5 and its cascode M5c. A 1:3 pMOS mirror closes the loop, a
+pfet mirror delivers the current, a rail vq that follows vw feeds the
+picoampere leakers, and a leakage-seeded injector starts the loop. The
+design follows M. Lefebvre and D. Bol, "A 2.5-nA Area-Efficient
+Temperature-Independent 176-/82-ppm/C CMOS-Only Current Reference in 0.11-um
+Bulk and 22-nm FD-SOI", IEEE Journal of Solid-State Circuits, 2024, Section
+II.
 
 ```
   vdd ──┬──────────────────────┬───────────────────────────────────────────
@@ -40,8 +41,8 @@ The output copy M10 sits in the mirror's column beside M4.
 
 ## Results
 
-The figures below come from `signoff sim signoff/hutir.toml BENCH --corner
-C`, one bench at one corner, on this revision. hutir_scm and hutir_mirror
+The figures below come from `signoff run signoff/hutir.toml` on this
+revision, which runs each bench at each corner. hutir_scm and hutir_mirror
 are simulated from the extraction of their layout, the 4T reference, trim,
 rail and start-up from their schematics. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst
@@ -50,30 +51,34 @@ corner is named. Rows marked open stand on the pending list
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.02 nA | tt | met |
+| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.10 nA | tt | met |
 | I_OUT at each corner, code 16 | 2.5 to 10 nA | 4.33 nA | slow_cold | met |
-| TC after trim, 0 to 70 C | at most 300 ppm/C | 52.2 ppm/C (code 17) | slow_cold | met |
-| I_REF at 27 C after trim | 3.75 to 6.25 nA | 5.82 nA | fast_hot | met |
-| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 1.25 %/V | tt | met |
-| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 17.7 %/V | slow_cold | met |
-| Mismatch sigma/mu, 50 samples | at most 4 % | 3.41 % | tt | met |
-| Start-up to 99 %, 0 and 70 C | at most 5 ms | 9.84 ms | slow_cold, 0 C | open |
-| Supply power | at most 130 nW | 54.6 nW | tt | met |
-| Least loop phase margin | at least 45 deg | 87.3 deg | fast_hot | met |
+| TC after trim, 0 to 70 C | at most 300 ppm/C | 54.8 ppm/C (code 17) | tt | met |
+| I_REF at 27 C after trim | 3.75 to 6.25 nA | 6.09 nA | fast_hot | met |
+| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 0.22 %/V | tt | met |
+| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 13.1 %/V | tt | met |
+| Mismatch sigma/mu, 50 samples | at most 4 % | 3.17 % | tt | met |
+| Start-up to 99 %, 0 and 70 C | at most 5 ms | 2.45 ms | slow_cold, 0 C | met |
+| Supply power | at most 130 nW | 64.9 nW | tt | met |
+| Least loop phase margin | at least 45 deg | 56.8 deg | tt | met |
 | Model against transistors | at most 3 % | not built | | open |
-| TC after trim at typical (stretch) | at most 150 ppm/C | 14.7 ppm/C (code 16) | tt | met |
-| Start-up at typical (stretch) | at most 1 ms | 2.03 ms | tt | missed |
+| TC after trim at typical (stretch) | at most 150 ppm/C | 54.8 ppm/C (code 17) | tt | met |
+| Start-up at typical (stretch) | at most 1 ms | 0.80 ms | tt | met |
 
-The trim search picked code 16 at tt and 17 at slow_cold and fast_hot, and
-the startup, line, ripple and stability benches ran at those codes.
-Start-up takes 3.07 ms at tt and 2.53 ms at fast_hot at 0 C, and 0.31 to
-0.98 ms at 70 C. The reported benches at tt give an output current noise of
-0.45 pA/sqrt(Hz) at 10 Hz and 0.34 pA/sqrt(Hz) at 1 kHz, an estimate from
-.noise, and a peak I_OUT excursion of 33 % with 0.7 ms of recovery for a code
-step from 16 to 15 and back (60 % and 15.7 ms at slow_cold). The drawn cells
+The trim search picked code 17 at tt and 18 at slow_cold and fast_hot, and
+the startup, line, ripple and stability benches ran at those codes. Start-up
+takes 1.58 ms at tt and 0.91 ms at fast_hot at 0 C, and 0.22 to 0.60 ms at
+70 C. The deep n-well's diodes are not in the simulated netlist (design note
+on deep n-well diodes); a private copy with them at their estimated area
+gave a start-up of 3.8 ms at slow_cold 0 C and left the vy loop 46.5 deg of
+phase margin there, 43.1 deg with 1.5 times the area, so both items stand on
+the pending list. The noise bench at tt gives an output current noise of
+0.45 pA/sqrt(Hz) at 10 Hz and 0.49 pA/sqrt(Hz) at 1 kHz, an estimate from
+.noise. A code step from 16 to 15 and back moves I_OUT by 92 % at its peak
+at tt and 241 % at slow_cold, within the first microsecond, and I_OUT is
+back within 1 % after 0.72 and 2.5 ms (trim_step bench). The drawn cells
 each pass DRC, LVS and their own row in `signoff run signoff/hutir_scm.toml`
-and `signoff run signoff/hutir_mirror.toml`. The whole of `.ci/run` took
-8.2 minutes on 8 cores (36 CPU-minutes) in a fresh clone.
+and `signoff run signoff/hutir_mirror.toml`.
 
 ## Ports
 
