@@ -39,9 +39,10 @@ xM5    m5d   vy vx    vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 
 * M5's cascode, gate on the SCM gate vg. With M5's drain on vp, which rides
 * vdd above the mirror's pole, its gate-drain capacitance carried the supply
-* ripple into vy. The cascode takes the ripple figure from 47 to 21 %/V at
-* slow_cold and from 26 to 12 %/V at tt (private AC runs, code 16,
-* schematic). At slow_cold it keeps V_DS = 0.30 V and leaves M5 0.25 V.
+* ripple into vy. With the rail's follower at 40 um and not yet cascoded,
+* the cascode took the ripple figure from 47 to 21 %/V at slow_cold and from
+* 26 to 12 %/V at tt (private AC runs, code 16, schematic). At slow_cold it
+* keeps V_DS = 0.30 V and leaves M5 0.25 V.
 xM5c   vp    vg m5d   vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends hutir_mirror

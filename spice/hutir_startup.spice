@@ -3,10 +3,9 @@
 * -----------------------------------------------------------------------------
 * Two injectors, each held on by a leaking seed and released by its own
 * sense device. The 4T injector lifts vw, so vy follows through M8 and vq
-* through the rail, until vy is up. The SCM injector
-* pulls vp, so M3 charges the SCM gate vg, until vg is up. Releasing the vp
-* pull on vg, not on vy, avoids a state in which the pull holds vx high and
-* M6 holds vy low.
+* through the rail, until vy is up. The SCM injector pulls vp, so M3
+* charges the SCM gate vg, until vg is up. Releasing the vp pull on vg, not
+* on vy, avoids a state in which the pull holds vx high and M6 holds vy low.
 
 .subckt hutir_startup vdd vp vw vy vg vss
 

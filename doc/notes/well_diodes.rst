@@ -70,8 +70,10 @@ private copy gives a start-up of 3.8 ms at slow_cold 0 C, 3.0 ms at tt 0 C,
 2.1 ms at fast_hot 0 C and 0.3 ms at fast_hot 70 C, against 2.5, 1.6, 0.9
 and 0.2 ms without the diodes, and a ripple figure of 14, 11, 13 and
 11 %/V (private power-ups with a 60 ms window and AC runs, code 16,
-schematic). The junction from vw to the deep n-well now moves with vq and
-costs little.
+schematic). The junction from vw to the deep n-well now moves with vq, so
+it slows the start-up far less than before. It does cost phase margin: the
+same copy leaves the vy loop 46.5 deg at slow_cold 0 C (design review,
+finding C10).
 
 Status
 ------
