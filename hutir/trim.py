@@ -125,23 +125,33 @@ unset appendwrite
 """
 
 
+def temperature_points(name):
+    """Control lines of an operating point at every sweep temperature, into name.raw.
+
+    Operating points from the settled nodesets stand in for a dc temp sweep,
+    because a dc sweep ignores the nodesets: with the deep n-well's
+    junctions in, its first point landed on a state of 73 nA at tt and 0 C.
+    """
+    points = "\n".join(f"set temp = {celsius}\nop\nwrite {name}.raw\nset appendwrite"
+                       for celsius in SWEEP_TEMPERATURES)
+    return f"{points}\nunset appendwrite\nset temp = {REPORT_TEMPERATURE}"
+
+
 def trimmed_deck(header, netlist, code, supply, neighbours=()):
     """Settled at the trimmed code and 27 C, then sweeps of it and the reported codes.
 
     The neighbouring codes get an operating point at 27 C each.
     """
-    sweep = (f"dc temp {SWEEP_TEMPERATURES[0]} {SWEEP_TEMPERATURES[-1]} "
-             f"{SWEEP_TEMPERATURES[1] - SWEEP_TEMPERATURES[0]}")
     reported = "\n".join(
-        f"{set_code(other, supply)}\nop\nwrite report_{other}.raw\n{sweep}\nwrite sweep_{other}.raw"
+        f"{set_code(other, supply)}\nop\nwrite report_{other}.raw\n"
+        f"{temperature_points(f'sweep_{other}')}"
         for other in REPORTED_CODES)
     near = "\n".join(f"{set_code(other, supply)}\nop\nwrite near_{other}.raw"
                      for other in neighbours)
     return f"""\
 {circuit(header, netlist, REPORT_TEMPERATURE, code, supply)}
 .control
-{sweep}
-write sweep.raw
+{temperature_points("sweep")}
 {reported}
 {near}
 .endc
@@ -171,12 +181,12 @@ def run_ngspice(folder, text):
 
 
 def sweep_currents(path):
-    """Temperatures and I_OUT of a dc temp sweep, on the expected grid."""
-    plot = read_plot(path)
-    temperatures = np.asarray(plot.scale).real
-    if not np.array_equal(temperatures, SWEEP_TEMPERATURES):
-        raise TrimError(f"{path.name} covers {temperatures}, expected {SWEEP_TEMPERATURES}")
-    return temperatures, np.asarray(plot[OUTPUT]).real
+    """Temperatures and I_OUT of the operating points of a temperature sweep."""
+    plots = read_raw(path)
+    if len(plots) != len(SWEEP_TEMPERATURES):
+        raise TrimError(f"{path.name} covers {len(plots)} temperatures, "
+                        f"expected {len(SWEEP_TEMPERATURES)}")
+    return SWEEP_TEMPERATURES, np.array([point_value(plot, OUTPUT) for plot in plots])
 
 
 def search(folder, header, netlist, temperature, supply):
