@@ -13,11 +13,11 @@ import numpy as np
 
 from hutir import acm, model
 from hutir.benchio import POST_ERRORS, load, real_trace
-from hutir.measure import MeasureError, box_tc_ppm, line_sensitivity_pct_per_v
+from hutir.measure import box_tc_ppm, line_sensitivity_pct_per_v
 from hutir.model import ModelError, VrefPoint, VrefTable
 from hutir.post_line import HIGHEST_SUPPLY, LOWEST_SUPPLY, check_sweep
 from hutir.post_noise import density_at
-from hutir.rawfile import read_plot, read_raw
+from hutir.rawfile import read_raw
 from hutir.settled import AC_MATCH, END_MATCH, OUTPUT, SettleError, point_value, settled_output
 from hutir.trim import (CODES, DEFAULT_CODE, REPORT_TEMPERATURE, SEARCH_TEMPERATURES,
                         SWEEP_TEMPERATURES, TOP, TrimError, circuit, run_ngspice, set_code,
@@ -336,7 +336,12 @@ def device_parameters(plot):
 
 
 def mismatch_devices(table, fit, code, celsius, devices):
-    """Matched groups with their sigma and d ln I_OUT / dV_T at one point."""
+    """Matched groups with their sigma and d ln I_OUT / dV_T at one point.
+
+    M5 and the rail are left out: M6's gate is on vx, so V_X does not carry
+    V_GS5, and the rail moves only the leakers' drains. A stack of units is
+    taken to shift by the mean of its units' V_T.
+    """
     u_t = acm.thermal_voltage(acm.celsius_to_kelvin(celsius))
     base = model.solve_loop(table, fit, celsius, code)
     step, scale = 0.5e-3, 1e-3
@@ -361,6 +366,8 @@ def mismatch_devices(table, fit, code, celsius, devices):
     weights = model.vref_v_x_weights(devices["m7_id"], devices["m6_id"] - devices["m7_id"],
                                      n_8, n_9, gamma_7)
 
+    # A shift of V_T2 - V_T1 acts on the SCM as (V_T2 - V_T1)/n on V_X,
+    # with n of nfet_01v8 taken from M8 in subthreshold
     sensitivity = {name: s_v_x * weight for name, weight in weights.items()}
     sensitivity["M1"] = -s_v_x / n_8
     sensitivity["M2"] = s_v_x / n_8
