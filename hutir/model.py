@@ -100,9 +100,9 @@ def scm_sensitivity(v_x, temperature, fit, n_mirror=N_MIRROR):
 def fit_scm(i_ref, v_x, temperature, window=None, limit_mv=FIT_LIMIT_MV):
     """ScmFit to a block bench's I_REF, V_X and T (kelvin), in a window of I_REF.
 
-    The ACM shape follows the transistors to about 0.1 mV over a window of
-    -30 % to +40 % of I_REF, and drifts by up to 0.5 mV from 2 to 15 nA, so
-    the fit is repeated about the loop's current.
+    The ACM shape follows the transistors to about 0.2 mV over -30 % to
+    +40 % of I_REF, and bends away by up to 2 mV from 1 to 15 nA, so the
+    bench fits again about the loop's current.
     """
     i_ref = np.asarray(i_ref, dtype=float)
     v_x = np.asarray(v_x, dtype=float)
@@ -122,15 +122,16 @@ def fit_scm(i_ref, v_x, temperature, window=None, limit_mv=FIT_LIMIT_MV):
         raise ModelError(f"{len(i_ref)} SCM points over {len(np.unique(temperature))} "
                          f"temperatures, needs {LEAST_POINTS} over 2")
 
-    def residual(values):
-        fit = ScmFit(math.exp(values[0]), values[1], math.exp(values[2]), values[3], 0.0)
-        return (scm_v_x(i_ref, temperature, fit) - v_x) * 1e3
+    def parameters(values):
+        return ScmFit(math.exp(values[0]), values[1], math.exp(values[3]), values[2], 0.0)
 
-    start = [math.log(np.median(i_ref) * N_MIRROR / 80.0), 1.5, math.log(1.4), 0.0]
-    result = least_squares(residual, start, x_scale=[1.0, 0.1, 0.1, 1e-3])
+    def residual(values):
+        return (scm_v_x(i_ref, temperature, parameters(values)) - v_x) * 1e3
+
+    start = [math.log(np.median(i_ref) * N_MIRROR / 80.0), 1.5, 0.0, math.log(1.4)]
+    result = least_squares(residual, start, x_scale=[1.0, 0.1, 1e-3, 0.1])
     worst = float(np.max(np.abs(result.fun)))
-    fit = ScmFit(math.exp(result.x[0]), float(result.x[1]), math.exp(result.x[2]),
-                 float(result.x[3]), worst)
+    fit = parameters(result.x)._replace(residual=worst)
     if not result.success or worst > limit_mv:
         raise ModelError(f"ACM fit of the SCM misses V_X by {worst:.3g} mV, "
                          f"limit {limit_mv} mV")

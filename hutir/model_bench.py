@@ -432,7 +432,7 @@ def bench():
     sweep_points = [float(value) for value in SWEEP_TEMPERATURES]
     temperatures = sorted(set(sweep_points) | {float(REPORT_TEMPERATURE)})
 
-    # SCM fit, first over the whole sweep
+    # SCM fit over most of the sweep
     run_ngspice(folder / "scm", scm_deck(header, netlist, temperatures))
     scm = read_scm(folder / "scm" / "scm.raw", temperatures)
     current, v_x, kelvin = scm_vectors(scm)
@@ -536,6 +536,9 @@ def bench():
         f"vy_match_mv = {max(vy_gap):.3g}",
         f"vqw_match_mv = {max(vqw_gap):.3g}",
         f"scm_fit_mv = {fit.residual:.3g}",
+        f"scm_m = {fit.m:.4g}",
+        f"scm_delta_v_x_mv = {fit.delta_v_x * 1e3:.4g}",
+        f"scm_s1_over_s2 = {fit.s1_over_s2:.4g}",
         f"ls_pct_per_v = {line:.4g}",
         f"sigma_mu_pct = {sigma[DEFAULT_CODE]:.4g}",
         f"note: sigma/mu is the model's, from the kit's matching constants at code 16 and "
