@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 from hutir import acm, model
 from hutir.benchio import POST_ERRORS, load, real_trace
@@ -304,7 +305,7 @@ def noise_integral(frequency, density, band=NOISE_BAND):
     low, high = band
     grid = np.logspace(math.log10(low), math.log10(high), 400)
     values = np.array([density_at(frequency, density, point) for point in grid])
-    return float(math.sqrt(np.trapezoid(values ** 2, grid)))
+    return float(math.sqrt(trapezoid(values ** 2, grid)))
 
 
 def noise_figures(folder, settled):
