@@ -38,5 +38,7 @@ Fix
 Operating points at each temperature and supply, from the nodesets, give
 5.083 to 5.098 nA over 0 to 70 C at tt and code 16, within 0.02 % of the
 search's power-ups at both ends (model bench, tt, schematic with the
-extracted SCM and mirror). The line and noise benches still use ``dc vdd``
-and are not changed here.
+extracted SCM and mirror). The trim bench at tt then gave code 16 and
+42.8 ppm/C. The line bench still sweeps with ``dc vdd``, and at tt it gives
+no value, since I_OUT leaves 2.5 to 10 nA at 1.62 V (line bench, tt, same
+netlist); it is not changed here.
