@@ -1,6 +1,6 @@
 * HUTIR mismatch bench
 * -----------------------------------------------------------------------------
-* mismatch.sp: settled I_OUT of one mismatch sample
+* mismatch.sp: settled I_OUT and rail offset of one mismatch sample
 * -----------------------------------------------------------------------------
 
 .include spice/hutir.spice

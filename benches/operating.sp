@@ -1,6 +1,6 @@
 * HUTIR operating bench
 * -----------------------------------------------------------------------------
-* operating.sp: settled operating point and supply power
+* operating.sp: settled operating point, supply power and rail offset
 * -----------------------------------------------------------------------------
 
 .include spice/hutir.spice
@@ -39,6 +39,23 @@ alter ivy ac = 0
 alter ivw ac = 1
 ac dec 10 0.1 10meg
 write impedance_vw.raw v(xdut.vw)
+alter ivw ac = 0
+
+* Rail offset vq - vw at 0, 27 and 70 C
+* Each point is an operating point from the power-up's nodesets. A dc temp
+* sweep started from them left the settled state once the deep n-well's
+* junctions were in the netlist. The reset brings back the device currents
+* that the injector check reads.
+delete all
+reset
+save all
+set appendwrite
+foreach celsius 0 27 70
+  option temp = $celsius
+  op
+  write temperatures.raw
+end
+unset appendwrite
 .endc
 
 .end

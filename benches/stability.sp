@@ -23,6 +23,7 @@ xtrim  vq_r vw tc4 tc3 tc2 tc1 tc0 vss      hutir_trim
 xscm   vg_r vx vss                          hutir_scm
 xmir   vdd vp vg vy_r vx iout vss           hutir_mirror
 xstart vdd vp vw vy vg vss                  hutir_startup
+xwells vq_r vw vy vss                       hutir_wells
 
 cwp vp  vss 20f
 cwg vg  vss 20f

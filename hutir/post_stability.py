@@ -10,8 +10,15 @@ from hutir.settled import AC_MATCH, OUTPUT, SettleError, point_value, settled_ou
 # Split net and its series probe source
 LOOPS = {"vy": "vpy", "vp": "vpp", "vq": "vpq", "vg": "vpg"}
 
+# The rail's loop, vw through the followers into vq and back through the
+# junctions and leakers on vq
+RAIL_LOOP = "vq"
+
 # Stands for the margin when no loop reaches unity gain
 UNLIMITED = 180.0
+
+# A loop whose peak gain lies within this ratio of unity gets its phase printed
+NEAR_UNITY = 10 ** (6 / 20)
 
 
 class StabilityError(ValueError):
@@ -87,6 +94,18 @@ def phase_margin(frequency, gain):
     return worst
 
 
+def peak(frequency, gain):
+    """(frequency, |T|, phase in degrees within -180 to 180) where |T| peaks."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) < 2 or gain.shape != frequency.shape:
+        raise StabilityError("frequency and gain must be equal vectors of 2 or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise StabilityError("loop gain holds a value that is not finite")
+    index = int(np.argmax(np.abs(gain)))
+    return float(frequency[index]), float(abs(gain[index])), float(np.degrees(np.angle(gain[index])))
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -110,14 +129,18 @@ def stability(folder):
         raise SettleError(f"operating point after the AC runs gives {current * 1e9:.5g} nA "
                           f"against {settled * 1e9:.5g} nA")
 
-    lines, margins = [], {}
+    lines, margins, peaks = [], {}, {}
     for name, probe in LOOPS.items():
         frequency, gain = read_loop(folder, name, probe)
         crossing = phase_margin(frequency, gain)
+        top_frequency, top_gain, top_phase = peak(frequency, gain)
+        peaks[name] = top_gain
+        lines.append(f"peak_gain_{name} = {top_gain:.4g}")
+        if 1 / NEAR_UNITY <= top_gain <= NEAR_UNITY:
+            lines += [f"peak_{name}_hz = {top_frequency:.4g}",
+                      f"peak_phase_{name}_deg = {top_phase:.4g}"]
         if crossing is None:
-            peak = np.abs(gain).max()
-            lines += [f"note: loop {name} stays below unity gain, so its margin does not limit",
-                      f"peak_gain_{name} = {peak:.4g}"]
+            lines.append(f"note: loop {name} stays below unity gain, so its margin does not limit")
             continue
         margins[name] = crossing[1]
         lines += [f"ugf_{name}_hz = {crossing[0]:.4g}", f"pm_{name}_deg = {crossing[1]:.4g}"]
@@ -125,6 +148,7 @@ def stability(folder):
     if not margins:
         lines.append(f"note: no loop reaches unity gain, so {UNLIMITED:g} deg stands "
                      "for an unlimited margin")
-    lines += [f"iout_settled_na = {settled * 1e9:.6g}",
+    lines += [f"rail_peak_gain = {peaks[RAIL_LOOP]:.4g}",
+              f"iout_settled_na = {settled * 1e9:.6g}",
               f"phase_margin_deg = {min(margins.values(), default=UNLIMITED):.4g}"]
     return lines

@@ -16,9 +16,12 @@ xMR_a vb   vp mr_1 vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 
 xMR_b mr_1 vp vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pfet follower from vw, in its own n-well on vb. Its gate is the only load
-* that the rail puts on vw. Its W/L of 4, against the nfet follower's 80,
-* sets the offset and its slope, and keeps vb below 1.44 V at 1.62 V.
-xMLS kd vw vb vb sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* that the rail puts on vw. Its W/L of 16, against the nfet follower's 80,
+* sets the offset and its slope, and keeps vb below 1.42 V at 1.62 V. At
+* W = 2 um the vy loop kept 40 deg at slow_cold with the deep n-well's
+* junctions in, and I_OUT overshot for longer at start-up (design note on
+* the rail loop's gain).
+xMLS kd vw vb vb sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The follower's current, mirrored 1:1 into the sink on vq. A change of
 * I_REF then moves both V_GS the same way.

@@ -7,7 +7,7 @@ import pytest
 
 from hutir import post_mismatch
 from hutir.settled import AC_MATCH, INJECTORS, SettleError, run_folder, settled_output
-from rawcases import FINAL, write_run
+from rawcases import FINAL, injector_name, write_raw, write_run
 
 # ---------------------------------------------------------------------------
 # Guards
@@ -95,10 +95,27 @@ def test_run_folder_needs_signoff_dir(monkeypatch, tmp_path):
 # Mismatch post
 # ---------------------------------------------------------------------------
 
-def test_mismatch_post_prints_settled_current(monkeypatch, capsys, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(write_run(tmp_path)))
+def with_rail(folder, vq=0.9, vw=0.68):
+    """The run's settled.raw again, with the rail and vw added."""
+    point = {"v(vdd)": 1.8, "i(vmeas)": 5e-9, "v(xdut.vq)": vq, "v(xdut.vw)": vw}
+    point.update({injector_name(device): 1e-16 for device in INJECTORS})
+    write_raw(folder / "settled.raw", "Operating Point", point)
+    return folder
+
+
+@pytest.mark.parametrize("vq, vw, offset", [(0.9, 0.68, "220"), (0.68, 0.9, "-220")])
+def test_mismatch_post_prints_settled_current(monkeypatch, capsys, tmp_path, vq, vw, offset):
+    monkeypatch.setenv("SIGNOFF_DIR", str(with_rail(write_run(tmp_path), vq, vw)))
     post_mismatch.main()
-    assert capsys.readouterr().out.strip() == "iref_na = 5"
+    assert capsys.readouterr().out.split("\n")[:2] == ["iref_na = 5", f"vq_vw_mv = {offset}"]
+
+
+def test_mismatch_post_fails_without_rail(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(write_run(tmp_path)))
+    with pytest.raises(SystemExit) as exit_info:
+        post_mismatch.main()
+    assert exit_info.value.code not in (0, None)
+    assert capsys.readouterr().out == ""
 
 
 def test_mismatch_post_fails_without_figure(monkeypatch, capsys, tmp_path):

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from hutir.post_stability import LOOPS, StabilityError, loop_gain, phase_margin, stability
+from hutir.post_stability import (LOOPS, RAIL_LOOP, StabilityError, loop_gain, peak, phase_margin,
+                                  stability)
 from hutir.settled import SettleError
 from rawcases import write_raw, write_run
 
@@ -129,6 +130,30 @@ def test_bad_sweeps_fail():
 
 
 # ---------------------------------------------------------------------------
+# Peak gain
+# ---------------------------------------------------------------------------
+
+def band_pass(frequency, top, centre, phase_deg):
+    """|T| peaks at top at centre, with phase_deg there."""
+    ratio = 1j * frequency / centre
+    return 2 * top * np.exp(1j * np.radians(phase_deg)) * ratio / (1 + ratio) ** 2
+
+
+def test_peak_of_band_pass():
+    frequency, top, phase = peak(FREQUENCY, band_pass(FREQUENCY, 0.8, 100, -100))
+    assert frequency == pytest.approx(100, rel=1e-6)
+    assert top == pytest.approx(0.8, rel=1e-3)
+    assert phase == pytest.approx(-100, abs=1)
+
+
+@pytest.mark.parametrize("gain", [np.full(FREQUENCY.shape, np.nan + 0j),
+                                  band_pass(FREQUENCY, 0.8, 300, 0)[:-1]])
+def test_peak_of_garbled_gain_fails(gain):
+    with pytest.raises(StabilityError):
+        peak(FREQUENCY, gain)
+
+
+# ---------------------------------------------------------------------------
 # Post
 # ---------------------------------------------------------------------------
 
@@ -224,3 +249,20 @@ def test_probe_copy_matches_top_level():
     joined = [[token.removesuffix("_r") if token.removesuffix("_r") in LOOPS else token
                for token in tokens] for tokens in copy if tokens[0] not in probes]
     assert joined == top
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_post_prints_phase_of_loops_near_unity(tmp_path, order):
+    rail, other = (0.9, 0.6)[::order]
+    gains = {"vy": two_pole(FREQUENCY, 100, 10, 1e4), "vp": band_pass(FREQUENCY, other, 1e3, -150),
+             "vq": band_pass(FREQUENCY, rail, 100, 170), "vg": band_pass(FREQUENCY, 0.3, 1e3, 0)}
+    printed = figures("\n".join(stability(write_loops(write_run(tmp_path), gains))))
+
+    assert RAIL_LOOP == "vq"
+    assert printed["rail_peak_gain"] == pytest.approx(rail, rel=1e-3)
+    assert printed["peak_gain_vp"] == pytest.approx(other, rel=1e-3)
+    assert printed["peak_phase_vq_deg"] == pytest.approx(170, abs=1)
+    assert printed["peak_phase_vp_deg"] == pytest.approx(-150, abs=1)
+    assert printed["peak_vq_hz"] == pytest.approx(100, rel=1e-3)
+    assert printed["peak_gain_vg"] == pytest.approx(0.3, rel=1e-3)
+    assert "peak_phase_vg_deg" not in printed and "peak_phase_vy_deg" not in printed
