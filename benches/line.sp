@@ -24,22 +24,24 @@ vmeas  iout  load  0
 xload  load  load  0  0  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cload  load  0     100f
 
-* Supply of the settled state, where both sweeps start
-.csparam sweep_start = {vdd}
-
 .include benches/settle.inc
 
 .control
-* Supply sweeps from the settled state
-* Both sweeps start at the settled supply and run outward, so that they stay
-* on the settled branch. A single sweep from 1.62 V, with nodesets taken at
-* 1.98 V, landed on a high-current state at fast_hot and 27 C.
-delete all
-save i(vmeas) v(xdut.vq)
-dc vdd $&sweep_start 1.62 -0.02
-write line_down.raw
-dc vdd $&sweep_start 1.98 0.02
-write line_up.raw
+* Supply points from the settled state
+* Each supply is an operating point from the power-up's nodesets. Two dc
+* sweeps outward from the settled supply left the settled state at their
+* first point once the deep n-well's junctions were in the netlist (design
+* note on DC sweeps with the well junctions).
+set appendwrite
+foreach supply 1.62 1.64 1.66 1.68 1.70 1.72 1.74 1.76 1.78 1.80 1.82 1.84 1.86 1.88 1.90 1.92 1.94 1.96 1.98
+  alterparam vdd = $supply
+  reset
+  delete all
+  save i(vmeas) v(vdd) v(xdut.vq)
+  op
+  write line.raw
+end
+unset appendwrite
 .endc
 
 .end

@@ -4,9 +4,11 @@
 
 import numpy as np
 
-from hutir.benchio import load, real_trace
+from hutir.benchio import load
 from hutir.measure import MeasureError, line_sensitivity_pct_per_v, paired_vectors
-from hutir.settled import AC_MATCH, HIGHEST, LOWEST, SettleError, point_value, settled_output
+from hutir.rawfile import read_raw
+from hutir.settled import (AC_MATCH, HIGHEST, LOWEST, OUTPUT, SettleError, point_value,
+                           settled_output)
 
 LOWEST_SUPPLY  = 1.62
 HIGHEST_SUPPLY = 1.98
@@ -39,29 +41,22 @@ def check_sweep(supplies, currents, settled_supply, settled_current):
                           f"against the settled {settled_current * 1e9:.5g} nA")
 
 
-def join_sweeps(down, up):
-    """One increasing sweep from a downward and an upward sweep that share their start.
-
-    Each argument is a dict of equal vectors, with the supply under "supply".
-    """
-    if down["supply"][0] != up["supply"][0]:
-        raise MeasureError(f"sweeps start at {down['supply'][0]:.4g} and "
-                           f"{up['supply'][0]:.4g} V, not at one supply")
-    return {name: np.concatenate((down[name][::-1], up[name][1:])) for name in down}
-
-
-def read_sweep(folder, name):
-    sweep = load(folder, name, "DC")
-    return {"supply": real_trace(sweep, sweep.variables[0]),
-            "current": real_trace(sweep, "i(vmeas)"),
-            "vq": real_trace(sweep, "v(xdut.vq)")}
+def read_points(folder):
+    """Supplies, I_OUT and vq of the operating points in line.raw, in supply order."""
+    plots = read_raw(folder / "line.raw")
+    points = sorted((point_value(plot, "v(vdd)"), point_value(plot, OUTPUT),
+                     point_value(plot, "v(xdut.vq)")) for plot in plots)
+    if not points:
+        raise MeasureError("line.raw holds no operating point")
+    supply, current, vq = (np.array(column) for column in zip(*points))
+    return {"supply": supply, "current": current, "vq": vq}
 
 
 def line(folder):
     """Printed lines of the line bench from its run folder."""
     current = settled_output(folder, match=AC_MATCH)
     supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
-    sweep = join_sweeps(read_sweep(folder, "line_down"), read_sweep(folder, "line_up"))
+    sweep = read_points(folder)
     check_sweep(sweep["supply"], sweep["current"], supply, current)
     sensitivity = line_sensitivity_pct_per_v(sweep["supply"], sweep["current"])
     slope = np.polyfit(sweep["supply"], sweep["vq"], 1)[0]

@@ -125,23 +125,34 @@ unset appendwrite
 """
 
 
+def temperature_points(name):
+    """Control lines: an operating point at each sweep temperature, appended to name.
+
+    A dc temp sweep left the settled state at its first point once the deep
+    n-well's junctions were in the netlist, while an operating point from the
+    power-up's nodesets keeps it (design note on DC sweeps with the well
+    junctions).
+    """
+    points = "\n".join(f"option temp = {temperature}\nop\nwrite {name}"
+                       for temperature in SWEEP_TEMPERATURES)
+    return f"set appendwrite\n{points}\nunset appendwrite\noption temp = {REPORT_TEMPERATURE}"
+
+
 def trimmed_deck(header, netlist, code, supply, neighbours=()):
     """Settled at the trimmed code and 27 C, then sweeps of it and the reported codes.
 
     The neighbouring codes get an operating point at 27 C each.
     """
-    sweep = (f"dc temp {SWEEP_TEMPERATURES[0]} {SWEEP_TEMPERATURES[-1]} "
-             f"{SWEEP_TEMPERATURES[1] - SWEEP_TEMPERATURES[0]}")
     reported = "\n".join(
-        f"{set_code(other, supply)}\nop\nwrite report_{other}.raw\n{sweep}\nwrite sweep_{other}.raw"
+        f"{set_code(other, supply)}\nop\nwrite report_{other}.raw\n"
+        f"{temperature_points(f'sweep_{other}.raw')}"
         for other in REPORTED_CODES)
     near = "\n".join(f"{set_code(other, supply)}\nop\nwrite near_{other}.raw"
                      for other in neighbours)
     return f"""\
 {circuit(header, netlist, REPORT_TEMPERATURE, code, supply)}
 .control
-{sweep}
-write sweep.raw
+{temperature_points("sweep.raw")}
 {reported}
 {near}
 .endc
@@ -171,12 +182,12 @@ def run_ngspice(folder, text):
 
 
 def sweep_currents(path):
-    """Temperatures and I_OUT of a dc temp sweep, on the expected grid."""
-    plot = read_plot(path)
-    temperatures = np.asarray(plot.scale).real
-    if not np.array_equal(temperatures, SWEEP_TEMPERATURES):
-        raise TrimError(f"{path.name} covers {temperatures}, expected {SWEEP_TEMPERATURES}")
-    return temperatures, np.asarray(plot[OUTPUT]).real
+    """Temperatures and I_OUT of the operating points at the sweep temperatures."""
+    plots = read_raw(path)
+    if len(plots) != len(SWEEP_TEMPERATURES):
+        raise TrimError(f"{path.name} holds {len(plots)} operating points, "
+                        f"expected {len(SWEEP_TEMPERATURES)}")
+    return SWEEP_TEMPERATURES.copy(), np.array([point_value(plot, OUTPUT) for plot in plots])
 
 
 def search(folder, header, netlist, temperature, supply):

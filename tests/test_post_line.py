@@ -8,8 +8,10 @@ import numpy as np
 import pytest
 
 from hutir.measure import MeasureError, line_sensitivity_pct_per_v
-from hutir.post_line import check_sweep, join_sweeps
+from hutir.post_line import check_sweep, read_points
+from hutir.rawfile import RawFileError
 from hutir.settled import SettleError
+from rawcases import write_raw
 
 FINAL    = 5e-9
 SUPPLIES = np.round(np.arange(1.62, 1.9801, 0.04), 6)
@@ -67,26 +69,35 @@ def test_garbled_current_fails():
 
 
 # ---------------------------------------------------------------------------
-# Joined sweeps
+# Supply points
 # ---------------------------------------------------------------------------
 
-def sweep(supplies):
-    supplies = np.asarray(supplies, dtype=float)
-    return {"supply": supplies, "current": FINAL * supplies / 1.8}
+def write_points(folder, supplies):
+    """line.raw with one operating point for each supply, in the given order."""
+    path = folder / "line.raw"
+    text = ""
+    for supply in supplies:
+        write_raw(path, "Operating Point", {"i(vmeas)": FINAL * supply / 1.8, "v(vdd)": supply,
+                                            "v(xdut.vq)": 0.9 + 0.002 * (supply - 1.8)})
+        text += path.read_text()
+    path.write_text(text)
+    return folder
 
 
-def test_sweeps_join_in_supply_order():
-    joined = join_sweeps(sweep([1.8, 1.7, 1.62]), sweep([1.8, 1.9, 1.98]))
-    assert joined["supply"] == pytest.approx([1.62, 1.7, 1.8, 1.9, 1.98])
-    assert joined["current"] == pytest.approx(FINAL * joined["supply"] / 1.8)
+@pytest.mark.parametrize("supplies", [[1.62, 1.8, 1.98], [1.98, 1.62, 1.8]])
+def test_points_read_in_supply_order(tmp_path, supplies):
+    points = read_points(write_points(tmp_path, supplies))
+    assert points["supply"] == pytest.approx([1.62, 1.8, 1.98])
+    assert points["current"] == pytest.approx(FINAL * points["supply"] / 1.8)
+    assert np.polyfit(points["supply"], points["vq"], 1)[0] == pytest.approx(0.002)
 
 
-@pytest.mark.parametrize("down, up", [([1.62], [1.62, 1.8, 1.98]), ([1.98, 1.8, 1.62], [1.98])])
-def test_sweep_from_an_end_of_the_range(down, up):
-    joined = join_sweeps(sweep(down), sweep(up))
-    assert joined["supply"] == pytest.approx([1.62, 1.8, 1.98])
-
-
-def test_sweeps_from_different_supplies_fail():
-    with pytest.raises(MeasureError, match="not at one supply"):
-        join_sweeps(sweep([1.8, 1.62]), sweep([1.82, 1.98]))
+def test_missing_or_garbled_points_fail(tmp_path):
+    with pytest.raises(OSError):
+        read_points(tmp_path)
+    write_raw(tmp_path / "line.raw", "Operating Point", {"i(vmeas)": FINAL, "v(vdd)": 1.8})
+    with pytest.raises(KeyError):
+        read_points(tmp_path)
+    (tmp_path / "line.raw").write_text("")
+    with pytest.raises(RawFileError):
+        read_points(tmp_path)

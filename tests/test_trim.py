@@ -12,7 +12,7 @@ from hutir import trim
 from hutir.trim import (CODES, REPORTED_CODES, SETTLE, SWEEP_TEMPERATURES, TrimError, bits,
                         checked_sweep, search_deck, trimmed_deck, two_point_tc_ppm)
 from rawcases import write_raw
-from trimcases import BEST_CODE, current, fake_ngspice
+from trimcases import BEST_CODE, current, fake_ngspice, write_points
 
 def figures(lines):
     return {name: float(value) for name, value in
@@ -54,7 +54,11 @@ def test_trimmed_deck_powers_up_at_its_code():
     assert re.search(r"^\.temp 27$", deck, re.M)
     pins = re.findall(r"^vtc(\d) code\d 0 dc \{(\d)\*trim_vdd\}", deck, re.M)
     assert pins == [("4", "0"), ("3", "0"), ("2", "1"), ("1", "0"), ("0", "1")]
-    assert deck.count("dc temp 0 70 5") == 1 + len(REPORTED_CODES)
+    assert "dc temp" not in deck
+    for name in ["sweep", *(f"sweep_{other}" for other in REPORTED_CODES)]:
+        assert deck.count(f"op\nwrite {name}.raw\n") == len(SWEEP_TEMPERATURES)
+    assert re.findall(r"^option temp = (\d+)$", deck, re.M)[:3] == ["0", "5", "10"]
+    assert deck.count("option temp = 27\n") == 1 + len(REPORTED_CODES)
     assert re.findall(r"^write near_(\d+)\.raw$", deck, re.M) == ["4", "6"]
     # Code 6 is 00110
     assert "alter @vtc2[dc] = 1.62\nalter @vtc1[dc] = 1.62\nalter @vtc0[dc] = 0\nop\nwrite near_6.raw" in deck
@@ -86,15 +90,15 @@ def test_sweep_must_meet_the_search(tmp_path):
     hot = np.array([current(code, 70) for code in CODES])
     values = [current(7, temperature) for temperature in SWEEP_TEMPERATURES]
     path = tmp_path / "sweep.raw"
-    write_raw(path, "DC transfer characteristic", {"temp-sweep": SWEEP_TEMPERATURES, "i(vmeas)": values})
+    write_points(path, values)
     temperatures, currents = checked_sweep(path, 7, cold, hot)
     assert np.array_equal(temperatures, SWEEP_TEMPERATURES)
+    assert currents == pytest.approx(values)
 
     with pytest.raises(TrimError, match="70 C"):
         checked_sweep(path, 7, cold, hot * 1.01)
-    write_raw(path, "DC transfer characteristic",
-              {"temp-sweep": SWEEP_TEMPERATURES[:-1], "i(vmeas)": values[:-1]})
-    with pytest.raises(TrimError, match="covers"):
+    write_points(path, values[:-1])
+    with pytest.raises(TrimError, match="holds 14 operating points"):
         checked_sweep(path, 7, cold, hot)
 
 

@@ -32,6 +32,15 @@ def write_search(path, temperature, override=None):
     path.write_text(text)
 
 
+def write_points(path, values):
+    """One operating-point plot of I_OUT for each value, in order."""
+    text = ""
+    for value in values:
+        write_raw(path, "Operating Point", {"i(vmeas)": value})
+        text += path.read_text()
+    path.write_text(text)
+
+
 def fake_ngspice(override=None, sweep_error=1.0):
     """Stands in for ngspice: writes what each trim deck would."""
     override = override or {}
@@ -51,8 +60,7 @@ def fake_ngspice(override=None, sweep_error=1.0):
         for name, swept in sweeps.items():
             values = [current(swept, value) for value in SWEEP_TEMPERATURES]
             values[-1] *= sweep_error
-            write_raw(folder / f"{name}.raw", "DC transfer characteristic",
-                      {"temp-sweep": SWEEP_TEMPERATURES, "i(vmeas)": values})
+            write_points(folder / f"{name}.raw", values)
         for other in REPORTED_CODES:
             write_raw(folder / f"report_{other}.raw", "Operating Point",
                       {"i(vmeas)": current(other, temperature)})
