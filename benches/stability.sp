@@ -13,7 +13,9 @@
 * from the _r nets and the probes, which tests/test_stability.py checks.
 * Each split net keeps its driver on the plain name and the next block of the
 * loop on the _r name. vg carries the mirror's own loop, which cannot be cut
-* at vp because M4, M3 and M5 share the mirror cell.
+* at vp because M4, M3 and M5 share the mirror cell. The deep n-well's
+* junctions sit on vq_r beside the leakers' drains, so the rail's whole
+* return path into vw crosses the vq probe.
 
 .subckt hutir_probe vdd vss iout tc4 tc3 tc2 tc1 tc0
 

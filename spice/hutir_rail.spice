@@ -6,8 +6,8 @@
 * settles. A pfet follower lifts vw to vb on a copy of I_REF, and an nfet
 * follower from vdd drops vb to vq, sourcing the leakers' current on top of
 * a sink that copies I_REF again. The two V_GS nearly cancel and leave vq - vw
-* at 0.22 to 0.26 V, falling 0.5 to 0.7 mV/K (design note on the rail led
-* by vw).
+* at 0.20 to 0.24 V, falling 0.44 to 0.64 mV/K (operating bench, code 16,
+* design note on the rail led by vw).
 
 .subckt hutir_rail vdd vp vb vq vw vss
 

@@ -10,11 +10,12 @@
 * slow_cold and fast_hot, whose best codes are 16 to 17 (trim runs,
 * schematic).
 *
-* Time constants at slow_cold 0 C (startup bench, impedance sweeps and
-* settled operating point, schematic, well junctions not simulated)
+* Time constants at slow_cold 0 C (startup bench, impedance sweeps, code 16,
+* schematic, deep n-well junctions at 1.5 times their estimated area). The
+* currents are from the settled operating point without the junctions.
 *   node  C       charged by                     tau
-*   vw    222 fF  M9 and 16 trim units, 8.8 pA   2.2 ms
-*   vy    216 fF  M7 and M8, 16.1 pA             1.1 ms
+*   vw    509 fF  M9 and 16 trim units, 8.8 pA   5.1 ms
+*   vy    303 fF  M7 and M8, 16.1 pA             1.6 ms
 
 .subckt hutir_vref vq vx vy vw vss
 

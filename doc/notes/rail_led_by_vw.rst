@@ -23,15 +23,44 @@ through picoamperes, and that common level settles with a time constant near
 Fix
 ---
 
-The rail now follows vw. A pfet follower (W = 2 um, L = 0.5 um) lifts vw to
-vb on a copy of I_REF, and an nfet follower (W = 160 um, L = 2 um) drops vb
-to vq and sources the leakers' current on top of a sink that mirrors the
-pfet follower's current. The two V_GS nearly cancel. vq - vw is 0.22 to
-0.26 V and falls 0.5 to 0.7 mV/K, close to the stack rail's 0.18 to 0.26 V
-and 0.44 to 0.7 mV/K (settled operating points of the whole reference at
-code 16, slow_cold and fast_hot at 0 and 70 C, tt at 0 and 27 C, private
-runs, schematic). The junctions between vw, vy and vq then carry almost no
-charge while the 4T settles.
+The rail now follows vw. A pfet follower (W = 8 um, L = 0.5 um, first
+drawn at W = 2 um) lifts vw to vb on a copy of I_REF, and an nfet follower
+(W = 160 um, L = 2 um) drops vb to vq and sources the leakers' current on
+top of a sink that mirrors the pfet follower's current. The two V_GS nearly
+cancel. The junctions between vw, vy and vq then carry almost no charge
+while the 4T settles. The pfet follower was widened when the deep n-well's
+junctions came into the netlist (design note on the rail loop gain).
+
+The table below gives vq - vw at code 16 (operating bench at each corner,
+with the deep n-well's junctions, drawn SCM and mirror extracted, the rest
+schematic). It falls 0.44 to 0.64 mV/K. Over 50 mismatch samples at tt its
+mean is 230.2 mV and its sigma 2.48 mV (mismatch bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C
+     - 27 C
+     - 70 C
+   * - tt
+     - 243.0 mV
+     - 230.0 mV
+     - 205.7 mV
+   * - slow_cold
+     - 242.5 mV
+     - 230.7 mV
+     - 211.5 mV
+   * - fast_hot
+     - 243.3 mV
+     - 229.2 mV
+     - 198.6 mV
+
+The leakers' drains must keep at least 4 U_T, 118.3 mV at 70 C. The least
+point, 198.6 mV at fast_hot 70 C, less 3 sigma of the mismatch spread is
+191.2 mV, so 73 mV of margin remain. With the follower at W = 2 um and
+without the junctions, vq - vw was 0.22 to 0.26 V (private operating
+points, schematic).
 
 Three further changes came with it.
 
@@ -47,8 +76,8 @@ Three further changes came with it.
   an earlier follower width of 40 um, schematic).
 
 - The nfet follower got a cascode (lvt, W = 160 um, L = 1 um, gate also on
-  vb). The deep n-well's diodes, which the product netlist leaves out
-  (design note on deep n-well diodes), tie vw to vq with about 190 fF. In a
+  vb). The deep n-well's diodes, which the product netlist left out at the
+  time (design note on deep n-well diodes), tie vw to vq with about 190 fF. In a
   private copy of the netlist with the kit's diodes at rs = 0, the supply
   that reached vq through the follower's drain followed into vw, and the
   ripple figure at slow_cold 0 C rose from 21 to 56 %/V. With the cascode it
@@ -65,8 +94,11 @@ project, schematic). 160 um was kept.
 Results
 -------
 
-The table below gives the benches at each corner's trimmed code (signoff
-run, drawn SCM and mirror extracted, the rest schematic).
+The table below gives the benches at each corner's trimmed code, with the
+deep n-well's junctions at 1.5 times their estimated area (signoff sim of
+each bench at each corner on the revision that carries this note, drawn
+SCM and mirror extracted, the rest schematic). Start-up takes 2.57 ms at
+ss, 0 C, 1.98 V.
 
 .. list-table::
    :header-rows: 1
@@ -76,47 +108,46 @@ run, drawn SCM and mirror extracted, the rest schematic).
      - slow_cold
      - fast_hot
    * - Trimmed code
-     - 17
-     - 18
-     - 18
+     - 15
+     - 16
+     - 16
    * - TC after trim
-     - 54.8 ppm/C
-     - 52.9 ppm/C
-     - 44.3 ppm/C
+     - 62.9 ppm/C
+     - 70.8 ppm/C
+     - 48.1 ppm/C
    * - I_REF at 27 C after trim
-     - 5.18 nA
-     - 4.48 nA
-     - 6.09 nA
+     - 4.95 nA
+     - 4.28 nA
+     - 5.84 nA
    * - Start-up to 99 %, 0 C
-     - 1.58 ms
-     - 2.45 ms
-     - 0.91 ms
+     - 1.72 ms
+     - 3.72 ms
+     - 1.72 ms
    * - Start-up to 99 %, 70 C
+     - 0.61 ms
+     - 1.04 ms
      - 0.34 ms
-     - 0.60 ms
-     - 0.22 ms
    * - Supply ripple
-     - 13.1 %/V
-     - 12.4 %/V
-     - 11.9 %/V
+     - 12.9 %/V
+     - 12.1 %/V
+     - 13.8 %/V
+   * - Line sensitivity
+     - 0.21 %/V
+     - 0.17 %/V
+     - 0.17 %/V
    * - Least phase margin
-     - 56.8 deg
-     - 62.8 deg
-     - 59.6 deg
+     - 56.7 deg
+     - 67.4 deg
+     - 54.4 deg
 
-Line sensitivity fell from 1.25 to 0.22 %/V, and the slope of vq from
-about 9 to at most 0.16 mV/V (line bench at every corner). Power at tt rose from 54.6 to
-64.9 nW with the sink's extra I_REF. The code step of the trim_step bench
-now moves I_OUT by 92 % at tt and 241 % at slow_cold within the first
-microsecond, against 33 % and 60 % before, because the switches' charge
-lands on lighter nodes, and I_OUT is back within 1 % after 0.72 and 2.5 ms
-instead of 0.7 and 15.7 ms (trim_step bench, extracted SCM and mirror).
-
-The deep n-well's diodes are not in the netlist. A private copy with them
-at rs = 0 and their estimated area gave 3.8 ms at slow_cold 0 C, and 4.5 ms
-at ss, 0 C, 1.98 V, and it left the vy loop 46.5 deg of phase margin at
-slow_cold 0 C, because the rail's positive loop through vq then peaks at a
-gain of -0.90 (design review, findings C10 and C11).
+Before the junctions, line sensitivity fell from 1.25 to 0.22 %/V with this
+rail, and the slope of vq from about 9 to at most 0.16 mV/V (line bench at
+every corner). Power at tt rose from 54.6 to 64.9 nW with the sink's extra
+I_REF, and is 64.1 nW now. The code step of the trim_step bench moved I_OUT
+by 92 % at tt and 241 % at slow_cold within the first microsecond, against
+33 % and 60 % before, because the switches' charge lands on lighter nodes,
+and I_OUT was back within 1 % after 0.72 and 2.5 ms instead of 0.7 and
+15.7 ms (trim_step bench, extracted SCM and mirror, without the junctions).
 
 Attempts
 --------

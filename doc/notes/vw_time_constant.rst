@@ -253,5 +253,11 @@ Closure
 
 The bound above held vq fixed, and the junctions to vq were most of what
 the common mode of vy and vw had to recharge. A rail that follows vw removes
-that charge, and the start-up at slow_cold 0 C fell to about 2 ms (design
-note on the rail led by vw).
+that charge, and the start-up at slow_cold 0 C fell to 2.45 ms without the
+deep n-well's junctions (design note on the rail led by vw). With the
+junctions in at 1.5 times their estimated area, C_vw is 509 fF and C_vy
+303 fF from the top of the impedance sweeps, tau_vw is 5.1 ms and tau_vy
+1.6 ms, and the start-up takes 3.72 ms at slow_cold 0 C (startup bench,
+drawn SCM and mirror extracted, the rest schematic). tau_vw is taken with
+vw's whole capacitance, while the rail follows vw and carries most of it
+(design note on the rail loop gain).

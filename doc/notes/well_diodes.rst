@@ -78,7 +78,50 @@ finding C10).
 Status
 ------
 
-The pending row stays, because the kit's diodes cannot run in ngspice with
-the tolerances the picoampere nodes need. Their capacitance must come into
-the simulation with the layout of the 4T, and the start-up and ripple rows
-must be run again with it.
+The kit's diodes still cannot run in the reference. The top level now
+carries the three junctions on models of the project's own (hutir_pw2dn and
+hutir_ps2dn in spice/hutir.spice), which take the kit's junction parameters,
+the corner parameter of cj included, without the series resistance, at 1.5
+times the estimated area and perimeter. The wells bench compares them with
+the kit's diodes alone. The figures above are from the private rs = 0 copy
+and the earlier rail.
+
+With the junctions in, the vy loop kept only 40.0 deg at slow_cold and the
+start-up took 5.08 ms at slow_cold 0 C, until the rail's pfet follower was
+widened (design note on the rail loop gain), and the dc sweeps of the trim
+and line benches left the settled state (design note on DC sweeps with the
+well junctions). The table below gives the rows with the junctions in
+(signoff sim of each bench at each corner, drawn SCM and mirror extracted,
+the rest schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Start-up to 99 %, 0 / 70 C
+     - 1.72 / 0.61 ms
+     - 3.72 / 1.04 ms
+     - 1.72 / 0.34 ms
+   * - Least phase margin
+     - 56.7 deg
+     - 67.4 deg
+     - 54.4 deg
+   * - Rail loop peak gain
+     - 0.79
+     - 0.84
+     - 0.57
+   * - Supply ripple
+     - 12.9 %/V
+     - 12.1 %/V
+     - 13.8 %/V
+   * - Line sensitivity
+     - 0.21 %/V
+     - 0.17 %/V
+     - 0.17 %/V
+
+At ss, 0 C, 1.98 V the start-up takes 2.57 ms. The junctions' drawn areas
+replace the estimates once the 4T is drawn, and these rows must then be run
+again.
