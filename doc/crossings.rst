@@ -36,3 +36,23 @@ Every block worked at every crossing: the reference settled at 4.3 to
 meets the specification's 5 ms. The earlier rail, which did not follow vw,
 took 20.1 ms at ss, 0 C, 1.98 V and 5.88 ms at tt, 0 C, 1.62 V (design note
 on the rail led by vw).
+
+3. Start-up with the deep n-well junctions
+-------------------------------------------
+
+The start-up bench was run again at the three crossings once the deep
+n-well's junctions were in the netlist and the rail's pfet follower was
+widened to 8 um, with ``signoff sim`` of the startup bench at each crossing
+(drawn SCM and mirror extracted, the rest schematic). The other columns
+above were not run again.
+
+==========================  =====================
+Crossing                    Start-up, 0 / 70 C (ms)
+==========================  =====================
+ss, 0 C, 1.98 V             2.57 / 0.87
+ff, 70 C, 1.62 V            1.56 / 0.34
+tt, 0 C, 1.62 V             2.02 / not run
+==========================  =====================
+
+With the junctions and the follower at 2 um, ss, 0 C, 1.98 V took 5.73 ms
+(design note on the rail loop gain).
