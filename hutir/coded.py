@@ -8,8 +8,9 @@ import sys
 from hutir import post_line, post_ripple, post_stability, post_startup
 from hutir.benchio import POST_ERRORS
 from hutir.post_stability import StabilityError
-from hutir.trim import (ROOT, TRIM_SUPPLY, TrimError, bits, run_ngspice, signoff_files,
-                        trimmed_code)
+from hutir.rawfile import read_raw
+from hutir.trim import (CODES, DEFAULT_CODE, FAILURE, ROOT, SEARCH_TEMPERATURES, TRIM_SUPPLY,
+                        TrimError, bits, run_ngspice, signoff_files, trimmed_code)
 
 REPORTS = {
     "startup":   post_startup.startup,
@@ -57,6 +58,55 @@ def coded_deck(text, header, netlist, code):
 
 
 # ---------------------------------------------------------------------------
+# Code of the start-up bench
+# ---------------------------------------------------------------------------
+
+def unsettled_searches(folder):
+    """(temperature, drift) of each clean search whose power-up did not settle.
+
+    A search is clean when its log holds no error and it wrote every code's
+    operating point.
+    """
+    found = []
+    for temperature in SEARCH_TEMPERATURES:
+        search = folder / f"search_{temperature}c"
+        log = search / "run.log"
+        if not log.is_file() or FAILURE.search(log.read_text(errors="replace")):
+            continue
+        try:
+            if len(read_raw(search / "search.raw")) != len(CODES):
+                continue
+            drift = post_startup.unsettled_power_up(search)
+        except POST_ERRORS:
+            continue
+        if drift is not None:
+            found.append((temperature, drift))
+    return found
+
+
+def startup_code(folder, header, netlist):
+    """Code and notes of the start-up bench.
+
+    A trim search whose power-up has not settled leaves no trimmed code, and
+    the part then starts at the untrimmed code 16, which the bench runs at
+    so that the slow start still gives a figure. Any other failure of the
+    search fails the bench.
+    """
+    try:
+        result = trimmed_code(folder, header, netlist, TRIM_SUPPLY)
+    except TrimError:
+        unsettled = unsettled_searches(folder)
+        if not unsettled:
+            raise
+        return DEFAULT_CODE, [
+            f"note: the trim search's power-up at {temperature} C had not settled "
+            f"(its last fifth drifts by {drift:.3%}), so the start-up runs at the "
+            f"untrimmed code {DEFAULT_CODE}"
+            for temperature, drift in unsettled]
+    return result.code, result.notes()
+
+
+# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
@@ -65,10 +115,14 @@ def coded(bench):
     if bench not in REPORTS:
         raise CodedError(f"no bench {bench!r}, expected one of {', '.join(REPORTS)}")
     folder, header, netlist = signoff_files()
-    result = trimmed_code(folder, header, netlist, TRIM_SUPPLY)
+    if bench == "startup":
+        code, notes = startup_code(folder, header, netlist)
+    else:
+        result = trimmed_code(folder, header, netlist, TRIM_SUPPLY)
+        code, notes = result.code, result.notes()
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    run_ngspice(folder, coded_deck(deck, header, netlist, result.code))
-    return result.notes() + REPORTS[bench](folder) + [f"code = {result.code}"]
+    run_ngspice(folder, coded_deck(deck, header, netlist, code))
+    return notes + REPORTS[bench](folder) + [f"code = {code}"]
 
 
 def main():

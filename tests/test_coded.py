@@ -5,11 +5,13 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hutir import coded, trim
 from hutir.coded import REPORTS, CodedError, coded_deck
 from hutir.settled import SettleError
+from rawcases import write_raw
 from trimcases import BEST_CODE, fake_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -130,3 +132,78 @@ def test_bench_failure_exits_without_figures(monkeypatch, capsys, signoff_run, a
         coded.main()
     assert exit_info.value.code not in (0, None)
     assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------------------
+# Start-up after a search that did not settle
+# ---------------------------------------------------------------------------
+
+def slow_search(log="clean run\n", codes=32):
+    """A search whose power-up at 0 C is still rising at 400 ms."""
+    search = fake_ngspice()
+
+    def run(folder, text):
+        search(folder, text)
+        (folder / "run.log").write_text(log)
+        if folder.name == "search_0c":
+            time = np.linspace(1e-7, 400e-3, 2001)
+            write_raw(folder / "powerup.raw", "Transient Analysis",
+                      {"time": time, "i(vmeas)": 5e-9 * (1 - np.exp(-time / 0.2))})
+            plots = (folder / "search.raw").read_text().split("Title:")[1:]
+            (folder / "search.raw").write_text("".join("Title:" + plot
+                                                       for plot in plots[:codes]))
+    return run
+
+
+def run_bench(monkeypatch, bench, search, written):
+    def run(folder, text):
+        if folder.name.startswith("search"):
+            search(folder, text)
+        else:
+            written.append(text)
+    monkeypatch.setattr(trim, "run_ngspice", run)
+    monkeypatch.setattr(coded, "run_ngspice", run)
+    monkeypatch.setitem(REPORTS, bench, lambda folder: [f"{bench}_figure = 1"])
+    monkeypatch.setattr("sys.argv", ["coded", bench])
+    coded.main()
+
+
+def test_startup_after_an_unsettled_search_runs_at_code_16(monkeypatch, capsys, signoff_run):
+    written = []
+    run_bench(monkeypatch, "startup", slow_search(), written)
+    output = capsys.readouterr().out.splitlines()
+    assert output[1:] == ["startup_figure = 1", "code = 16"]
+    assert output[0].startswith("note: the trim search's power-up at 0 C had not settled")
+    assert pins(written[0]) == {"4": "vdd", "3": "0", "2": "0", "1": "0", "0": "0"}
+
+
+@pytest.mark.parametrize("search", [
+    slow_search(log="Error: no such vector\n"),
+    slow_search(codes=31),
+])
+def test_startup_after_a_broken_search_fails(monkeypatch, capsys, signoff_run, search):
+    with pytest.raises(SystemExit) as exit_info:
+        run_bench(monkeypatch, "startup", search, [])
+    assert exit_info.value.code not in (0, None)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("bench", ["line", "ripple", "stability"])
+def test_other_benches_after_an_unsettled_search_fail(monkeypatch, capsys, signoff_run, bench):
+    with pytest.raises(SystemExit) as exit_info:
+        run_bench(monkeypatch, bench, slow_search(), [])
+    assert "drifts" in str(exit_info.value.code)
+    assert capsys.readouterr().out == ""
+
+
+def test_startup_after_a_settled_search_that_fails_fails(monkeypatch, capsys, signoff_run):
+    # Every code off its settled state leaves nothing to pick
+    override = {0: {code: (20e-9, 1e-16) for code in range(32)}}
+    search = fake_ngspice(override)
+
+    def logged(folder, text):
+        search(folder, text)
+        (folder / "run.log").write_text("clean run\n")
+    with pytest.raises(SystemExit) as exit_info:
+        run_bench(monkeypatch, "startup", logged, [])
+    assert exit_info.value.code not in (0, None)

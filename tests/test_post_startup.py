@@ -3,14 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 import pytest
 
-from hutir.benchio import (check_window_length, load, node_time_constant,
+from hutir.benchio import (POST_ERRORS, check_window_length, load, node_time_constant,
                            real_trace, tail_time_constant)
 from hutir.measure import MeasureError
-from hutir.post_startup import last_fall, startup
+from hutir.post_startup import band_bound, last_fall, startup, unsettled_power_up
 from hutir.settled import SettleError
 from rawcases import write_raw, write_run
 
@@ -210,3 +211,82 @@ def test_startup_with_a_short_window_fails(tmp_path):
                "v(xdut.vw)": node_impedance(np.logspace(-1, 7, 81), 1e11, 500e-15)})
     with pytest.raises(SettleError, match="window"):
         startup(folder)
+
+
+# ---------------------------------------------------------------------------
+# Power-up that has not settled
+# ---------------------------------------------------------------------------
+
+def slow_power_up(folder, tau=1.0, stop=400e-3):
+    """A run whose power-up rises as 1 - exp(-t / tau), far from settled at stop."""
+    time = np.linspace(1e-7, stop, 4001)
+    write_run(folder, operating=FINAL)
+    write_raw(folder / "powerup.raw", "Transient Analysis",
+              {"time": time, "i(vmeas)": FINAL * (1 - np.exp(-time / tau)),
+               "v(xdut.xstart.seed)": np.full_like(time, VDD)})
+    return folder
+
+
+def test_unsettled_power_up_gives_the_window(tmp_path):
+    lines = startup(slow_power_up(tmp_path))
+    printed = dict(line.split(" = ") for line in lines if not line.startswith("note:"))
+    assert printed == {"t99_ms": "400"}
+    notes = [line for line in lines if line.startswith("note:")]
+    assert len(notes) == 2 and "lower bound" in notes[0]
+    # The last fifth of 1 - exp(-t / 1 s) rises from 0.2739 to 0.3297 about
+    # a mean of 0.3021
+    drift = float(re.search(r"drifts by ([0-9.]+)%", notes[0]).group(1))
+    assert drift == pytest.approx(18.48, abs=0.01)
+
+
+def test_settled_power_up_is_measured(tmp_path):
+    folder = write_startup(tmp_path, 1e-7)
+    assert unsettled_power_up(folder) is None
+    assert "t99_ms = 4.605" in startup(folder)
+
+
+def test_unsettled_power_up_that_stops_early_fails(tmp_path):
+    with pytest.raises(SettleError, match="before its 400 ms window"):
+        startup(slow_power_up(tmp_path, stop=200e-3))
+
+
+@pytest.mark.parametrize("name", ["settled.raw", "confirm.raw"])
+def test_unsettled_run_with_a_missing_file_fails(tmp_path, name):
+    folder = slow_power_up(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(OSError):
+        startup(folder)
+
+
+def test_unsettled_run_with_a_garbled_file_fails(tmp_path):
+    folder = slow_power_up(tmp_path)
+    text = (folder / "powerup.raw").read_text()
+    (folder / "powerup.raw").write_text(text[: len(text) // 2])
+    with pytest.raises(Exception) as error:
+        startup(folder)
+    assert isinstance(error.value, POST_ERRORS)
+
+
+def test_band_bound_of_exponential():
+    # A rising trace fits a 1 % band once y(t) >= y(end) * 0.99 / 1.01, which
+    # 1 - exp(-t / 10 ms) reaches at 10 ms * ln(50.5) = 39.2 ms
+    time = np.linspace(0, 400e-3, 40001)
+    current = FINAL * (1 - np.exp(-time / 10e-3))
+    assert band_bound(time, current) == pytest.approx(10e-3 * math.log(50.5), abs=20e-6)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_band_bound_of_a_late_step(sign):
+    time = np.linspace(0, 10e-3, 1001)
+    current = np.where(time < 6e-3, FINAL, FINAL * (1 + sign * 0.05))
+    assert band_bound(time, current) == pytest.approx(5.99e-3, abs=1e-9)
+
+
+def test_band_bound_of_a_flat_trace_is_its_start():
+    time = np.linspace(1e-3, 10e-3, 11)
+    assert band_bound(time, np.full(11, FINAL)) == pytest.approx(1e-3)
+
+
+def test_band_bound_of_a_trace_that_ends_at_zero_fails():
+    with pytest.raises(MeasureError):
+        band_bound([0.0, 1e-3, 2e-3], [FINAL, FINAL, 0.0])
