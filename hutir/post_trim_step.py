@@ -7,13 +7,15 @@ import sys
 import numpy as np
 
 from hutir.benchio import POST_ERRORS, load, real_trace
-from hutir.measure import MeasureError, settle_time
-from hutir.settled import check_window, point_value, run_folder, settled_output
+from hutir.measure import MeasureError, paired_vectors, settle_time, strictly_increasing
+from hutir.settled import (END_MATCH, SettleError, check_window, point_value, run_folder,
+                           settled_output)
 
 # The 1 ns code edges put spikes of a few attocoulombs on I_OUT (trim_step
 # run, tt 27 C), which no next stage sees, so the peak is also given on 1 us
 # means.
 AVERAGE = 1e-6
+BAND    = 0.01
 
 
 def code_steps(time, pin, supply):
@@ -60,25 +62,94 @@ def peak_excursion(time, current, final, down):
     return float(np.abs(current[after] / final - 1).max() * 100)
 
 
+def lobe_charge(time, current, final):
+    """Charge of I - final over the lobe that holds the largest excursion."""
+    time, current = paired_vectors("time", time, "current", current)
+    excess = current - final
+    peak = int(np.argmax(np.abs(excess)))
+    sign = np.sign(excess[peak])
+    if sign == 0:
+        return 0.0
+    same = np.sign(excess) == sign
+    first = peak
+    while first > 0 and same[first - 1]:
+        first -= 1
+    last = peak
+    while last < len(excess) - 1 and same[last + 1]:
+        last += 1
+    lobe = slice(max(first - 1, 0), min(last + 2, len(excess)))
+    # Points beside the lobe are clipped to zero so that the lobe ends at its crossings
+    part = np.where(same[lobe], excess[lobe], 0.0)
+    return float(np.sum(np.diff(time[lobe]) * (part[1:] + part[:-1]) / 2))
+
+
+def step_response(time, current, step, end, final):
+    """Peak in %, the charge of its lobe in C and the time back within 1 % of final."""
+    time, current = paired_vectors("time", time, "current", current)
+    strictly_increasing("time", time)
+    inside = (time >= step) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the trace holds no points from {step:.4g} to {end:.4g} s")
+    time, current = time[inside], current[inside]
+    peak = float(np.abs(current / final - 1).max() * 100)
+    charge = abs(lobe_charge(time, current, final))
+    recovery = settle_time(time, current, final, BAND, start=time[0])
+    return peak, charge, recovery
+
+
+def level_before(time, current, step):
+    """I_OUT a microsecond ahead of the step, clear of the code edge."""
+    time, current = paired_vectors("time", time, "current", current)
+    before = time < step - AVERAGE
+    if not np.any(before):
+        raise MeasureError("the trace starts at the code step")
+    return float(current[before][-1])
+
+
+def trim_step(folder):
+    """Printed lines of the trim_step bench from its run folder."""
+    final = settled_output(folder)
+    supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
+    step = load(folder, "step", "Transient")
+    time = real_trace(step, "time")
+    current = real_trace(step, "i(vmeas)")
+    down, up = code_steps(time, real_trace(step, "v(tc4)"), supply)
+
+    # Code 15 must settle before the step back, and code 16 must return to its level
+    held = (time >= down) & (time < up - AVERAGE)
+    check_window("code 15 before the step back", time[held], current[held], current[held][-1])
+    back = time >= up
+    check_window("after the step back to code 16", time[back], current[back], final)
+    before = level_before(time, current, down)
+    returned = current[-1] / before - 1
+    if abs(returned) > END_MATCH:
+        raise SettleError(f"I_OUT ends at {current[-1] * 1e9:.5g} nA after the step back, "
+                          f"{returned:+.3%} from the {before * 1e9:.5g} nA before the step, "
+                          f"limit {END_MATCH:.1%}")
+
+    responses = {"down": step_response(time, current, down, time[held][-1], current[held][-1]),
+                 "up": step_response(time, current, up, time[-1], final)}
+    smooth = peak_excursion(time, running_mean(time, current, AVERAGE), final, down)
+    lines = []
+    for name, (peak, charge, recovery) in responses.items():
+        lines += [f"trim_step_{name}_peak_pct = {peak:.4g}",
+                  f"trim_step_{name}_charge_fc = {charge * 1e15:.4g}",
+                  f"trim_step_{name}_recovery_ms = {recovery * 1e3:.4g}"]
+    peaks, charges, recoveries = zip(*responses.values())
+    lines += [f"trim_step_peak_pct = {max(peaks):.4g}",
+              f"trim_step_peak_1us_pct = {smooth:.4g}",
+              f"trim_step_charge_fc = {max(charges) * 1e15:.4g}",
+              f"trim_step_recovery_ms = {max(recoveries) * 1e3:.4g}",
+              f"trim_step_final_pct = {returned * 100:.3g}"]
+    return lines
+
+
 def main():
     try:
-        folder = run_folder()
-        final = settled_output(folder)
-        supply = point_value(load(folder, "settled", "Operating Point"), "v(vdd)")
-        step = load(folder, "step", "Transient")
-        time = real_trace(step, "time")
-        current = real_trace(step, "i(vmeas)")
-        down, up = code_steps(time, real_trace(step, "v(tc4)"), supply)
-        back = time >= up
-        check_window("after the step back to code 16", time[back], current[back], final)
-        peak = peak_excursion(time, current, final, down)
-        smooth = peak_excursion(time, running_mean(time, current, AVERAGE), final, down)
-        recovery = settle_time(time, current, final, 0.01, start=up)
+        lines = trim_step(run_folder())
     except POST_ERRORS as error:
         sys.exit(f"trim_step: {error}")
-    print(f"trim_step_peak_pct = {peak:.4g}")
-    print(f"trim_step_peak_1us_pct = {smooth:.4g}")
-    print(f"trim_step_recovery_ms = {recovery * 1e3:.4g}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":
