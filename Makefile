@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/hutir.toml
 BENCHES := operating startup line ripple stability mismatch trim noise trim_step vref_leak
 
-.PHONY: all deps sim test signoff sizing layout layout-png crossings clean
+.PHONY: all deps sim test signoff sizing layout layout-png crossings plots clean
 
 all: test
 
@@ -57,6 +57,24 @@ crossings: deps layout
 	    signoff sim $(CONFIG) $$bench --corner $$crossing || echo "=== $$bench at $$crossing: signoff sim exited non-zero, a row missed or the bench failed"; \
 	  done; \
 	done 2>&1 | tee build/crossings.log
+
+# Datasheet curves in doc/plots from named runs in build/plots. The model's
+# curve reads the model bench's CSV files in build/model, which this target
+# does not make. Every bench run is kept, and a failed one fails the target.
+PLOT_RUNS := trim:tt trim:slow_cold trim:fast_hot startup:tt startup:slow_cold \
+             ripple:tt ripple:slow_cold ripple:fast_hot noise:tt
+
+plots: deps layout
+	@mkdir -p build/plots
+	@status=0; \
+	for run in $(PLOT_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  rm -rf build/plots/$${bench}_$${corner}; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/plots/$${bench}_$${corner} \
+	    || { echo "=== $$bench at $$corner: signoff sim exited non-zero"; status=1; }; \
+	done; \
+	$(PYTHON) -m hutir.plots || status=1; \
+	exit $$status
 
 # ACM fit and sizing report
 sizing:
