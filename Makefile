@@ -61,7 +61,7 @@ crossings: deps layout
 # Datasheet curves in doc/plots from named runs in build/plots. The model's
 # curve reads the model bench's CSV files in build/model, which this target
 # does not make. Every bench run is kept, and a failed one fails the target.
-PLOT_RUNS := trim:tt trim:slow_cold trim:fast_hot startup:tt startup:slow_cold \
+PLOT_RUNS := model:tt model:slow_cold model:fast_hot trim:tt trim:slow_cold trim:fast_hot startup:tt startup:slow_cold \
              ripple:tt ripple:slow_cold ripple:fast_hot noise:tt
 
 plots: deps layout

@@ -25,8 +25,8 @@ OUT     = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # Temperature sweep after trim that the model bench writes, one file a corner
-MODEL_SWEEP   = ROOT / "build" / "model" / "{corner}" / "sweep.csv"
-MODEL_COLUMNS = ("temperature_c", "model_na", "transistor_na")
+MODEL_SWEEP   = ROOT / "build" / "model" / "{corner}" / "tc_sweep.csv"
+MODEL_COLUMNS = ("temperature_c", "i_model_na", "i_transistor_na")
 
 # 600 x 400 px, and a file size that the datasheet's repository can carry
 FIGURE_SIZE = (6, 4)

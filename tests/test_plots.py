@@ -68,10 +68,10 @@ def write_startup(runs, corner):
 
 
 def write_model(base, corner, rows=None):
-    path = base / corner / "sweep.csv"
+    path = base / corner / "tc_sweep.csv"
     path.parent.mkdir(parents=True)
     rows = rows or [(0, 5.0, 5.1), (35, 5.05, 5.08), (70, 5.1, 5.0)]
-    path.write_text("temperature_c,model_na,transistor_na\n"
+    path.write_text("temperature_c,i_model_na,i_transistor_na\n"
                     + "".join(f"{t},{m},{x}\n" for t, m, x in rows))
     return path
 
@@ -118,7 +118,7 @@ def test_noise_density_is_read(tmp_path):
 
 
 def test_model_sweep_is_read(tmp_path):
-    pattern = tmp_path / "{corner}" / "sweep.csv"
+    pattern = tmp_path / "{corner}" / "tc_sweep.csv"
     write_model(tmp_path, "tt")
     temperature, model, transistors = model_sweep("tt", pattern)
     assert list(temperature) == [0, 35, 70]
@@ -126,22 +126,22 @@ def test_model_sweep_is_read(tmp_path):
 
 
 def test_missing_model_sweep_fails_plainly(tmp_path):
-    with pytest.raises(PlotError, match="missing .*sweep.csv, which the model bench writes"):
-        model_sweep("tt", tmp_path / "{corner}" / "sweep.csv")
+    with pytest.raises(PlotError, match="missing .*tc_sweep.csv, which the model bench writes"):
+        model_sweep("tt", tmp_path / "{corner}" / "tc_sweep.csv")
 
 
 @pytest.mark.parametrize("text", [
-    "temperature_c,model_na\n0,5.0\n70,5.1\n",
-    "temperature_c,model_na,transistor_na\n0,5.0,x\n70,5.1,5.0\n",
-    "temperature_c,model_na,transistor_na\n70,5.0,5.0\n0,5.1,5.0\n",
-    "temperature_c,model_na,transistor_na\n",
+    "temperature_c,i_model_na\n0,5.0\n70,5.1\n",
+    "temperature_c,i_model_na,i_transistor_na\n0,5.0,x\n70,5.1,5.0\n",
+    "temperature_c,i_model_na,i_transistor_na\n70,5.0,5.0\n0,5.1,5.0\n",
+    "temperature_c,i_model_na,i_transistor_na\n",
 ])
 def test_garbled_model_sweep_fails(tmp_path, text):
-    path = tmp_path / "tt" / "sweep.csv"
+    path = tmp_path / "tt" / "tc_sweep.csv"
     path.parent.mkdir()
     path.write_text(text)
     with pytest.raises(PlotError):
-        model_sweep("tt", tmp_path / "{corner}" / "sweep.csv")
+        model_sweep("tt", tmp_path / "{corner}" / "tc_sweep.csv")
 
 
 def test_missing_run_fails(tmp_path):
@@ -165,7 +165,7 @@ def test_figures_and_captions(runs, tmp_path, monkeypatch):
     model = tmp_path / "model"
     for corner in plots.CORNERS:
         write_model(model, corner)
-    monkeypatch.setattr(plots, "MODEL_SWEEP", model / "{corner}" / "sweep.csv")
+    monkeypatch.setattr(plots, "MODEL_SWEEP", model / "{corner}" / "tc_sweep.csv")
     monkeypatch.setattr(plots, "ROOT", tmp_path)
     out = tmp_path / "out"
     captions, failures = make_all(runs, out)
@@ -184,7 +184,7 @@ def test_figures_and_captions(runs, tmp_path, monkeypatch):
 
 
 def test_missing_model_leaves_the_other_figures(runs, tmp_path, monkeypatch):
-    monkeypatch.setattr(plots, "MODEL_SWEEP", tmp_path / "none" / "{corner}" / "sweep.csv")
+    monkeypatch.setattr(plots, "MODEL_SWEEP", tmp_path / "none" / "{corner}" / "tc_sweep.csv")
     captions, failures = make_all(runs, tmp_path / "out")
     assert "iout_temperature.png" not in captions and len(captions) == 4
     assert len(failures) == 1 and failures[0].startswith("iout_temperature.png: missing")

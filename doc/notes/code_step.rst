@@ -74,7 +74,20 @@ longer than the vw loop's, 0.5 ms at tt and 2.2 ms at slow_cold, would push
 the settling past the 5 ms limit. A current-steering trim, with each unit's
 source switched between vw and a node held at vw's level, would leave the
 drains still, but it needs a follower of vw at picoamperes and was not
-tried. No cut was made, and hutir_trim is unchanged.
+tried.
+
+A thermometer-decoded trim was built and run as well. Each of the 31 units
+had its own drain switch, driven by a static CMOS decoder on vq from the
+buffered code pins, so a step switched one unit's drain. It cut the peak of
+the step 15 to 16 from 91.9 to 9.99 % at tt, from 241.2 to 10.5 % at
+slow_cold and from 8.94 to 5.41 % at fast_hot, and the time back within
+1 % from 2.52 to 1.88 ms at slow_cold, with every row re-run at tt still met
+(trim_step, trim, operating, ripple, line and stability benches, the
+rail's pfet follower still at W = 2 um). It was not taken. The trim of the
+specification is binary-weighted, with one switch a bit, and the decoder
+adds 268 logic devices and 26 switches on vq, which is logic that the
+specification does not provide for. No cut was made, and hutir_trim is
+unchanged.
 
 Status
 ------
