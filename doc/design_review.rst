@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, and a second reading of the plan
 and the specification added four cases later (S1 to S4). The corner work
 added six more (C1 to C6), and the rail that follows vw was reviewed
-again as C7 and later. This table keeps every finding
+again as C7 and later. A review of the plan for the model, the deep n-well
+junctions and the layout added R1 to R5. This table keeps every finding
 with its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now. "Not covered yet" means that no committed
 bench or recorded run shows the case, and the item stands on the pending
@@ -26,9 +27,10 @@ list.
      - Leakers at L = 0.5 um, M9 as 40 units so that it carries about half
        of the 4T current, no MIM on vy or vw, an injector that lifts vw
        during the ramp (see C1), and a rail vq that follows vw (see C7).
-     - startup bench at every corner, 0 and 70 C, printing tau of vy and vw:
-       2.45 ms at slow_cold 0 C, 1.58 ms at tt 0 C, 0.91 ms at fast_hot
-       0 C.
+     - startup bench at every corner, 0 and 70 C, with the deep n-well
+       junctions in, printing tau of vy and vw: 3.72 ms at slow_cold 0 C,
+       1.72 ms at tt and fast_hot 0 C (signoff run, this revision, SCM and mirror extracted, the rest schematic), and 2.57 ms at ss,
+       0 C, 1.98 V (make crossings, startup column).
    * - 2
      - M9 and the trim units in the substrate lose their current and turn
        the trim backwards at 70 C.
@@ -56,27 +58,34 @@ list.
      - Leakers, trim switches and deep n-well run from the rail vq, which
        follows vw through a pfet follower and a cascoded nfet follower
        (see C7).
-     - line bench at every corner, which prints the slope of vq (0.09 to
-       0.16 mV/V) and gives 0.16 to 0.22 %/V.
+     - line bench at every corner, operating points from 1.62 to 1.98 V
+       (see C13): 0.17 to 0.21 %/V (signoff run, this revision, SCM and mirror extracted, the rest schematic).
    * - 5
      - Deep n-well leakage on vw appears in no netlist.
      - moderate
-     - The deep n-well and its ring are to sit on vq. The kit's pw2dn and
-       ps2dn models stall every transient (see C6), so the diodes stay out of
-       hutir_vref.
-     - vref_leak bench, a DC check of the diodes' leakage at 27 and 70 C:
-       1.31 pA against 2.62 nA charging vw at fast_hot 70 C. Their
-       capacitance is not simulated; on the pending list.
+     - The deep n-well sits on vq. The three junctions are in every simulated
+       netlist at the top level, on the project's own copy of the kit's diode
+       models without rs, at 1.5 times the estimated area and perimeter (see
+       C6).
+     - wells bench at every corner, own models against the kit's diodes
+       alone: capacitance at 0, 0.2 and 0.5 V and leakage at 27 and 70 C agree
+       exactly (row junction_model); vref_leak bench for the leakage against
+       the current charging vw.
    * - 6
      - A trim-code change while running drains vw and halves I_OUT for up to
        190 ms.
      - serious
      - Units keep gate and source on vw, and each bit switches the units'
-       drains to vq through a long-L pfet. Benches drive the code from
-       {vdd} through 10 kOhm.
-     - trim_step bench at every corner: 33 % peak excursion and 0.7 ms back
-       within 1 % at tt, 60 % and 15.7 ms at slow_cold. Not closed; on the
-       pending list.
+       drains to vq through a long-L pfet. The peak comes 73 to 79 us after
+       the edge: each unit whose drain is switched from vw to vq pushes its
+       drain junction and overlap charge onto vw (design note on the code
+       step). A thermometer-decoded trim cut the peak to 10 % but was not
+       taken, because the trim is binary-weighted and the decoder is 268 logic
+       devices. The binary trim is kept.
+     - trim_step bench at every corner, rows code_step_settling (at most
+       5 ms) and code_step_return (within 0.3 %): peak 68.6, 192.9 and 8.4 %,
+       back within 1 % after 0.95, 3.85 and 0.12 ms at tt, slow_cold and
+       fast_hot, and I_OUT returns within 0.03 % of its level (signoff run, this revision, SCM and mirror extracted, the rest schematic).
    * - 7
      - The trim beside M9 moves I_REF by several percent per step.
      - serious
@@ -91,14 +100,13 @@ list.
      - Start-up and operating benches read a wrong final value.
      - serious
      - Final values from the settled state, with end-drift, range and
-       injector guards in every bench.
-     - pytest cases for settle_time (flat zero trace, 3 % tail of 40 ms,
-       1 ms exponential, overshoot), and the planted fault
-       tests/faults/startup_cap_vw.patch (10 pF of MIM on vw) on
-       startup_time. With the fault the trim search's power-up at 0 C does
-       not settle in its window, so the bench gives no value instead of a
-       failing one, and signoff does not count the catch; the fault stands
-       on the pending list as a miss.
+       injector guards in every bench. A start-up whose power-up ran its whole
+       400 ms window cleanly but has not settled prints the window as t99, a
+       lower bound, with a note (design note on the start-up bench's lower
+       bound).
+     - pytest cases for settle_time and the lower bound, and the planted
+       fault tests/faults/startup_cap_vw.patch (10 pF of MIM on vw), caught on
+       startup_time at every corner in the signoff run.
    * - 9
      - AC benches linearise around an unchecked operating point.
      - moderate
@@ -124,9 +132,12 @@ list.
      - A model that computes V_X from fitted parameters misses by more than
        3 %.
      - serious
-     - The model will take V_X from a block bench. The model is not built
-       yet.
-     - Not covered yet.
+     - The model takes V_X(T, code, I) from a block bench of the 4T, trim,
+       rail, junctions and mirror at the same corner, and fits the SCM's
+       I_REF(V_X, T) with the ACM equations in two windows (design note on the
+       model's SCM fit).
+     - model bench at every corner (row model_agreement): 0.28, 0.36 and
+       0.29 % at tt, slow_cold and fast_hot (signoff run, this revision, SCM and mirror extracted, the rest schematic).
    * - S1
      - The rail's 5 to 10 nA cannot feed the leakers at ff and 70 C.
      - serious
@@ -200,13 +211,12 @@ list.
      - The kit's deep n-well diodes stall ngspice, so their leakage and
        capacitance on vw are in no simulation.
      - moderate
-     - Not fixed. The series resistance of the kit's model, a few pOhm after
-       division by the area, defeats the solver (design note on deep n-well
-       diodes). A DC check of their leakage stands in.
-     - vref_leak bench. The capacitance, which a private copy without the
-       series resistance showed to slow start-up to 36 ms at slow_cold 0 C
-       with the earlier rail and to 3.8 ms with the rail led by vw, is not
-       covered by a committed run; on the pending list.
+     - The project's own diode models hutir_pw2dn and hutir_ps2dn take the
+       kit's parameters, the corner parameter of cj included, without rs, and
+       sit in every netlist at the top level (design note on deep n-well
+       diodes).
+     - wells bench at every corner (row junction_model), and every row's
+       bench runs with the junctions in.
    * - C7
      - With vq fixed, the junctions that tie vw and vy to vq (the leakers'
        drains, M7's drain and the deep n-well) are recharged through
@@ -233,36 +243,119 @@ list.
        private copy with the diodes at rs = 0.
      - serious
      - A cascode on the follower's drain, gate on vb.
-     - ripple bench at every corner without the diodes; the private copy
-       with them gave 11 to 14 %/V. A committed run with the diodes waits
-       for them to run in ngspice (C6).
+     - ripple bench at every corner with the deep n-well junctions in:
+       12.1 to 13.8 %/V (signoff run, this revision, SCM and mirror extracted, the rest schematic).
    * - C10
      - The rail's positive loop from vw through vq back into vw peaks at a
-       loop gain of -0.77 near 450 Hz, and with the deep n-well's junctions
-       at their estimated area (private copy, rs = 0) at -0.90, which leaves
-       the vy loop 46.5 deg at slow_cold 0 C and 43.1 deg with 1.5 times the
-       area, against the specification's 45 deg.
+       loop gain of 0.93 at slow_cold with the deep n-well junctions in, which
+       left the vy loop 40.0 deg there and 44.6 deg at tt, against the
+       specification's 45 deg.
      - serious
-     - Not fixed. Doubling and halving vq's MIM gave 41.6 and 43.9 deg at
-       1.5 times the area (private stability runs, code 17, schematic). The
-       margin depends on a capacitance that no committed run holds, so the
-       item stays on the pending list with the deep n-well diodes.
-     - stability bench at every corner on the committed netlist (56.9 to
-       62.6 deg, schematic). The cases with the diodes are private runs.
+     - The rail's pfet follower MLS widened from 2 to 8 um, in weak inversion
+       at the rail's current (design note on the rail loop gain).
+     - stability bench at every corner, printing each loop's peak gain and,
+       near unity, its phase: least margin 56.7, 67.4 and 54.4 deg at tt,
+       slow_cold and fast_hot (signoff run, this revision, SCM and mirror extracted, the rest schematic). The rail loop stays above 0.5
+       and is C14.
    * - C11
-     - At ss, 0 C, 1.98 V the start-up takes 1.6 ms without the deep n-well's
-       junctions, 4.5 ms with them at the estimated area and 5.3 ms at 1.5
-       times it (private power-ups, code 18, schematic).
+     - At ss, 0 C, 1.98 V the start-up took 5.73 ms, and 5.08 ms at slow_cold
+       0 C, with the deep n-well junctions at 1.5 times the estimated area.
      - moderate
-     - Not fixed. The drawn p-well area decides it, and the 4T is not drawn
-       yet.
-     - make crossings on the committed netlist. With the diodes, private
-       runs only; on the pending list with the deep n-well diodes.
+     - The rail's pfet follower at 8 um (C10).
+     - startup bench at every corner: 3.72 ms at slow_cold 0 C (signoff run, this revision, SCM and mirror extracted, the rest schematic),
+       and make crossings: 2.57 ms at ss, 0 C, 1.98 V, 1.56 ms at ff, 70 C,
+       1.62 V and 2.02 ms at tt, 0 C, 1.62 V.
    * - C12
-     - The rail's offset vq - vw falls to 0.215 V at fast_hot 70 C, close
-       to the 0.2 V that the leakers' drains were planned to keep.
+     - The rail's offset vq - vw falls to about 0.2 V at fast_hot 70 C, close
+       to the drain voltage that the leakers need.
      - minor
-     - Figures corrected in the rail's comments and the design note. No
-       mismatch run of the two followers' offset yet.
-     - Private operating points at every corner. No committed bench prints
-       vq - vw, and its mismatch is not covered yet; on the pending list.
+     - None needed. The leakers need 4 U_T, 118 mV at 70 C, and the least
+       corner less 3 sigma keeps 191 mV.
+     - operating bench at every corner, printing vq - vw at 0, 27 and 70 C
+       (least 198.6 mV at fast_hot 70 C) and the headroom over 4 U_T, and the
+       mismatch bench, which prints vq - vw for every sample (mean 230.2 mV,
+       sigma 2.48 mV over 50 samples at tt, signoff run, this revision, SCM and mirror extracted, the rest schematic).
+   * - C13
+     - With the deep n-well junctions in, the first point of a dc temp or
+       dc vdd sweep lands on another state than the settled one (73 nA at tt,
+       0 C), so the trim and line benches gave no figure.
+     - serious
+     - Every bench that swept in DC takes operating points from the
+       power-up's nodesets (design note on DC sweeps with the well
+       junctions).
+     - trim, line and model benches at every corner; the trim bench checks
+       its sweep's ends against its own power-ups at 0 and 70 C.
+   * - C14
+     - The rail's positive loop peaks at 0.84 at slow_cold, 0.79 at tt and
+       0.57 at fast_hot, above the 0.5 that the architecture allows, and the
+       least phase margin of 54.4 deg is below the 60 deg of the budget.
+     - moderate
+     - Not fixed. Four recorded attempts (98 and 200 fF from vw to vss, vq's
+       MIM halved and doubled, the follower at 8 um) left 0.78 at best, and
+       the capacitance that lowers the peak slows the start-up past 5 ms
+       (design note on the rail loop gain).
+     - stability bench at every corner (rail_peak_gain). On the pending
+       list.
+   * - C15
+     - At slow_cold the vg loop peaks at a gain of 0.95, within 0.4 dB of
+       unity, and the stability bench printed no phase there.
+     - minor
+     - The stability bench prints the peak gain of every loop, and the phase
+       at the peak of every loop that comes within 6 dB of unity.
+     - stability bench at every corner: the vg loop peaks at 0.91 at
+       slow_cold at 1 mHz with 0 deg of phase, 0.99 at tt at 631 Hz with
+       -32 deg, and crosses unity at fast_hot with 167.5 deg of margin.
+   * - C16
+     - iref_spread kept 2.6 % of margin at fast_hot (6.09 nA) and 19.5 % at
+       slow_cold (4.48 nA), with the trimmed I_REF at 5.18 nA at tt.
+     - minor
+     - The wider pfet follower moved the codes to 15, 16 and 16, and the
+       trimmed I_REF to 4.95 nA at tt.
+     - trim bench at every corner: 4.95, 4.28 and 5.84 nA at tt, slow_cold
+       and fast_hot, that is 14.0 % and 6.5 % of margin inside 3.75 to
+       6.25 nA (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+   * - R1
+     - The 4T's block bench cannot give V_X from temperature and code alone,
+       because vq - vw and vy depend on I_REF.
+     - serious
+     - The block bench holds the 4T, trim, rail, junctions and the whole
+       mirror, sinks a bench current at vx, and tabulates V_X(T, code, I) at
+       three currents; the model solves the loop.
+     - model bench at every corner: vy within 0.08 mV and vq - vw within
+       0.89 mV of the whole loop at every point (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+   * - R2
+     - The 3 % agreement limit does not protect the model's trim: a tilt of
+       1.8 % over 70 K is 257 ppm/C.
+     - serious
+     - The model bench prints e(70) - e(0), the transistors' TC at the
+       model's code and the two codes' difference.
+     - model bench at every corner: e(70) - e(0) of -0.08, -0.04 and
+       -0.05 %, the same code as the search at every corner, transistors' TC
+       at that code 64.2, 70.7 and 49.0 ppm/C.
+   * - R3
+     - The model bench cannot draw mismatch, since the kit's mismatch
+       models load only in a sampled run.
+     - moderate
+     - The model's sigma/mu comes from the kit's matching constants and the
+       model's own sensitivities to each device's threshold.
+     - model bench at tt: 3.18 % against 2.85 % from the mismatch row's 50
+       samples (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+   * - R4
+     - The junctions are lost, or counted 1.3 times, once the 4T is drawn,
+       because Magic extracts the p-well over the deep n-well as an overlap
+       capacitance.
+     - serious
+     - The junctions sit at the top level until the 4T is drawn; then the
+       leaf's extraction must replace Magic's overlap capacitors with the
+       junctions at the drawn area.
+     - Not covered yet: the 4T is not drawn (pending item layout).
+   * - R5
+     - The planted circuit faults stop being caught once the 4T is drawn,
+       because they patch its schematic.
+     - serious
+     - When the 4T is drawn, its circuit faults move into the layout
+       script.
+     - Not covered yet: both circuit faults (startup_cap_vw and
+       m7_source_junction) still patch the schematic, which is what is
+       simulated while the 4T is not drawn; the second is caught on
+       tc_trimmed in the signoff run.

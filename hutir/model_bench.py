@@ -33,7 +33,7 @@ SCM_SWEEP       = (2e-9, 12e-9, 0.1e-9)
 MATCH_LIMIT_MV  = 3.0
 NOISE_BAND      = (10.0, 10e3)
 LINE_STEP       = 0.02
-MISMATCH_SAMPLE = "3.17 % at tt, 50 seeds, code 16"
+MISMATCH_SAMPLE = "2.85 % at tt, 50 seeds, code 16, in the last whole sign-off run"
 
 # Matching constants of V_T in V um, sw_mm_vth0_* of the SKY130 combined
 # ngspice models (continuous models, models_global, matching constants). Each

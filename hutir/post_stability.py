@@ -53,17 +53,23 @@ def loop_gain(driver_voltage, load_voltage, probe_current):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def phase_margin(frequency, gain):
-    """(unity-gain frequency, margin in degrees) of the worst crossing.
-
-    Returns None when |T| stays below 1 over the whole sweep.
-    """
+def loop_vectors(frequency, gain):
+    """Frequency and loop gain as equal, finite vectors of 2 or more points."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.ndim != 1 or len(frequency) < 2 or gain.shape != frequency.shape:
         raise StabilityError("frequency and gain must be equal vectors of 2 or more points")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
         raise StabilityError("loop gain holds a value that is not finite")
+    return frequency, gain
+
+
+def phase_margin(frequency, gain):
+    """(unity-gain frequency, margin in degrees) of the worst crossing.
+
+    Returns None when |T| stays below 1 over the whole sweep.
+    """
+    frequency, gain = loop_vectors(frequency, gain)
     if frequency[0] <= 0 or not np.all(np.diff(frequency) > 0):
         raise StabilityError("frequency must be positive and increasing")
 
@@ -96,12 +102,7 @@ def phase_margin(frequency, gain):
 
 def peak(frequency, gain):
     """(frequency, |T|, phase in degrees within -180 to 180) where |T| peaks."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.ndim != 1 or len(frequency) < 2 or gain.shape != frequency.shape:
-        raise StabilityError("frequency and gain must be equal vectors of 2 or more points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise StabilityError("loop gain holds a value that is not finite")
+    frequency, gain = loop_vectors(frequency, gain)
     index = int(np.argmax(np.abs(gain)))
     return float(frequency[index]), float(abs(gain[index])), float(np.degrees(np.angle(gain[index])))
 

@@ -94,7 +94,8 @@ Status
 
 The code step settles within the start-up limit at every corner and leaves
 the loop at its level before the step. The table below gives the trim_step
-bench at each corner (signoff sim, extracted SCM and mirror, the rest
+bench at each corner with the rail's pfet follower at 8 um and the deep
+n-well junctions in (signoff run, extracted SCM and mirror, the rest
 schematic, code 16 to 15 at 1 ms and back at 61 ms). The charge is that of
 the lobe that holds the peak, and the last line is I_OUT at the end against
 its level before the step.
@@ -102,9 +103,9 @@ its level before the step.
 ==================================  ==========  ==========  ==========
 Figure                              tt          slow_cold   fast_hot
 ==================================  ==========  ==========  ==========
-peak, 16 to 15 (%)                  76.9        212.5       9.71
-peak, 15 to 16 (%)                  91.9        241.2       8.94
-charge of the peak, worst (fC)      511         5406        25.1
-back within 1 %, worst (ms)         0.72        2.52        0.07
-I_OUT at the end (%)                -0.004      -0.076      0.0001
+peak, 16 to 15 (%)                  56.2        165.5       8.36
+peak, 15 to 16 (%)                  68.6        192.9       8.08
+charge of the peak, worst (fC)      537         5503        25.6
+back within 1 %, worst (ms)         0.95        3.85        0.12
+I_OUT at the end (%)                -0.0005     -0.025      -0.00002
 ==================================  ==========  ==========  ==========

@@ -44,41 +44,44 @@ The output copy M10 sits in the mirror's column beside M4.
 The figures below come from `signoff run signoff/hutir.toml` on this
 revision, which runs each bench at each corner. hutir_scm and hutir_mirror
 are simulated from the extraction of their layout, the 4T reference, trim,
-rail and start-up from their schematics. The corners are tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst
-corner is named. Rows marked open stand on the pending list
-`signoff/pending` with their reasons.
+rail and start-up from their schematics, and the deep n-well's junctions
+sit in every netlist at 1.5 times their estimated area. Figures marked S+E
+come from these transistor netlists, and those marked M from the model
+bench of the same run. The corners are tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst corner is
+named. The datasheet (doc/datasheet.rst) gives every corner.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.10 nA | tt | met |
-| I_OUT at each corner, code 16 | 2.5 to 10 nA | 4.33 nA | slow_cold | met |
-| TC after trim, 0 to 70 C | at most 300 ppm/C | 54.8 ppm/C (code 17) | tt | met |
-| I_REF at 27 C after trim | 3.75 to 6.25 nA | 6.09 nA | fast_hot | met |
-| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 0.22 %/V | tt | met |
-| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 13.1 %/V | tt | met |
-| Mismatch sigma/mu, 50 samples | at most 4 % | 3.17 % | tt | met |
-| Start-up to 99 %, 0 and 70 C | at most 5 ms | 2.45 ms | slow_cold, 0 C | met |
-| Supply power | at most 130 nW | 64.9 nW | tt | met |
-| Least loop phase margin | at least 45 deg | 56.8 deg | tt | met |
-| Model against transistors | at most 3 % | not built | | open |
-| TC after trim at typical (stretch) | at most 150 ppm/C | 54.8 ppm/C (code 17) | tt | met |
-| Start-up at typical (stretch) | at most 1 ms | 0.80 ms | tt | met |
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.03 nA | tt | S+E | met |
+| I_OUT at each corner, code 16 | 2.5 to 10 nA | 4.26 nA | slow_cold | S+E | met |
+| TC after trim, 0 to 70 C | at most 300 ppm/C | 70.8 ppm/C (code 16) | slow_cold | S+E | met |
+| I_REF at 27 C after trim | 3.75 to 6.25 nA | 5.84 nA | fast_hot | S+E | met |
+| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 0.21 %/V | tt | S+E | met |
+| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 13.8 %/V | fast_hot | S+E | met |
+| Mismatch sigma/mu, 50 samples | at most 4 % | 2.85 % | tt | S+E | met |
+| Start-up to 99 %, 0 and 70 C | at most 5 ms | 3.72 ms | slow_cold, 0 C | S+E | met |
+| Supply power | at most 130 nW | 64.1 nW | tt | S+E | met |
+| Least loop phase margin | at least 45 deg | 54.4 deg | fast_hot | S+E | met |
+| Model against transistors | at most 3 % | 0.36 % | slow_cold | M against S+E | met |
+| TC after trim at typical (stretch) | at most 150 ppm/C | 62.9 ppm/C (code 15) | tt | S+E | met |
+| Start-up at typical (stretch) | at most 1 ms | 1.50 ms | tt | S+E | missed |
 
-The trim search picked code 17 at tt and 18 at slow_cold and fast_hot, and
-the startup, line, ripple and stability benches ran at those codes. Start-up
-takes 1.58 ms at tt and 0.91 ms at fast_hot at 0 C, and 0.22 to 0.60 ms at
-70 C. The deep n-well's diodes are not in the simulated netlist (design note
-on deep n-well diodes); a private copy with them at their estimated area
-gave a start-up of 3.8 ms at slow_cold 0 C and left the vy loop 46.5 deg of
-phase margin there, 43.1 deg with 1.5 times the area, so both items stand on
-the pending list. The noise bench at tt gives an output current noise of
-0.45 pA/sqrt(Hz) at 10 Hz and 0.49 pA/sqrt(Hz) at 1 kHz, an estimate from
-.noise. A code step from 16 to 15 and back moves I_OUT by 92 % at its peak
-at tt and 241 % at slow_cold, within the first microsecond, and I_OUT is
-back within 1 % after 0.72 and 2.5 ms (trim_step bench). The drawn cells
-each pass DRC, LVS and their own row in `signoff run signoff/hutir_scm.toml`
-and `signoff run signoff/hutir_mirror.toml`.
+The run also holds three rows of the design: a code step from 16 to 15 and
+back settles within 1 % after 3.85 ms at worst (slow_cold, at most 5 ms)
+and leaves I_OUT within 0.03 % of its level, and the project's junction
+models agree with the kit's diodes at every corner. The trim search picked
+code 15 at tt and 16 at slow_cold and fast_hot, and the startup, line,
+ripple, stability and model benches ran at those codes. The model picks the
+same codes, its end-to-end error e(70 C) - e(0 C) is -0.04 to -0.08 %, and
+its output noise estimate from .noise at 27 C is 0.35 to 0.58 pA/sqrt(Hz) at
+10 Hz. The rail's positive loop peaks at a gain of 0.84 at slow_cold, above
+the 0.5 that the architecture allows, and stands on the pending list with
+its attempts (design note on the rail loop gain). The code step's peak is
+192.9 % at slow_cold (design note on the code step). The drawn cells each
+pass DRC, LVS and their own row in `signoff run signoff/hutir_scm.toml`
+and `signoff run signoff/hutir_mirror.toml`. `signoff run
+signoff/hutir.toml` took 5 min 21 s on 8 cores.
 
 ## Ports
 
@@ -102,16 +105,19 @@ Both first install the Python packages of `requirements.txt` with pip.
 `make sim` then draws the layout of the SCM and the mirror (`make layout`,
 GDS in build/gds), runs each bench at the typical corner through `signoff
 sim` and prints the rows, and `make test` runs the pytest cases. `make
-signoff` runs the whole sign-off of every configuration, as CI does, and
+signoff` runs the whole sign-off of every configuration, as CI does,
 `make crossings` runs the shortest benches at the crossings of the specified
-ranges, outside CI (doc/crossings.rst).
+ranges, outside CI (doc/crossings.rst), and `make plots` makes the
+datasheet's curves in doc/plots from named runs.
 
 ## Required tools
 
 - ngspice 45 with the SKY130 kit under `$PDK_ROOT` (sky130A,
   `libs.tech/combined` models).
 - Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module
-  (`$PYTHON_EXE` is used for the layout script where it is set).
+  (`$PYTHON_EXE` is used for the layout script where it is set). Raw files
+  are read by the project's own reader, hutir/rawfile.py, because the
+  spicelib package failed its cases (design note on the raw file reader).
 - Magic, netgen and KLayout, which signoff runs for DRC, LVS and extraction.
 - `signoff`, the project's sign-off command. `signoff run
   signoff/hutir.toml` runs every bench at the typical, slow and fast corners
@@ -130,4 +136,4 @@ ranges, outside CI (doc/crossings.rst).
 | hutir/ | measurement code, bench post-processing, trim search, ACM sizing |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, drawn core, crossing record, design notes and layout pictures |
+| doc/ | datasheet and its curves, design review table, drawn core, crossing record, design notes and layout pictures |
