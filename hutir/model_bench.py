@@ -22,7 +22,7 @@ from hutir.rawfile import read_raw
 from hutir.settled import AC_MATCH, END_MATCH, OUTPUT, SettleError, point_value, settled_output
 from hutir.trim import (CODES, DEFAULT_CODE, REPORT_TEMPERATURE, SEARCH_TEMPERATURES,
                         SWEEP_TEMPERATURES, TOP, TrimError, circuit, run_ngspice, set_code,
-                        signoff_files, trimmed_code)
+                        signoff_files, temperature_points, trimmed_code)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -230,8 +230,6 @@ def loop_deck(header, netlist, code, supply):
     51 nA at tt and 27 C, and a dc vdd sweep left 2.5 to 10 nA. The code pins
     follow the supply, as in the line bench.
     """
-    points = "\n".join(f"set temp = {celsius:g}\nop\nwrite sweep.raw\nset appendwrite"
-                       for celsius in SWEEP_TEMPERATURES)
     supplies = "\n".join(f"alterparam trim_vdd = {value:.4g}\nreset\nop\nwrite line.raw\n"
                          f"set appendwrite" for value in line_supplies())
     return f"""\
@@ -241,9 +239,7 @@ hsense  sense  0  vmeas  1
 .control
 delete all
 save {LOOP_VECTORS}
-{points}
-unset appendwrite
-set temp = {REPORT_TEMPERATURE}
+{temperature_points("sweep")}
 {supplies}
 unset appendwrite
 alterparam trim_vdd = {supply:g}
