@@ -40,10 +40,10 @@ signoff: layout
 
 # GDS of the drawn SCM and mirror, and their pictures in doc/layout
 layout:
-	$(KLAYOUT_PYTHON) layout/hutir_core.py --gds build/gds
+	$(KLAYOUT_PYTHON) layout/draw.py --gds build/gds
 
 layout-png:
-	$(KLAYOUT_PYTHON) layout/hutir_core.py --gds build/gds --png doc/layout
+	$(KLAYOUT_PYTHON) layout/draw.py --gds build/gds --png doc/layout
 
 # Shortest benches at the crossings of the specified ranges, outside CI.
 # Every run is kept in build/crossings.log, failures too.

@@ -25,8 +25,8 @@ rbit2 b2 tc2 10k
 rbit1 b1 tc1 10k
 rbit0 b0 tc0 10k
 
-xvref vq vx vy vw 0 hutir_vref
-xtrim vq vw tc4 tc3 tc2 tc1 tc0 0 hutir_trim
+xvref vq vx vy vw d4 d3 d2 d1 d0 0 hutir_vref
+xtrim vq d4 d3 d2 d1 d0 tc4 tc3 tc2 tc1 tc0 0 hutir_trim
 
 * -----------------------------------------------------------------------------
 * Deep n-well junctions, DC check
@@ -51,8 +51,8 @@ xwelln 0      vq sky130_fd_pr__model__parasitic__diode_ps2dn area=795 perim=119
 save v(vdd) v(vx) v(vy) v(vw)
 + @m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[ibs]
-+ @m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xvref.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
++ @m.xvref.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + @d.xwellw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 + @d.xwelly.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 + @d.xwelln.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
@@ -66,10 +66,10 @@ foreach celsius 27 70
   let vbs7_mv   = 1000*(v(vw) - v(vy))
   let i9_pa     = 1e12*@m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[id]
   let ib9_pa    = 1e12*@m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
-  let ion_pa    = 1e12*@m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id]
-  let ibon_pa   = 1e12*@m.xtrim.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
-  let ioff_pa   = 1e12*@m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id]
-  let iboff_pa  = 1e12*@m.xtrim.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+  let ion_pa    = 1e12*@m.xvref.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id]
+  let ibon_pa   = 1e12*@m.xvref.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+  let ioff_pa   = 1e12*@m.xvref.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+  let iboff_pa  = 1e12*@m.xvref.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
   let j7_share  = @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[ibs]/@m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[id]
   let charge_pa = 40*i9_pa + 16*ion_pa
   let wellw_pa  = -1e12*@d.xwellw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]

@@ -225,7 +225,7 @@ total           0.010 mm2   drawn and estimates
 9. Layout
 ---------
 
-The SCM and the mirror are drawn by layout/hutir_core.py as matched leaf
+The SCM and the mirror are drawn by layout/draw.py as matched leaf
 cells, each in its guard ring with dummies at the ends of its column, and
 pass DRC, LVS and their own row in ``signoff run signoff/hutir_scm.toml``
 and ``signoff run signoff/hutir_mirror.toml`` (doc/layout.rst). The 4T and

@@ -4,7 +4,7 @@ HUTIR drawn core
 1. Design
 ---------
 
-The matched core of HUTIR is drawn as two leaf cells by layout/hutir_core.py,
+The matched core of HUTIR is drawn as two leaf cells by layout/draw.py,
 a klayout.db script that writes build/gds/hutir_scm.gds and
 build/gds/hutir_mirror.gds (``make layout``). Both cells use one pattern. The
 units of a matched group are diffusion strips of one width under a single

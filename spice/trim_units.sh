@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # -----------------------------------------------------------------------------
-# trim_units.sh: types out the unit rows of hutir_trim and hutir_vref
+# trim_units.sh: types out the leaker and M8 unit rows of hutir_vref
 # -----------------------------------------------------------------------------
 # The argument picks the rows: trim (the 31 trim units), m9 (M9's 40 units)
 # or m8 (M8's 42 units). Every leaker unit is the same device, so the trim

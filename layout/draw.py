@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# hutir_core.py: matched SCM and pfet mirror leaf cells
+# draw.py: drawn cells of the HUTIR reference
 # -----------------------------------------------------------------------------
 
 import argparse
