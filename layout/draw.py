@@ -19,8 +19,9 @@ POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
 NSDM, PSDM = (93, 44), (94, 20)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
-TEXT = {MET1: (68, 5), MET2: (69, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16)}
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+DNWELL, BOUNDARY = (64, 18), (235, 4)
 
 GRID  = 0.005
 SD    = 0.29    # contact 0.055 from the gate, diffusion 0.065 beyond it
@@ -287,6 +288,325 @@ def hutir_mirror(layout):
     return cell
 
 # -----------------------------------------------------------------------------
+# Stand-ins for leaves not drawn yet
+# -----------------------------------------------------------------------------
+# A stand-in is the leaf's expected outline with its ports on the edges, named
+# NAME_standin so that no GDS with one in it can pass for the reference. Ports
+# are (net, side, offset along the side); vdd and vss are met1 pads.
+
+STANDINS = {
+    "hutir_vref":    (60, 60, [("vq", "left", 50)]
+                              + [(f"d{k}", "left", 3 + 3 * (4 - k)) for k in range(5)]
+                              + [("vw", "top", 15), ("vy", "top", 35), ("vx", "right", 50),
+                                 ("vss", "bottom", 30)]),
+    "hutir_rail":    (60, 70, [("vq", "right", 10), ("vw", "right", 40), ("vp", "right", 62),
+                               ("vb", "right", 25), ("vdd", "top", 30), ("vss", "left", 35)]),
+    "hutir_startup": (40, 40, [("vw", "bottom", 10), ("vy", "bottom", 25), ("vp", "top", 20),
+                               ("vg", "right", 20), ("vdd", "top", 32), ("vss", "top", 8)]),
+    "hutir_trim":    (30, 20, [("vq", "top", 25)]
+                              + [(f"d{k}", "right", 3 + 3 * (4 - k)) for k in range(5)]
+                              + [(f"tc{k}", "left", 3 + 3 * (4 - k)) for k in range(5)]
+                              + [("vss", "bottom", 15)]),
+}
+
+
+def well_tap(cell, x, y):
+    """n+ tap with its contacts up to met1, so that a stand-in's well is tied."""
+    box(cell, TAP, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    box(cell, NSDM, x - 0.43, y - 0.43, x + 0.43, y + 0.43)
+    box(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, LI, x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+    box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def standin(layout, name):
+    width, height, ports = STANDINS[name]
+    cell = layout.create_cell(f"{name}_standin")
+    box(cell, BOUNDARY, 0, 0, width, height)
+    if name == "hutir_vref":
+        inner = db.DBox(1.5, 1.5, width - 1.5, height - 1.5)
+        box(cell, DNWELL, inner.left, inner.bottom, inner.right, inner.top)
+        well = db.Region(inner.enlarged(0.4, 0.4).to_itype(layout.dbu)) - db.Region(inner.enlarged(-1.5, -1.5).to_itype(layout.dbu))
+        cell.shapes(layout.layer(*NWELL)).insert(well)
+        well_tap(cell, 2.05, height / 2)
+    else:
+        box(cell, NWELL, 2.25, 2.25, width - 2.25, height - 2.25)
+        well_tap(cell, width / 2, height / 2)
+
+    for net, side, offset in ports:
+        x, y = {"left": (0, offset), "right": (width, offset), "bottom": (offset, 0), "top": (offset, height)}[side]
+        inward = {"left": (1, 0), "right": (-1, 0), "bottom": (0, 1), "top": (0, -1)}[side]
+        if net in ("vdd", "vss"):
+            centre = (x + inward[0] * 0.5, y + inward[1] * 0.5)
+            box(cell, MET1, centre[0] - 0.5, centre[1] - 0.5, centre[0] + 0.5, centre[1] + 0.5)
+            port(cell, MET1, net, *centre)
+        else:
+            end = (x + inward[0], y + inward[1])
+            box(cell, MET2, min(x, end[0]) - 0.15 * abs(inward[1]), min(y, end[1]) - 0.15 * abs(inward[0]),
+                max(x, end[0]) + 0.15 * abs(inward[1]), max(y, end[1]) + 0.15 * abs(inward[0]))
+            port(cell, MET2, net, x + inward[0] * 0.5, y + inward[1] * 0.5)
+    return cell
+
+# -----------------------------------------------------------------------------
+# hutir
+# -----------------------------------------------------------------------------
+# The leaves are placed in three columns: the rail over the trim, the 4T with
+# the start-up and the mirror above it, and the SCM. vy and vw run only in the
+# channel between the 4T and the start-up and mirror above it, where vdd, vp
+# and the code pins never go. Every route is a trunk of met3 (horizontal) and
+# met4 (vertical), reached from each port by a stub on the port's own metal
+# that leaves the leaf by its nearest edge.
+
+WIRE    = 0.5    # met3 and met4 routes
+CHANNEL = 6.0    # between columns
+SPLIT   = 8.0    # between the 4T and the leaves above it, for vg, vw and vy
+MARGIN  = 1.0    # stub beyond a leaf's edge
+RAIL    = 2.0    # width of the vss and vdd rings
+DNW_NW  = 4.5    # nwell.7, n-well to a deep n-well it does not belong to
+
+
+def layer_box(cell, layer, trans=db.DTrans()):
+    index = cell.layout().find_layer(*layer)
+    if index is None:
+        return None
+    region = db.Region(cell.begin_shapes_rec(index))
+    return None if region.is_empty() else region.bbox().to_dtype(cell.layout().dbu).transformed(trans)
+
+
+def apart(near, far, vertical, least):
+    """Gap from the near leaf (left or below) to the far one: least, or more
+    where an n-well of one would come within 4.5 um of the other's deep n-well."""
+    gap = least
+    for first, second, sign in ((near, far, 1), (far, near, -1)):
+        deep, well = layer_box(first, DNWELL), layer_box(second, NWELL)
+        if deep is None or well is None:
+            continue
+        outline_first, outline_second = first.dbbox(), second.dbbox()
+        if vertical:
+            inset_first = outline_first.top - deep.top if sign > 0 else deep.bottom - outline_first.bottom
+            inset_second = well.bottom - outline_second.bottom if sign > 0 else outline_second.top - well.top
+        else:
+            inset_first = outline_first.right - deep.right if sign > 0 else deep.left - outline_first.left
+            inset_second = well.left - outline_second.left if sign > 0 else outline_second.right - well.right
+        gap = max(gap, DNW_NW + 0.5 - inset_first - inset_second)
+    return snap(gap)
+
+
+class Leaf:
+    """A placed leaf: its outline and port labels in the top cell's um."""
+
+    def __init__(self, top, cell, x, y):
+        outline = cell.dbbox()
+        self.trans = db.DTrans(db.DVector(snap(x - outline.left), snap(y - outline.bottom)))
+        top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
+        self.cell = cell
+        self.box = outline.transformed(self.trans)
+        self.ports = {}
+        for metal, text in TEXT.items():
+            index = cell.layout().find_layer(*text)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    point = self.trans * db.DPoint(shape.dtext.x, shape.dtext.y)
+                    self.ports[shape.dtext.string] = (metal, point)
+
+    def metal(self, net):
+        """Box of the leaf's metal under a port label, such as its guard ring."""
+        metal, point = self.ports[net]
+        layout = self.cell.layout()
+        region = db.Region(self.cell.begin_shapes_rec(layout.layer(*metal))).merged()
+        probe = db.Region(db.DBox(self.trans.inverted() * point, self.trans.inverted() * point)
+                          .enlarged(0.01, 0.01).to_itype(layout.dbu))
+        return region.interacting(probe).bbox().to_dtype(layout.dbu).transformed(self.trans)
+
+    def side(self, net):
+        _, point = self.ports[net]
+        distances = {"left": point.x - self.box.left, "right": self.box.right - point.x,
+                     "bottom": point.y - self.box.bottom, "top": self.box.top - point.y}
+        return min(distances, key=distances.get)
+
+
+def segment(cell, x1, y1, x2, y2):
+    """Route piece: met3 along x, met4 along y."""
+    half = WIRE / 2
+    box(cell, MET3 if y1 == y2 else MET4, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def stack(cell, x, y, low, high):
+    """Vias from metal low up to metal high at one point, with their pads."""
+    order = [MET1, MET2, MET3, MET4]
+    for metal in order[order.index(low):order.index(high) + 1]:
+        box(cell, metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    for cut, size in ((VIA1, 0.15), (VIA2, 0.2), (VIA3, 0.2))[order.index(low):order.index(high)]:
+        box(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def reach(cell, leaf, net, line, side=None):
+    """Stub from a port to a trunk line ("x", X) or ("y", Y); returns the
+    point where it meets the line, on met4 for x and met3 for y."""
+    metal, point = leaf.ports[net]
+    side = side or leaf.side(net)
+    along_x = side in ("left", "right")
+    axis, value = line
+    outside = {"left": leaf.box.left - MARGIN, "right": leaf.box.right + MARGIN,
+               "bottom": leaf.box.bottom - MARGIN, "top": leaf.box.top + MARGIN}[side]
+    if along_x == (axis == "x"):
+        outside = value
+    end = db.DPoint(outside, point.y) if along_x else db.DPoint(point.x, outside)
+    half = 0.15
+    box(cell, metal, min(point.x, end.x) - half, min(point.y, end.y) - half, max(point.x, end.x) + half, max(point.y, end.y) + half)
+
+    if axis == "x":
+        target = db.DPoint(value, end.y)
+        if end == target:
+            stack(cell, end.x, end.y, metal, MET4)
+            return target
+        stack(cell, end.x, end.y, metal, MET3)
+        segment(cell, end.x, end.y, target.x, target.y)
+        stack(cell, target.x, target.y, MET3, MET4)
+        return target
+    target = db.DPoint(end.x, value)
+    if end == target:
+        stack(cell, end.x, end.y, metal, MET3)
+        return target
+    stack(cell, end.x, end.y, metal, MET4)
+    segment(cell, end.x, end.y, target.x, target.y)
+    stack(cell, target.x, target.y, MET3, MET4)
+    return target
+
+
+def trunk(cell, points):
+    """Spine of a net through the given corners, with vias at its bends."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        segment(cell, x1, y1, x2, y2)
+    for x, y in points[1:-1]:
+        stack(cell, x, y, MET3, MET4)
+
+
+def strap(cell, leaf, net, side, ring, metal):
+    """Supply strap from a leaf's supply metal straight out to a ring side."""
+    source = leaf.metal(net)
+    half = 0.5
+    if side in ("left", "right"):
+        y = snap(source.center().y)
+        start = source.left + 0.25 if side == "left" else source.right - 0.25
+        end = ring.left + RAIL / 2 if side == "left" else ring.right - RAIL / 2
+        points = [(start, y), (end, y)]
+    else:
+        x = snap(source.center().x)
+        start = source.bottom + 0.25 if side == "bottom" else source.top - 0.25
+        end = ring.bottom + RAIL / 2 if side == "bottom" else ring.top - RAIL / 2
+        points = [(x, start), (x, end)]
+    (x1, y1), (x2, y2) = points
+    box(cell, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+    if metal != MET1:
+        for x, y in points:
+            box(cell, MET1, x - half, y - half, x + half, y + half)
+            cuts(cell, VIA1, x - 0.35, y - 0.35, x + 0.35, y + 0.35, 0.15, 0.17)
+
+
+def rail_ring(cell, inner):
+    outer = inner.enlarged(RAIL, RAIL)
+    layout = cell.layout()
+    shape = db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
+    cell.shapes(layout.layer(*MET1)).insert(shape)
+    return outer
+
+
+DRAWN = {"hutir_scm": hutir_scm, "hutir_mirror": hutir_mirror}
+
+
+def hutir(layout):
+    cells = {name: DRAWN[name](layout) if name in DRAWN else standin(layout, name)
+             for name in ("hutir_vref", "hutir_rail", "hutir_startup", "hutir_trim", "hutir_scm", "hutir_mirror")}
+    top = layout.create_cell("hutir")
+    vref, rail, start, trim, scm, mirror = cells.values()
+
+    # Placement
+    size = {name: cell.dbbox() for name, cell in cells.items()}
+    rail_y = size["hutir_trim"].height() + apart(trim, rail, True, CHANNEL)
+    middle_x = max(size["hutir_rail"].width(), size["hutir_trim"].width()) \
+        + max(apart(rail, vref, False, CHANNEL), apart(trim, vref, False, CHANNEL))
+    upper_y = size["hutir_vref"].height() + max(apart(vref, start, True, SPLIT), apart(vref, mirror, True, SPLIT))
+    mirror_x = middle_x + size["hutir_startup"].width() + apart(start, mirror, False, 5.0)
+    scm_x = middle_x + size["hutir_vref"].width() + apart(vref, scm, False, CHANNEL)
+    T = Leaf(top, trim, 0, 0)
+    R = Leaf(top, rail, 0, rail_y)
+    V = Leaf(top, vref, middle_x, 0)
+    S = Leaf(top, start, middle_x, upper_y)
+    M = Leaf(top, mirror, mirror_x, upper_y)
+    C = Leaf(top, scm, scm_x, 0)
+
+    # Channels and their tracks
+    west = (max(R.box.right, T.box.right) + V.box.left) / 2       # rail to 4T
+    east = (V.box.right + C.box.left) / 2                          # 4T to SCM
+    gap = (S.box.right + M.box.left) / 2                           # start-up to mirror
+    outer = max(C.box.right, M.box.right) + 3.0                    # beyond SCM and mirror
+    split = V.box.top
+    low = (T.box.top + R.box.bottom) / 2                           # trim to rail
+    above = S.box.top + 2.0                                        # over the start-up
+
+    # Picoampere nets between the 4T and the leaves above it
+    vy = [reach(top, leaf, "vy", ("y", split + 6.0)) for leaf in (V, S, M)]
+    trunk(top, [(min(p.x for p in vy), split + 6.0), (max(p.x for p in vy), split + 6.0)])
+    vw = [reach(top, leaf, "vw", ("y", split + 4.0)) for leaf in (V, S)]
+    rail_vw = reach(top, R, "vw", ("x", west + 1.5))
+    trunk(top, [(rail_vw.x, rail_vw.y), (rail_vw.x, split + 4.0), (max(p.x for p in vw), split + 4.0)])
+
+    # vg from the SCM up between the start-up and the mirror
+    scm_vg = reach(top, C, "vg", ("x", east))
+    upper_vg = [reach(top, leaf, "vg", ("x", gap)) for leaf in (S, M)]
+    trunk(top, [(east, scm_vg.y), (east, split + 2.0), (gap, split + 2.0), (gap, max(p.y for p in upper_vg))])
+
+    # vp over the start-up
+    rail_vp = reach(top, R, "vp", ("x", west))
+    start_vp = reach(top, S, "vp", ("y", above))
+    mirror_vp = reach(top, M, "vp", ("x", gap - 1.5))
+    trunk(top, [(rail_vp.x, rail_vp.y), (west, above), (gap - 1.5, above), (gap - 1.5, mirror_vp.y)])
+
+    # vq from the rail down to the trim and the 4T
+    rail_vq = reach(top, R, "vq", ("x", west - 1.5))
+    vref_vq = reach(top, V, "vq", ("x", west - 1.5))
+    trim_vq = reach(top, T, "vq", ("y", low))
+    trunk(top, [(trim_vq.x, low), (west - 1.5, low), (west - 1.5, max(rail_vq.y, vref_vq.y))])
+
+    # vx down the east side
+    vx = [reach(top, V, "vx", ("x", outer)), reach(top, C, "vx", ("x", outer)),
+          reach(top, M, "vx", ("x", outer), side="right")]
+    trunk(top, [(outer, min(p.y for p in vx)), (outer, max(p.y for p in vx))])
+
+    # Trim code to the 4T
+    for k in range(5):
+        x = T.box.right + 2.0 + 1.0 * k
+        ends = [reach(top, T, f"d{k}", ("x", x)), reach(top, V, f"d{k}", ("x", x))]
+        trunk(top, [(x, ends[0].y), (x, ends[1].y)])
+
+    # Rings, vss inside vdd
+    core = top.dbbox()
+    vss_ring = rail_ring(top, core.enlarged(2.0, 2.0))
+    vdd_ring = rail_ring(top, vss_ring.enlarged(1.5, 1.5))
+
+    # Supply straps, vss on met1 and vdd on met2 across the vss ring
+    for leaf, side in ((T, "bottom"), (V, "bottom"), (C, "bottom"), (R, "left"), (S, "top"), (M, "right")):
+        strap(top, leaf, "vss", side, vss_ring, MET1)
+    for leaf in (R, S, M):
+        strap(top, leaf, "vdd", "top", vdd_ring, MET2)
+
+    # Ports
+    edge = vdd_ring.enlarged(1.0, 1.0)
+    for k in range(5):
+        end = reach(top, T, f"tc{k}", ("x", edge.left))
+        port(top, MET2, f"tc{k}", end.x + 0.25, end.y)
+    iout = reach(top, M, "iout", ("x", gap + 1.5))
+    trunk(top, [(iout.x, iout.y), (iout.x, edge.top)])
+    port(top, MET4, "iout", iout.x, edge.top - 0.25)
+    port(top, MET1, "vss", vss_ring.left + RAIL / 2, vss_ring.center().y)
+    port(top, MET1, "vdd", vdd_ring.left + RAIL / 2, vdd_ring.center().y)
+    return top
+
+# -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
 
@@ -297,7 +617,7 @@ def main():
     args = parser.parse_args()
 
     args.gds.mkdir(parents=True, exist_ok=True)
-    for draw in (hutir_scm, hutir_mirror):
+    for draw in (hutir_scm, hutir_mirror, hutir):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
