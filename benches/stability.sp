@@ -27,12 +27,6 @@ xmir   vdd vp vg vy_r vx iout vss           hutir_mirror
 xstart vdd vp vw vy vg vss                  hutir_startup
 xwells vq_r vw vy vss                       hutir_wells
 
-cwp vp  vss 20f
-cwg vg  vss 20f
-cwq vq  vss 20f
-cwx vx  vss 10f
-cwo iout vss 10f
-
 * Probes, each a series source and a current into the driver's side
 vpy  vy_r  vy  dc 0 ac 0
 ipy  vss   vy  dc 0 ac 0

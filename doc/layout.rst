@@ -95,5 +95,56 @@ whole reference simulate their extractions. The wire loads of
 spice/hutir.spice stay, because each stands for a route between blocks that
 only the top-level assembly will draw.
 
+5. Top level
+------------
+
+The top cell hutir is assembled by the same script from the six leaves,
+placed as instances. The leaves stand in three columns: the rail over the
+trim, the 4T with the start-up and the mirror above it, and the SCM beside
+the 4T. vy and vw run only in the channel between the 4T and the two leaves
+above it, and vdd, vp and the code pins stay out of that channel. Every
+route is a trunk of met3 (horizontal) and met4 (vertical). Each port reaches
+its trunk by a stub that leaves the leaf by its nearest edge, on the port's
+metal or one metal higher where another net of the leaf lies in the way. Port
+positions are read from each leaf's labels, and the gaps between leaves
+are widened wherever an n-well would come within 4.5 um of the 4T's deep
+n-well (nwell.7). A vss ring on met1 and a vdd ring on met1 outside it close
+the cell. The leaves join vss by met1 straps and vdd by met2 straps that
+cross the vss ring.
+
+Leaves that are not drawn yet are placed as stand-ins named NAME_standin, each
+a box of the expected outline with its ports on the edges and a tied well.
+A cell that contains one cannot pass LVS. The placement below is the one that
+``make layout`` gives with the stand-ins (lower-left corner of each leaf's
+bounding box, in um).
+
+==================  ==============  ===============
+Leaf                Position        Size
+==================  ==============  ===============
+hutir_trim          (0, 0)          30 x 20 (stand-in)
+hutir_rail          (0, 26)         60 x 70 (stand-in)
+hutir_vref          (66, 0)         60 x 60 (stand-in)
+hutir_startup       (66, 68)        40 x 40 (stand-in)
+hutir_mirror        (111, 68)       27.7 x 67.4
+hutir_scm           (132, 0)        33.1 x 35.7
+==================  ==============  ===============
+
+The cell measures 184.6 x 151.6 um (27984 um2), rings and pins included.
+The ports of the top cell are listed below.
+
+============  ============  ======================================
+Port          Layer         Place
+============  ============  ======================================
+vss           met1          inner ring
+vdd           met1          outer ring
+iout          met4          top edge, above the mirror's channel
+tc4 to tc0    met2          left edge, beside the trim
+============  ============  ======================================
+
+The top level is signed off by signoff/hutir_top.toml, which runs DRC, LVS
+against spice/hutir.spice with the leaves' schematics, and the operating
+bench on the extraction of the whole drawn reference at the three corners
+(row iout_drawn, 2.5 to 10 nA).
+
 The pictures in doc/layout are generated files, rendered from the GDS by the
 same script (``make layout-png``).

@@ -421,6 +421,21 @@ class Leaf:
                           .enlarged(0.01, 0.01).to_itype(layout.dbu))
         return region.interacting(probe).bbox().to_dtype(layout.dbu).transformed(self.trans)
 
+    def clear(self, metal, start, end, own):
+        """True where a stub on metal from start to end meets none of the
+        leaf's shapes on that metal, except the port's own shape."""
+        layout = self.cell.layout()
+        index = layout.find_layer(*metal)
+        if index is None:
+            return True
+        local = self.trans.inverted()
+        path = db.DBox(local * start, local * end).enlarged(0.25, 0.25).to_itype(layout.dbu)
+        shapes = db.Region(self.cell.begin_shapes_rec(index)).merged()
+        if metal == own:
+            probe = db.DBox(local * start, local * start).enlarged(0.01, 0.01).to_itype(layout.dbu)
+            shapes -= shapes.interacting(db.Region(probe))
+        return shapes.interacting(db.Region(path)).is_empty()
+
     def side(self, net):
         _, point = self.ports[net]
         distances = {"left": point.x - self.box.left, "right": self.box.right - point.x,
@@ -438,14 +453,17 @@ def stack(cell, x, y, low, high):
     """Vias from metal low up to metal high at one point, with their pads."""
     order = [MET1, MET2, MET3, MET4]
     for metal in order[order.index(low):order.index(high) + 1]:
-        box(cell, metal, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        width, height = (0.3, 0.4) if metal == MET2 else (WIRE, WIRE)
+        box(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     for cut, size in ((VIA1, 0.15), (VIA2, 0.2), (VIA3, 0.2))[order.index(low):order.index(high)]:
         box(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def reach(cell, leaf, net, line, side=None):
     """Stub from a port to a trunk line ("x", X) or ("y", Y); returns the
-    point where it meets the line, on met4 for x and met3 for y."""
+    point where it meets the line, on met4 for x and met3 for y. The stub
+    leaves the leaf by its nearest edge on the port's metal, or one metal
+    higher where other nets of the leaf lie in its way."""
     metal, point = leaf.ports[net]
     side = side or leaf.side(net)
     along_x = side in ("left", "right")
@@ -455,23 +473,28 @@ def reach(cell, leaf, net, line, side=None):
     if along_x == (axis == "x"):
         outside = value
     end = db.DPoint(outside, point.y) if along_x else db.DPoint(point.x, outside)
-    half = 0.15
-    box(cell, metal, min(point.x, end.x) - half, min(point.y, end.y) - half, max(point.x, end.x) + half, max(point.y, end.y) + half)
+
+    order = [MET1, MET2, MET3, MET4]
+    stub = next(m for m in order[order.index(metal):] if leaf.clear(m, point, end, metal))
+    if stub != metal:
+        stack(cell, point.x, point.y, metal, stub)
+    half = 0.15 if stub in (MET1, MET2) else WIRE / 2
+    box(cell, stub, min(point.x, end.x) - half, min(point.y, end.y) - half, max(point.x, end.x) + half, max(point.y, end.y) + half)
 
     if axis == "x":
         target = db.DPoint(value, end.y)
         if end == target:
-            stack(cell, end.x, end.y, metal, MET4)
+            stack(cell, end.x, end.y, stub, MET4)
             return target
-        stack(cell, end.x, end.y, metal, MET3)
+        stack(cell, end.x, end.y, stub, MET3)
         segment(cell, end.x, end.y, target.x, target.y)
         stack(cell, target.x, target.y, MET3, MET4)
         return target
     target = db.DPoint(end.x, value)
     if end == target:
-        stack(cell, end.x, end.y, metal, MET3)
+        stack(cell, end.x, end.y, stub, MET3)
         return target
-    stack(cell, end.x, end.y, metal, MET4)
+    stack(cell, end.x, end.y, stub, MET4)
     segment(cell, end.x, end.y, target.x, target.y)
     stack(cell, target.x, target.y, MET3, MET4)
     return target

@@ -12,14 +12,6 @@ xmir   vdd vp vg vy vx iout vss             hutir_mirror
 xstart vdd vp vw vy vg vss                  hutir_startup
 xwells vq vw vy vss                         hutir_wells
 
-* Wire loads of the routes between blocks, estimated until the top level is
-* drawn. The drawn cells' extractions carry only the wiring inside them.
-cwp vp  vss 20f
-cwg vg  vss 20f
-cwq vq  vss 20f
-cwx vx  vss 10f
-cwo iout vss 10f
-
 .ends hutir
 
 * -----------------------------------------------------------------------------

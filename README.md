@@ -131,7 +131,7 @@ datasheet's curves in doc/plots from named runs.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level hutir.spice |
-| layout/ | klayout.db script of the drawn SCM and mirror |
+| layout/ | klayout.db script of the drawn leaves and the top level |
 | benches/ | ngspice testbenches, one a row group, and the shared settle block |
 | hutir/ | measurement code, bench post-processing, trim search, ACM sizing |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
