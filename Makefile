@@ -27,8 +27,9 @@ sim: deps layout
 	sort -u build/signoff/hutir.sim.*/spec/values.csv | grep -v '^row,'; \
 	if [ $$status -ne 0 ]; then echo "a bench missed a row or failed; see above"; exit 1; fi
 
-# Unit tests of the measurement code, the ACM equations and the benches' posts
-test: deps
+# Unit tests of the measurement code, the ACM equations and the benches'
+# posts, and of the drawn 4T's diffusion and junctions, which read build/
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off of every configuration
@@ -38,9 +39,12 @@ signoff: layout
 	  signoff run $$config || exit 1; \
 	done
 
-# GDS of the drawn SCM and mirror, and their pictures in doc/layout
+# GDS of the drawn cells, and the 4T's own extraction with the kit's well
+# junctions in place of Magic's well capacitance
 layout:
 	$(KLAYOUT_PYTHON) layout/draw.py --gds build/gds
+	signoff extract layout/extract.toml hutir_vref
+	$(KLAYOUT_PYTHON) -m hutir.junctions
 
 layout-png:
 	$(KLAYOUT_PYTHON) layout/draw.py --gds build/gds --png doc/layout

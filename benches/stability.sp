@@ -14,8 +14,8 @@
 * Each split net keeps its driver on the plain name and the next block of the
 * loop on the _r name. vg carries the mirror's own loop, which cannot be cut
 * at vp because M4, M3 and M5 share the mirror cell. The deep n-well's
-* junctions sit on vq_r beside the leakers' drains, so the rail's whole
-* return path into vw crosses the vq probe.
+* junctions are in hutir_vref on vq_r beside the leakers' drains, so the
+* rail's whole return path into vw crosses the vq probe.
 
 .subckt hutir_probe vdd vss iout tc4 tc3 tc2 tc1 tc0
 
@@ -25,7 +25,6 @@ xtrim  vq_r d4 d3 d2 d1 d0 tc4 tc3 tc2 tc1 tc0 vss hutir_trim
 xscm   vg_r vx vss                          hutir_scm
 xmir   vdd vp vg vy_r vx iout vss           hutir_mirror
 xstart vdd vp vw vy vg vss                  hutir_startup
-xwells vq_r vw vy vss                       hutir_wells
 
 cwp vp  vss 20f
 cwg vg  vss 20f

@@ -1,55 +1,44 @@
 * HUTIR deep n-well junction bench
 * -----------------------------------------------------------------------------
-* wells.sp: own junction models against the kit's well diodes
+* wells.sp: junctions of the simulated 4T against the kit's well diodes
 * -----------------------------------------------------------------------------
-* Each diode sits alone between two voltage sources, the kit's beside the
-* project's at the vw p-well's simulated area. The kit's diodes run here
-* because nothing else shares their matrix.
+* The simulated hutir_vref carries each junction as one capacitor, written at
+* tt and 27 C. The kit's diodes sit beside it at the drawn area and perimeter
+* and at the same reverse bias, each alone between two voltage sources, and
+* follow the corner. The kit's diodes run here because nothing else shares
+* their matrix.
 
-.include spice/hutir.spice
-
-.param bias = 0
+.include build/own/hutir_vref_wells.inc
 
 * -----------------------------------------------------------------------------
-* Junctions, anode at 0 V and cathode at the reverse bias
+* Simulated 4T, every port at 0 V
 * -----------------------------------------------------------------------------
 
-vkw  kw  0  dc {bias} ac 1
-vow  ow  0  dc {bias} ac 1
-vkn  kn  0  dc {bias} ac 1
-von  on  0  dc {bias} ac 1
+xvref  0 0 0 0 0 0 0 0 0 0  hutir_vref
 
-xkitw 0 kw sky130_fd_pr__model__parasitic__diode_pw2dn area=658.5 perim=127.5
-downw 0 ow hutir_pw2dn area=658.5 pj=127.5
-xkitn 0 kn sky130_fd_pr__model__parasitic__diode_ps2dn area=1192.5 perim=178.5
-downn 0 on hutir_ps2dn area=1192.5 pj=178.5
+* -----------------------------------------------------------------------------
+* Kit junctions, anode at 0 V and cathode at the reverse bias
+* -----------------------------------------------------------------------------
+
+vkw  kw  0  dc {vw_reverse}     ac 1
+vky  ky  0  dc {vy_reverse}     ac 1
+vkn  kn  0  dc {dnwell_reverse} ac 1
+
+xkitw 0 kw sky130_fd_pr__model__parasitic__diode_pw2dn area={vw_area} perim={vw_perimeter}
+xkity 0 ky sky130_fd_pr__model__parasitic__diode_pw2dn area={vy_area} perim={vy_perimeter}
+xkitn 0 kn sky130_fd_pr__model__parasitic__diode_ps2dn area={dnwell_area} perim={dnwell_perimeter}
 
 .control
-* Capacitance from the sources' current at 1 kHz
-foreach reverse 0 0.2 0.5
-  alterparam bias = $reverse
-  reset
-  ac lin 1 1k 1k
-  let kit_pw_ff = 1e15*imag(-i(vkw))/(2*pi*1e3)
-  let own_pw_ff = 1e15*imag(-i(vow))/(2*pi*1e3)
-  let kit_ps_ff = 1e15*imag(-i(vkn))/(2*pi*1e3)
-  let own_ps_ff = 1e15*imag(-i(von))/(2*pi*1e3)
-  echo "capacitance at $reverse V: pw2dn kit $&kit_pw_ff fF own $&own_pw_ff fF, ps2dn kit $&kit_ps_ff fF own $&own_ps_ff fF"
-end
-
-* Leakage from the devices' own current at 0.2 V reverse
-alterparam bias = 0.2
-reset
-save @d.xkitw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] @downw[id]
-+ @d.xkitn.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @downn[id]
-foreach celsius 27 70
-  set temp = $celsius
-  op
-  let kit_pw_fa = -1e15*@d.xkitw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
-  let own_pw_fa = -1e15*@downw[id]
-  let kit_ps_fa = -1e15*@d.xkitn.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-  let own_ps_fa = -1e15*@downn[id]
-  echo "leakage at $celsius C: pw2dn kit $&kit_pw_fa fA own $&own_pw_fa fA, ps2dn kit $&kit_ps_fa fA own $&own_ps_fa fA"
-end
+* Capacitance of the kit's diodes from the sources' current at 1 kHz
+ac lin 1 1k 1k
+let kit_vw = 1e15*imag(-i(vkw))/(2*pi*1e3)
+let kit_vy = 1e15*imag(-i(vky))/(2*pi*1e3)
+let kit_dnwell = 1e15*imag(-i(vkn))/(2*pi*1e3)
+let netlist_vw = 1e15*@c.xvref.cpw_vw[capacitance]
+let netlist_vy = 1e15*@c.xvref.cpw_vy[capacitance]
+let netlist_dnwell = 1e15*@c.xvref.cdnw[capacitance]
+echo "junction vw: kit $&kit_vw fF netlist $&netlist_vw fF"
+echo "junction vy: kit $&kit_vy fF netlist $&netlist_vy fF"
+echo "junction dnwell: kit $&kit_dnwell fF netlist $&netlist_dnwell fF"
 .endc
 .end

@@ -137,7 +137,7 @@ VREF_VECTORS = "v(vx) v(vy) v(vw) v(vq) v(vp) i(vvg) i(vmeas)"
 
 
 def vref_deck(header, netlist, supply, points, devices=False):
-    """4T, trim, rail, wells and the mirror with vg held and I sunk from vx.
+    """4T, trim, rail and the mirror with vg held and I sunk from vx.
 
     points is a list of (temperature, code, current, vg). With devices the
     4T's device currents and conductances are saved as well.
@@ -167,7 +167,6 @@ xrail  vdd  vp  vb  vq  vw  0                 hutir_rail
 xvref  vq   vx  vy  vw  d4  d3  d2  d1  d0  0  hutir_vref
 xtrim  vq   d4  d3  d2  d1  d0  tc4 tc3 tc2 tc1 tc0 0  hutir_trim
 xmir   vdd  vp  vg  vy  vx  iout  0           hutir_mirror
-xwells vq   vw  vy  0                         hutir_wells
 {pins}
 
 * The SCM's place: its gate held at the loop's level, I_REF sunk from vx

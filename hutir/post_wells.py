@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# post_wells.py: own junction models against the kit's diodes
+# post_wells.py: simulated junctions against the kit's diodes
 # ---------------------------------------------------------------------------
 
 import re
@@ -7,61 +7,47 @@ import sys
 
 from hutir.settled import run_folder
 
-BIASES       = ("0", "0.2", "0.5")
-TEMPERATURES = ("27", "70")
-JUNCTIONS    = ("pw2dn", "ps2dn")
+JUNCTIONS = ("vw", "vy", "dnwell")
 
-# The two models differ only in rs, so anything beyond round-off is a typing
-# slip in the project's copy of the kit's parameters
+# The netlist's capacitors follow the kit's diodes at tt and 27 C only, so
+# this is met there and measures the corner's departure elsewhere
 AGREEMENT = 0.01
 
-NUMBER      = r"([-+0-9.eE]+)"
-CAPACITANCE = re.compile(rf"^capacitance at (\S+) V: pw2dn kit {NUMBER} fF own {NUMBER} fF, "
-                         rf"ps2dn kit {NUMBER} fF own {NUMBER} fF$")
-LEAKAGE     = re.compile(rf"^leakage at (\S+) C: pw2dn kit {NUMBER} fA own {NUMBER} fA, "
-                         rf"ps2dn kit {NUMBER} fA own {NUMBER} fA$")
+NUMBER  = r"([-+0-9.eE]+)"
+READING = re.compile(rf"^junction (\S+): kit {NUMBER} fF netlist {NUMBER} fF$")
 
 
-def readings(text, pattern, keys):
-    """{key: ((kit, own) of pw2dn, (kit, own) of ps2dn)}, every key once."""
+def readings(text):
+    """{junction: (kit, netlist)} in fF, every junction once."""
     found = {}
     for line in text.splitlines():
-        match = pattern.match(line.strip())
+        match = READING.match(line.strip())
         if not match:
             continue
-        key = match.group(1)
-        if key in found:
-            raise ValueError(f"two readings at {key}")
-        values = [float(value) for value in match.groups()[1:]]
-        found[key] = ((values[0], values[1]), (values[2], values[3]))
-    missing = [key for key in keys if key not in found]
+        junction = match.group(1)
+        if junction in found:
+            raise ValueError(f"two readings of {junction}")
+        kit, netlist = float(match.group(2)), float(match.group(3))
+        if not kit > 0 or not netlist > 0:
+            raise ValueError(f"readings of {junction} must be positive, got kit {kit:g} and netlist {netlist:g}")
+        found[junction] = (kit, netlist)
+    missing = [junction for junction in JUNCTIONS if junction not in found]
     if missing:
-        raise ValueError(f"no reading at {', '.join(missing)}")
+        raise ValueError(f"no reading of {', '.join(missing)}")
     return found
 
 
-def ratio(kit, own):
-    """own / kit of two positive readings."""
-    if not kit > 0 or not own > 0:
-        raise ValueError(f"readings must be positive, got kit {kit:g} and own {own:g}")
-    return own / kit
-
-
 def report(text):
-    """Printed lines: each reading of the kit, and the worst ratio of own to kit."""
+    """Printed lines: each junction of the kit and of the netlist, and the worst
+    error of the netlist against the kit."""
     lines, worst = [], 0.0
-    tables = (("cap", "ff", BIASES, readings(text, CAPACITANCE, BIASES)),
-              ("leak", "fa", TEMPERATURES, readings(text, LEAKAGE, TEMPERATURES)))
-    for kind, unit, keys, table in tables:
-        for key in keys:
-            for junction, (kit, own) in zip(JUNCTIONS, table[key]):
-                label = key.replace(".", "p")
-                lines.append(f"{junction}_{kind}_{label}_kit_{unit} = {kit:.5g}")
-                worst = max(worst, abs(ratio(kit, own) - 1))
+    for junction, (kit, netlist) in readings(text).items():
+        error = netlist / kit - 1
+        lines.append(f"{junction}_kit_ff = {kit:.5g}")
+        lines.append(f"{junction}_netlist_ff = {netlist:.5g}")
+        lines.append(f"{junction}_error_pct = {error * 100:.3g}")
+        worst = max(worst, abs(error))
     lines.append(f"wells_error_pct = {worst * 100:.3g}")
-    if worst > AGREEMENT:
-        raise ValueError(f"own junction models differ from the kit's by {worst:.2%}, "
-                         f"limit {AGREEMENT:.0%}")
     return lines
 
 

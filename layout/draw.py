@@ -14,9 +14,9 @@ import klayout.lay as lay
 # SKY130 layers and sizes
 # -----------------------------------------------------------------------------
 
-NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)
 POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
-NSDM, PSDM = (93, 44), (94, 20)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 TEXT = {MET1: (68, 5), MET2: (69, 5)}
@@ -287,6 +287,284 @@ def hutir_mirror(layout):
     return cell
 
 # -----------------------------------------------------------------------------
+# hutir_vref
+# -----------------------------------------------------------------------------
+# The leakers (M9 and the trim units) and M7 share the vw p-well, M8 has the vy
+# p-well, and both wells sit in one deep n-well on vq. The leakers are rows of
+# separate diffusions, each unit with its own source and drain as in the
+# schematic, and the drains reach met2 tracks laid over the row, which saves
+# the routing channel of a column. The p-wells' junctions are capacitance on
+# vw and vy, so the rows are packed as tightly as the rules allow.
+
+UNIT_W, UNIT_L, UNIT_PITCH = 4.0, 0.5, 1.35
+UNIT_ROWS, UNIT_COLUMNS    = 3, 27                 # core grid, end dummies beside
+ROW_PITCH                  = 4.9
+TRACK_PITCH                = 0.55
+M8_W, M8_L, M8_PITCH       = 1.0, 0.25, 1.1
+M8_UNITS                   = 21                    # per row, two rows
+M7_W, M7_L                 = 40.0, 0.7
+M6_W, M6_L, M6_STRIPS      = 10.45, 1.4, 2         # per column
+M6_COLUMNS                 = 5
+DRAINS                     = ("vq", "d4", "d3", "d2", "d1", "d0")
+HOLE_TAP                   = 0.13                  # p+ tap to the n-well edge
+DNW_INSIDE, DNW_OUTSIDE    = 1.1, 0.45             # n-well ring about the deep n-well edge
+
+
+def leaker_grid():
+    """Kind of each core position, row by row: m9, b0 to b4 or dummy. Each kind
+    is spread over the first half and mirrored through the centre, so every bit
+    has the array's centroid; the one b0 unit takes the centre."""
+    pairs = {"b1": 1, "b2": 2, "b3": 4, "b4": 8, "dummy": 5, "m9": 20}
+    half = UNIT_ROWS * UNIT_COLUMNS // 2
+    assert sum(pairs.values()) == half
+    placed = dict.fromkeys(pairs, 0)
+    kinds = []
+    for position in range(half):
+        kind = max(pairs, key=lambda k: ((position + 1) * pairs[k] / half - placed[k], pairs[k] == 1))
+        placed[kind] += 1
+        kinds.append(kind)
+    kinds = kinds + ["b0"] + kinds[::-1]
+    return [kinds[row * UNIT_COLUMNS:(row + 1) * UNIT_COLUMNS] for row in range(UNIT_ROWS)]
+
+
+def via2(cell, x, y):
+    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, MET2, x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+    box(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via_pad(cell, x, y):
+    """via1 on a met1 terminal column, with the enclosures widened."""
+    box(cell, MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box(cell, MET2, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+    via1(cell, x, y)
+
+
+def poly_contact(cell, x, y):
+    """licon on poly up to li, with its npc."""
+    box(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+
+def leaker_row(cell, kinds, x0, y0):
+    """One row of separate units, source left and drain right, gates on a poly
+    bar above the row that joins each unit's source in li. Returns the x of each
+    drain by net, and the y of the vw met1 bar above the row."""
+    top = y0 + UNIT_W
+    drains = {}
+    for index, kind in enumerate(kinds):
+        x = x0 + index * UNIT_PITCH
+        gate = x + SD
+        box(cell, DIFF, x, y0, x + UNIT_L + 2 * SD, top)
+        box(cell, POLY, gate, y0 - 0.13, gate + UNIT_L, top + 0.13)
+        source, drain = gate - 0.14, gate + UNIT_L + 0.14
+        terminal(cell, source, y0, top)
+        terminal(cell, drain, y0, top)
+        box(cell, MET1, source - 0.115, y0 + 1.0, source + 0.115, top + 0.4)
+        box(cell, LI, source - 0.085, top - 0.3, source + 0.085, top + 0.5)
+        poly_contact(cell, source, top + 0.33)
+        net = DRAINS[1 + 4 - int(kind[1])] if kind[0] == "b" else "vq" if kind == "m9" else "vw"
+        if net == "vw":
+            box(cell, MET1, drain - 0.115, y0 + 1.0, drain + 0.115, top + 0.4)
+        else:
+            drains.setdefault(net, []).append(drain)
+    right = x0 + len(kinds) * UNIT_PITCH - 0.27
+    box(cell, POLY, x0 - 0.15, top + 0.13, right + 0.15, top + 0.53)
+    box(cell, NPC, x0 - 0.2, top + 0.145, right + 0.2, top + 0.515)
+    box(cell, NSDM, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+    return drains, top + 0.33
+
+
+def m7(cell, x0, y0):
+    """M7 as one strip 40 um wide, gate across it, drain below and source above,
+    gate joined to the source at both ends. Returns the drain and source y."""
+    drain, source = y0 + 0.145, y0 + 0.29 + M7_L + 0.145
+    box(cell, DIFF, x0, y0, x0 + M7_W, y0 + 2 * SD + M7_L)
+    box(cell, POLY, x0 - 0.9, y0 + SD, x0 + M7_W + 0.9, y0 + SD + M7_L)
+    for y in (drain, source):
+        cuts(cell, LICON, x0 + 0.1, y - 0.085, x0 + M7_W - 0.1, y + 0.085, 0.17, 0.17)
+        mcon = cuts(cell, MCON, x0 + 0.1, y - 0.085, x0 + M7_W - 0.1, y + 0.085, 0.17, 0.19)
+        box(cell, LI, x0 + 0.05, y - 0.085, x0 + M7_W - 0.05, y + 0.085)
+    box(cell, MET1, x0 + 0.04, drain - 0.45, x0 + M7_W - 0.04, drain + 0.115)
+    box(cell, MET1, x0 - 0.8, source - 0.115, x0 + M7_W + 0.8, source + 0.45)
+    gate = y0 + SD + M7_L / 2
+    for x in (x0 - 0.5, x0 + M7_W + 0.5):
+        poly_contact(cell, x, gate)
+        box(cell, MCON, x - 0.085, gate - 0.085, x + 0.085, gate + 0.085)
+        box(cell, MET1, x - 0.3, gate - 0.2, x + 0.3, source + 0.45)
+    box(cell, NSDM, x0 - 0.125, y0 - 0.125, x0 + M7_W + 0.125, y0 + 2 * SD + M7_L + 0.125)
+    return drain, source
+
+
+def m8_rows(cell, x0, y0):
+    """M8 in two rows mirrored about a shared gate bar, drains (vw) meeting in
+    the middle, sources (vy) out to bars below and above. Returns the y of the
+    vw bar and of the two vy bars."""
+    low, high = y0, y0 + M8_W + 0.9
+    middle = (low + M8_W + high) / 2
+    for index in range(M8_UNITS):
+        x = x0 + index * M8_PITCH
+        gate = x + SD
+        source, drain = gate - 0.14, gate + M8_L + 0.14
+        for y in (low, high):
+            box(cell, DIFF, x, y, x + M8_L + 2 * SD, y + M8_W)
+            terminal(cell, source, y, y + M8_W)
+            terminal(cell, drain, y, y + M8_W)
+        box(cell, POLY, gate, low - 0.13, gate + M8_L, high + M8_W + 0.13)
+        box(cell, MET1, drain - 0.115, low + 0.5, drain + 0.115, high + 0.5)
+        box(cell, MET1, source - 0.115, low - 0.5, source + 0.115, low + 0.5)
+        box(cell, MET1, source - 0.115, high + 0.5, source + 0.115, high + M8_W + 0.5)
+        poly_contact(cell, drain, middle)
+        box(cell, MCON, drain - 0.085, middle - 0.085, drain + 0.085, middle + 0.085)
+    right = x0 + M8_UNITS * M8_PITCH - 0.27
+    box(cell, POLY, x0 - 0.15, low + M8_W + 0.13, right + 0.15, high - 0.13)
+    box(cell, NPC, x0 - 0.2, middle - 0.185, right + 0.2, middle + 0.185)
+    box(cell, NSDM, x0 - 0.125, low - 0.125, right + 0.125, high + M8_W + 0.125)
+    return middle, low - 0.55, high + M8_W + 0.55
+
+
+def tap_bar(cell, x1, y1, x2, y2, implant):
+    """Vertical tap bar between two columns, joining their ring."""
+    for layer in (TAP, LI, MET1):
+        box(cell, layer, x1, y1, x2, y2)
+    box(cell, implant, x1 - 0.125, y1, x2 + 0.125, y2)
+    for cut in (LICON, MCON):
+        cuts(cell, cut, x1 + 0.165, y1 + 0.3, x2 - 0.165, y2 - 0.3, 0.17, 0.33)
+
+
+def hutir_vref(layout):
+    cell = layout.create_cell("hutir_vref")
+    grid = leaker_grid()
+
+    # vw p-well: M7 below three leaker rows
+    row_units = UNIT_COLUMNS + 2
+    row_width = row_units * UNIT_PITCH - 0.27
+    m7_x = 0.0
+    array_x = m7_x + (M7_W - row_width) / 2
+    m7_drain, m7_source = m7(cell, m7_x, 0.0)
+    first_row = 2 * SD + M7_L + 0.75
+    tracks = {net: [] for net in DRAINS}
+    bars = []
+    for row, kinds in enumerate(grid):
+        y = first_row + row * ROW_PITCH
+        drains, bar = leaker_row(cell, ["dummy"] + kinds + ["dummy"], array_x, y)
+        bars.append(bar)
+        for k, net in enumerate(net for net in DRAINS if net in drains):
+            track_y = y + 0.45 + TRACK_PITCH * k
+            tracks[net].append(track_y)
+            for x in drains[net]:
+                via_pad(cell, x, track_y)
+            box(cell, MET2, array_x, track_y - 0.15, array_x + row_width, track_y + 0.15)
+    vw_inner = (m7_x - 1.4, -0.6, m7_x + M7_W + 1.4, bars[-1] + 0.8)
+    box(cell, LVTN, m7_x - 0.3, -0.2, m7_x + M7_W + 0.3, bars[-1] - 0.1)
+
+    # Taps that fill the row ends, so that the drawn hole is all p-well
+    fill_low, fill_high = first_row - 0.3, vw_inner[3]
+    for x1, x2 in ((vw_inner[0], array_x - 0.5), (array_x + row_width + 0.5, vw_inner[2])):
+        box(cell, TAP, x1, fill_low, x2, fill_high)
+        box(cell, PSDM, x1 - 0.125 if x1 > vw_inner[0] else x1, fill_low - 0.125,
+            x2 + 0.125 if x2 < vw_inner[2] else x2, fill_high)
+    for bar in bars:
+        box(cell, MET1, vw_inner[0], bar - 0.2, vw_inner[2], bar + 0.2)
+    ring(cell, *vw_inner, PSDM)
+
+    # vy p-well below, across an n-well bar
+    m8_width = M8_UNITS * M8_PITCH - 0.27
+    vw_hole_low = vw_inner[1] - RING - HOLE_TAP
+    m8_y = vw_hole_low - 1.0 - (RING + HOLE_TAP) - 0.35 - 0.55 - (2 * M8_W + 0.9)
+    m8_x = vw_inner[0] + 0.9
+    middle, vy_low, vy_high = m8_rows(cell, m8_x, m8_y)
+    vy_inner = (m8_x - 0.9, vy_low - 0.35, m8_x + m8_width + 0.9, vy_high + 0.35)
+    for y in (vy_low, vy_high):
+        box(cell, MET1, vy_inner[0], y - 0.2, vy_inner[2], y + 0.2)
+    box(cell, MET1, m8_x - 0.6, middle - 0.35, m8_x + m8_width, middle + 0.35)
+    ring(cell, *vy_inner, PSDM)
+
+    # Deep n-well and its n-well ring on vq
+    holes = [tuple(v + s * (RING + HOLE_TAP) for v, s in zip(inner, (-1, -1, 1, 1)))
+             for inner in (vw_inner, vy_inner)]
+    deep = (min(h[0] for h in holes) - DNW_INSIDE, min(h[1] for h in holes) - DNW_INSIDE,
+            max(h[2] for h in holes) + DNW_INSIDE, max(h[3] for h in holes) + DNW_INSIDE)
+    box(cell, DNWELL, *deep)
+    well = db.Region(db.Box(*(round(v * 1000) for v in (deep[0] - DNW_OUTSIDE, deep[1] - DNW_OUTSIDE,
+                                                          deep[2] + DNW_OUTSIDE, deep[3] + DNW_OUTSIDE))))
+    for hole in holes:
+        well -= db.Region(db.Box(*(round(v * 1000) for v in hole)))
+    cell.shapes(layout.layer(*NWELL)).insert(well)
+    n_ring = (deep[0] - 0.2 + RING, deep[1] - 0.2 + RING, deep[2] + 0.2 - RING, deep[3] + 0.2 - RING)
+    ring(cell, *n_ring, NSDM)
+
+    # M6 in the substrate, five columns in one p+ ring on vss
+    m6_x = deep[2] + DNW_OUTSIDE + 1.5 + RING + 1.65
+    m6_y = deep[1] + 1.6 + 0.5
+    m6_tracks = []
+    for column_index in range(M6_COLUMNS):
+        x0 = m6_x + column_index * 5.2
+        found, inner = column(cell, [("vy", "vss")] * M6_STRIPS, M6_W, M6_L, M6_W + 0.5, "vx", "vss", NSDM,
+                              x0, m6_y, gate_right=True)
+        box(cell, LVTN, x0 - 0.3, m6_y - 0.3, x0 + M6_L + 0.3, inner[3] - 1.0)
+        m6_tracks.append((found, inner))
+    m6_inner = (m6_tracks[0][1][0], m6_tracks[0][1][1], m6_tracks[-1][1][2], m6_tracks[0][1][3])
+    ring(cell, *m6_inner, PSDM)
+    for _, inner in m6_tracks[:-1]:
+        tap_bar(cell, inner[2], inner[1], inner[2] + RING, inner[3], PSDM)
+    m6_low = m6_inner[1] - RING
+    m6_high = m6_inner[3] + RING
+    m6_right = m6_inner[2] + RING
+
+    # Cell edges
+    top = max(deep[3] + DNW_OUTSIDE, m6_high) + 1.6
+    bottom = min(deep[1] - DNW_OUTSIDE, m6_low) - 1.6
+
+    # Drains up on met3 to the top edge, vq also to M7 and the n-well ring
+    bus_x = {net: array_x + row_width - 1.0 - 1.0 * k for k, net in enumerate(DRAINS)}
+    for net, x in bus_x.items():
+        low = min(tracks[net]) if net != "vq" else m7_drain
+        box(cell, MET3, x - 0.25, low - 0.25, x + 0.25, top)
+        for y in tracks[net]:
+            via2(cell, x, y)
+        via2(cell, x, top - 0.3)
+        port(cell, MET2, net, x, top - 0.3)
+    vq_x = bus_x["vq"]
+    for y in (m7_drain - 0.17, n_ring[3] + RING / 2):
+        via2(cell, vq_x, y)
+        via1(cell, vq_x, y)
+
+    # vw from the vw ring to the top edge and down to M8's gates and drains
+    vw_x = array_x + 1.0
+    via1(cell, vw_x, vw_inner[3] + RING / 2)
+    box(cell, MET2, vw_x - 0.15, vw_inner[3] + RING / 2 - 0.2, vw_x + 0.15, top)
+    port(cell, MET2, "vw", vw_x, top - 0.3)
+    link_x = m8_x - 0.4
+    via1(cell, link_x, middle)
+    via1(cell, link_x, vw_inner[1] - RING / 2)
+    box(cell, MET2, link_x - 0.15, middle - 0.2, link_x + 0.15, vw_inner[1] - RING / 2 + 0.2)
+
+    # vy from M7's source to the vy ring and on to M6's drains
+    vy_x = m8_x + m8_width - 1.0
+    via1(cell, vy_x, m7_source + 0.2)
+    via1(cell, vy_x, vy_inner[3] + RING / 2)
+    via1(cell, vy_x, vy_inner[1] - RING / 2)
+    trunk = bottom + 0.6
+    box(cell, MET2, vy_x - 0.15, trunk - 0.2, vy_x + 0.15, m7_source + 0.4)
+    m6_vy = [found["vy"] for found, _ in m6_tracks]
+    for x, low, _ in m6_vy:
+        box(cell, MET2, x - 0.15, trunk - 0.2, x + 0.15, low + 0.2)
+    box(cell, MET2, vy_x - 0.15, trunk - 0.2, m6_vy[-1][0] + 0.15, trunk + 0.2)
+    port(cell, MET2, "vy", vy_x, trunk)
+
+    # vx, M6's gate tracks joined above the ring
+    link = top - 0.6
+    m6_vx = [found["vx"] for found, _ in m6_tracks]
+    for x, _, high in m6_vx:
+        box(cell, MET2, x - 0.15, high - 0.2, x + 0.15, link + 0.2)
+    box(cell, MET2, m6_vx[0][0] - 0.15, link - 0.2, m6_vx[-1][0] + 0.15, link + 0.2)
+    port(cell, MET2, "vx", m6_vx[-1][0], link)
+    port(cell, MET1, "vss", m6_right - RING / 2, (m6_low + m6_high) / 2)
+    return cell
+
+# -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
 
@@ -297,7 +575,7 @@ def main():
     args = parser.parse_args()
 
     args.gds.mkdir(parents=True, exist_ok=True)
-    for draw in (hutir_scm, hutir_mirror):
+    for draw in (hutir_scm, hutir_mirror, hutir_vref):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

@@ -19,8 +19,18 @@
 
 .subckt hutir_vref vq vx vy vw d4 d3 d2 d1 d0 vss
 
-* M6: W*L = 146 um^2 for V_X matching
-xM6 vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=104.5 l=1.4 ad=30.3 as=30.3 pd=209.6 ps=209.6
+* M6: W*L = 146 um^2 for V_X matching, drawn as 10 strips of its own
+* diffusion, typed out by trim_units.sh m6
+xM6_0  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_1  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_2  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_3  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_4  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_5  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_6  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_7  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_8  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
+xM6_9  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.0305 pd=21.48 ps=21.48
 
 * M7: zero-VGS leaker under forward body bias, V_BS7 of 170 to 190 mV. Its
 * source junction carries 12 % of its channel current at 27 C and 66 % at
@@ -103,6 +113,25 @@ xU2_3  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xU1_0  d1 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xU1_1  d1 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xU0_0  d0 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Dummies of the leaker array, six at the row ends and ten that fill the
+* core grid, typed out by trim_units.sh dummy
+xMD_0  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_1  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_2  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_3  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_4  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_5  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_6  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_7  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_8  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_9  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_10 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_11 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_12 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_13 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_14 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_15 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * M8: 42 narrow units in its own p-well at vy, typed out by trim_units.sh m8.
 * The 1 um width raises M8's corner shift of V_T to that of the lvt leakers,

@@ -348,10 +348,10 @@ def test_scm_deck_feeds_three_to_one():
     assert deck.count("write scm.raw") == 2
 
 
-def test_vref_deck_holds_the_wells_and_every_point():
+def test_vref_deck_holds_the_blocks_and_every_point():
     points = [(0.0, 5, 5e-9, 0.8), (0.0, 6, 5e-9, 0.8), (70.0, 5, 4e-9, 0.81)]
     deck = model_bench.vref_deck("h.spice", "n.spice", 1.8, points)
-    assert "hutir_wells" in deck
+    assert "hutir_vref" in deck and "hutir_rail" in deck
     assert deck.count("write vref.raw") == 3
     assert deck.count("set temp = ") == 2
     assert "alter isink dc = 4e-09" in deck

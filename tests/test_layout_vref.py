@@ -1,0 +1,88 @@
+# ---------------------------------------------------------------------------
+# test_layout_vref.py: drawn diffusion and junctions of hutir_vref
+# ---------------------------------------------------------------------------
+# Reads what make layout leaves in build/, so it runs after make layout and
+# fails when those files are missing.
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT      = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "spice" / "hutir_vref.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "hutir_vref.spice"
+OWN       = ROOT / "build" / "own" / "hutir_vref.spice"
+GDS       = ROOT / "build" / "gds" / "hutir_vref.gds"
+
+LVT     = "sky130_fd_pr__nfet_01v8_lvt"
+TERMS   = ("ad", "as", "pd", "ps")
+LEAKERS = {"vq", "d4", "d3", "d2", "d1", "d0"}
+
+# Kit pw2dn at tt and 27 C: cj in F/um^2, cjsw in F/um
+PW2DN_TT = {"cj": 3.824e-16, "mj": 0.33982, "pb": 0.58758, "cjsw": 3.743e-16, "mjsw": 0.23357, "php": 0.5348}
+VW_REVERSE = 0.22
+
+
+def devices(path):
+    """(nets, model, {parameter: value}) of every subcircuit call."""
+    if not path.exists():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing; run make layout")
+    found = []
+    for line in path.read_text().splitlines():
+        if not line[:1] in "xX":
+            continue
+        fields = line.split()
+        values = dict(field.split("=") for field in fields if "=" in field)
+        plain = [field for field in fields[1:] if "=" not in field]
+        found.append((plain[:-1], plain[-1], {key: float(value) for key, value in values.items()}))
+    return found
+
+
+def capacitance(path, first, second):
+    """Sum of the capacitors between two nets, and the junction's alone."""
+    total, junctions = 0.0, 0.0
+    for line in path.read_text().splitlines():
+        match = re.match(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", line)
+        if match and {match.group(2), match.group(3)} == {first, second}:
+            total += float(match.group(4))
+            if match.group(1).startswith("Cpw_"):
+                junctions += float(match.group(4))
+    return total, junctions
+
+
+def schematic_values(name):
+    line = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(name + " "))
+    return {key: float(value) for key, value in (field.split("=") for field in line.split() if "=" in field)}
+
+
+def test_m7_diffusion_as_drawn():
+    m7 = [values for nets, model, values in devices(EXTRACTED)
+          if model == LVT and values["w"] == 40 and values["l"] == 0.7]
+    assert len(m7) == 1
+    wanted = schematic_values("xM7")
+    for term in TERMS:
+        assert m7[0][term] == pytest.approx(wanted[term], rel=1e-3), term
+
+
+def test_every_leaker_unit_has_its_own_diffusion():
+    wanted = schematic_values("xM9_0")
+    units = [values for nets, model, values in devices(EXTRACTED)
+             if model == LVT and values["w"] == 4 and LEAKERS & set(nets)]
+    assert len(units) == 71
+    for values in units:
+        for term in TERMS:
+            assert values[term] == pytest.approx(wanted[term], rel=1e-3), term
+
+
+def test_vw_junction_is_the_kit_diode_counted_once():
+    from hutir.junctions import MAGIC_AREA_CAP, measure
+
+    area, perimeter = measure(GDS)["vw"]
+    kit = PW2DN_TT
+    expected = (area * kit["cj"] / (1 + VW_REVERSE / kit["pb"]) ** kit["mj"]
+                + perimeter * kit["cjsw"] / (1 + VW_REVERSE / kit["php"]) ** kit["mjsw"])
+    magic, _ = capacitance(EXTRACTED, "vw", "vq")
+    own, junction = capacitance(OWN, "vw", "vq")
+    assert junction == pytest.approx(expected, rel=0.05)
+    assert own - junction == pytest.approx(magic - MAGIC_AREA_CAP * area, rel=1e-4)
