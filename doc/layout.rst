@@ -4,9 +4,11 @@ HUTIR drawn core
 1. Design
 ---------
 
-The matched core of HUTIR is drawn as two leaf cells by layout/draw.py,
-a klayout.db script that writes build/gds/hutir_scm.gds and
-build/gds/hutir_mirror.gds (``make layout``). Both cells use one pattern. The
+The matched core of HUTIR and its 4T reference are drawn as leaf cells by
+layout/draw.py, a klayout.db script that writes build/gds/hutir_scm.gds,
+build/gds/hutir_mirror.gds and build/gds/hutir_vref.gds (``make layout``).
+The SCM and the mirror are described first, and hutir_vref, which departs
+from their pattern, in its own paragraphs below. Both cells use one pattern. The
 units of a matched group are diffusion strips of one width under a single
 poly sheet that forms every gate, so the gate length and its edges are common
 to all units. Each strip has its contacts at both ends, and met1 straps run
@@ -27,6 +29,11 @@ hutir_mirror            M3 (3 units), M4, M10, 2 dummies, pfet          27.7 x 6
                         n+ ring on vdd; M5 nfet W = 4 um, L = 4 um and
                         its cascode M5c, W = 4 um, L = 1 um, in one p+
                         ring; two MIMs 22 x 22 um
+hutir_vref              M7 lvt 40/0.7, M9 (40 units) and the trim (31    75.3 x 31.7 um    2385 um2
+                        units) lvt 4/0.5 with 16 dummies, in the vw
+                        p-well; M8 (42 units) nfet 1/0.25 in the vy
+                        p-well; one deep n-well on vq; M6 lvt 10.45/1.4
+                        (10 strips) in a p+ ring on vss
 ======================  ==============================================  ================  ==========
 
 The output copy M10 moved from its own block into hutir_mirror, so that it
@@ -56,6 +63,43 @@ extraction in the sign-off of hutir_mirror holds 0.016 fF from vy to vp and
 0.008 fF from vy to vg. The MIMs lie over the column, bottom plate on vdd
 on met3 and top plate on vp on met4.
 
+In hutir_vref the leaker units are rows of separate diffusions, each unit
+with its own source and drain, so that every unit keeps the schematic's
+1.16 um^2 and 8.58 um. The drains reach met2 tracks laid over the row, one
+track a net, and the tracks reach met3 buses that leave the cell at its top
+edge. A poly bar above each row joins the gates, and li joins each gate to
+its unit's source. The core grid of three rows of 27 is point-symmetric
+about its centre, where the one unit of bit 0 sits. Every other bit, M9 and
+the ten dummies that fill the grid come in pairs mirrored through the
+centre and spread along the rows, so each bit has the array's centroid.
+Each row ends in a dummy on either side. M7 is one strip 40 um wide below
+the rows, so its source and drain are 11.6 um^2 and 80.58 um each, as in the
+schematic. M8's 42 units lie in two rows mirrored about their gate bar, with
+their drains joined in the middle. Taps fill the ends of the leaker rows, so
+that Magic's p-well, which it derives from the diffusions and taps, equals
+the drawn hole of the n-well.
+
+The two p-wells are holes in the n-well over one deep n-well, 1.1 um inside
+its edge, with an n-well bar of 1.0 um between them. The n-well reaches
+0.45 um outside the deep n-well, and its n+ ring on vq straddles the edge.
+Each p-well has a p+ ring on its own net, 0.13 um inside the hole. M6 lies
+beside the deep n-well in the substrate, as five columns of two strips in
+one p+ ring on vss. Its strips are 10.45 um wide, because the kit's lvt
+model has a width term that strips of 5.225 um turned into an I_OUT above
+the typical row's limit (design note on drawing the 4T).
+
+The drawn wells are listed below (``make layout``, measured from the GDS).
+The estimate is the one that the schematics were simulated with before the
+4T was drawn, at 1.5 times the planned area.
+
+================  ==================  ===================  ==================
+Junction          Drawn area          Drawn perimeter      Estimate x 1.5
+================  ==================  ===================  ==================
+vw p-well         829.2 um^2          125.8 um             658.5 um^2, 127.5 um
+vy p-well         154.3 um^2          63.7 um              94.5 um^2, 48 um
+deep n-well       1294.4 um^2         148.5 um             1192.5 um^2, 178.5 um
+================  ==================  ===================  ==================
+
 3. Ports
 --------
 
@@ -70,6 +114,10 @@ hutir_scm     vss                    met1 of the p+ ring
 hutir_mirror  vp, vg, iout, vy, vx   met2 tracks
 hutir_mirror  vdd                    met1 of the n+ ring
 hutir_mirror  vss                    met1 of M5's p+ ring
+hutir_vref    vq, d4 to d0, vw       met2 at the top edge
+hutir_vref    vx                     met2 above M6, top edge
+hutir_vref    vy                     met2 at the bottom edge
+hutir_vref    vss                    met1 of M6's p+ ring
 ============  =====================  ==========================
 
 4. Sign-off
@@ -88,10 +136,34 @@ Row                Figure                                      Limit
 =================  ==========================================  ==========
 scm_sensitivity    S_IREF, change of I_REF per mV of V_X       5 %/mV
 mirror_line        change per volt of the 1:1 and 3:1 ratios   0.5 %/V
+trim_lsb           change of the settled I_REF, code 16 to 15  2 %
 =================  ==========================================  ==========
 
-In signoff/hutir.toml both cells carry their layout, so the benches of the
-whole reference simulate their extractions. The wire loads of
+The row of hutir_vref (signoff/hutir_vref.toml) comes from
+benches/code_lsb.sp, which settles the whole reference at code 16 and takes
+codes 16 and 15 as operating points from the power-up's nodesets.
+
+hutir_vref is simulated from its own extraction, build/own/hutir_vref.spice,
+which hutir/junctions.py writes during ``make layout``. Magic gives each
+isolated p-well over the deep n-well, and the deep n-well over the
+substrate, 120 aF/um^2 with no perimeter term and no bias, a third of the
+kit's junction. The script measures the drawn wells, takes exactly that
+term out of Magic's capacitors from vw and vy to vq and from vq to vss, and
+adds one capacitor a junction with the kit's pw2dn or ps2dn capacitance at
+the drawn area and perimeter and the operating reverse bias (0.22 V for vw,
+0.42 V for vy and 0.88 V for the deep n-well, operating bench, tt 27 C).
+signoff's pex check reads a capacitor's value only as a number and takes no
+expression of the kit's corner parameters, and it takes no per-corner
+netlist, so the capacitors hold their value at tt and 27 C at every corner.
+The junctions' leakage is not in any simulated netlist, because the kit's
+diodes stall ngspice and signoff's pex check takes no device that the
+schematic lacks. The wells bench compares the three capacitors with the
+kit's diodes at the run's corner. Magic's netlist before the change stays in
+build/extracted, where tests/test_layout_vref.py compares M7's and the
+units' diffusion with the schematic's.
+
+In signoff/hutir.toml the three cells carry their layout, so the benches of
+the whole reference simulate their extractions. The wire loads of
 spice/hutir.spice stay, because each stands for a route between blocks that
 only the top-level assembly will draw.
 

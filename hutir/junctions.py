@@ -5,9 +5,14 @@
 # over the substrate, as 120 aF/um^2 with no perimeter term and no bias. This
 # script takes those two terms out of Magic's netlist and puts in one capacitor
 # a junction, sized from the drawn wells with the kit's pw2dn and ps2dn
-# capacitance at the operating reverse bias. The kit's diodes stall the
-# simulator (their rs is a few pOhm), and signoff's pex check takes no diode
-# that the schematic lacks, so the junctions' leakage is not in the netlist.
+# capacitance at the operating reverse bias.
+#
+# The junctions' leakage is not in the netlist. The kit's diodes stall the
+# simulator (their rs is a few pOhm), Magic extracts no well diode, and
+# signoff's pex check takes only kit devices, resistors and capacitors that
+# match the schematic. With the leakage taken out of the earlier schematic's
+# junction models (js = jsw = 0, trim runs, schematic), the trimmed TC moved
+# from 65.96 to 75.16 ppm/C at tt and from 49.74 to 51.29 ppm/C at fast_hot.
 
 import argparse
 import re

@@ -36,8 +36,9 @@ II.
   vss ────────────────────────────────────────────────────────────────────
 ```
 
-The SCM and the mirror are drawn as matched leaf cells (doc/layout.rst).
-The output copy M10 sits in the mirror's column beside M4.
+The SCM, the mirror and the 4T reference with the trim's units are drawn as
+leaf cells (doc/layout.rst). The output copy M10 sits in the mirror's column
+beside M4.
 
 ## Results
 
@@ -102,9 +103,10 @@ make test    # unit tests of the measurement code and the ACM equations
 ```
 
 Both first install the Python packages of `requirements.txt` with pip.
-`make sim` then draws the layout of the SCM and the mirror (`make layout`,
-GDS in build/gds), runs each bench at the typical corner through `signoff
-sim` and prints the rows, and `make test` runs the pytest cases. `make
+`make sim` then draws the layout of the SCM, the mirror and the 4T (`make
+layout`, GDS in build/gds and the 4T's own extraction in build/own), runs
+each bench at the typical corner through `signoff sim` and prints the rows,
+and `make test` draws the layout too and runs the pytest cases. `make
 signoff` runs the whole sign-off of every configuration, as CI does,
 `make crossings` runs the shortest benches at the crossings of the specified
 ranges, outside CI (doc/crossings.rst), and `make plots` makes the
@@ -131,7 +133,7 @@ datasheet's curves in doc/plots from named runs.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level hutir.spice |
-| layout/ | klayout.db script of the drawn SCM and mirror |
+| layout/ | klayout.db script of the drawn SCM, mirror and 4T, and the configuration of Magic's extraction |
 | benches/ | ngspice testbenches, one a row group, and the shared settle block |
 | hutir/ | measurement code, bench post-processing, trim search, ACM sizing |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
