@@ -6,8 +6,8 @@ import sys
 
 from hutir.benchio import POST_ERRORS, load, power_up_time_constants
 from hutir.rawfile import read_raw
-from hutir.settled import (SettleError, check_operating_point, injector_currents, point_value,
-                           run_folder, settled_output)
+from hutir.settled import (SettleError, check_operating_point, injector_currents, injectors,
+                           point_value, run_folder, settled_output)
 
 # Temperatures of the deck's rail-offset points, in its order
 OFFSET_TEMPERATURES = (0, 27, 70)
@@ -38,7 +38,7 @@ def rail_offsets(folder):
     offsets = {}
     for celsius, plot in zip(OFFSET_TEMPERATURES, plots):
         check_operating_point(f"operating point at {celsius} C", point_value(plot, "i(vmeas)"),
-                              injector_currents(plot))
+                              injector_currents(plot, injectors(folder)))
         offsets[celsius] = rail_offset(plot)
     return offsets
 

@@ -19,8 +19,10 @@ INJECTOR_LIMIT = 1e-12
 
 OUTPUT = "i(vmeas)"
 
-# Devices of hutir_startup that push current into the loop until it runs
-INJECTORS = ("xmw", "xmp")
+# Devices of hutir_startup that push current into the loop until it runs,
+# as the schematic names them, and the nets that they drive
+INJECTORS     = ("xmw", "xmp")
+INJECTED_NETS = ("vw", "vp")
 
 
 class SettleError(RuntimeError):
@@ -42,10 +44,56 @@ def run_folder():
     return folder
 
 
-def injector_currents(plot):
+def startup_devices(text):
+    """Instance lines of hutir_startup in a netlist's text, continuation lines joined."""
+    lines = text.replace("\n+", " ").splitlines()
+    inside, found = False, None
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and words[1:2] == ["hutir_startup"]:
+            inside, found = True, []
+        elif words[0] == ".ends" and inside:
+            inside = False
+        elif inside and words[0].startswith("x"):
+            found.append(words)
+    return found
+
+
+def injectors(folder=None):
+    """Instance names of the injectors in the netlist that a run simulates.
+
+    An extracted hutir_startup numbers its devices, so each injector is the
+    nfet with its drain or source on the net that it drives. A run whose
+    folder and environment name no netlist with hutir_startup in it keeps
+    the schematic's names, which its plots then must hold.
+    """
+    paths = [Path(folder) / "cells.spice"] if folder else []
+    if os.environ.get("SIGNOFF_NETLIST"):
+        paths.append(Path(os.environ["SIGNOFF_NETLIST"]))
+    for path in paths:
+        if not path.is_file():
+            continue
+        devices = startup_devices(path.read_text(errors="replace"))
+        if devices is None:
+            continue
+        names = []
+        for net in INJECTED_NETS:
+            matches = [words[0] for words in devices
+                       if len(words) > 5 and "nfet" in words[5] and net in (words[1], words[3])]
+            if len(matches) != 1:
+                raise SettleError(f"{path.name}: {len(matches)} nfets of hutir_startup on {net}, "
+                                  "expected one injector")
+            names += matches
+        return tuple(names)
+    return INJECTORS
+
+
+def injector_currents(plot, devices=INJECTORS):
     """Last drain current of every injector, from a plot saved with savecurrents."""
     currents = {}
-    for device in INJECTORS:
+    for device in devices:
         # ngspice writes a device current as @m...[id] or as i(@m...[id])
         prefix = f"@m.xdut.xstart.{device}."
         names = [name for name in plot.variables
@@ -115,7 +163,7 @@ def settled_output(folder, match=END_MATCH):
     confirm = read_plot(folder / "confirm.raw")
 
     current = point_value(settled, OUTPUT)
-    check_operating_point("operating point", current, injector_currents(settled))
+    check_operating_point("operating point", current, injector_currents(settled, injectors(folder)))
     check_window("power-up", powerup.scale, powerup[OUTPUT], current, match)
     check_window("confirming transient", confirm.scale, confirm[OUTPUT], current)
     return current

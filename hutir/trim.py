@@ -14,8 +14,8 @@ import numpy as np
 from hutir.measure import MeasureError, box_tc_ppm, pick_trim_code, step_about
 from hutir.rawfile import RawFileError, read_plot, read_raw
 from hutir.settled import (END_MATCH, HIGHEST, LOWEST, OUTPUT, SettleError,
-                           check_operating_point, injector_currents, point_value,
-                           run_folder, settled_output)
+                           check_operating_point, injector_currents, injectors,
+                           point_value, run_folder, settled_output)
 
 ROOT   = Path(__file__).resolve().parent.parent
 TOP    = ROOT / "spice" / "hutir.spice"
@@ -206,7 +206,7 @@ def search(folder, header, netlist, temperature, supply):
         currents.append(current)
         try:
             check_operating_point(f"code {code} at {temperature} C", current,
-                                  injector_currents(plot))
+                                  injector_currents(plot, injectors(folder)))
         except SettleError as error:
             rejected[code] = str(error)
 

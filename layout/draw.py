@@ -19,6 +19,7 @@ POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
 NSDM, PSDM = (93, 44), (94, 20)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+LVTN = (125, 44)
 TEXT = {MET1: (68, 5), MET2: (69, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16)}
 
@@ -107,12 +108,14 @@ def port(cell, layer, name, x, y):
 
 
 def column(cell, strips, width, length, pitch, gate, rail, implant, x0=0.0, y0=0.0, top_row=True,
-           contact=None, gate_right=False):
+           contact=None, gate_right=False, strap=0.15):
     """Strips of one width under a shared poly gate, each a device whose left and
     right terminals are named in strips, bottom to top. The gate and every other
     net but the rail get a met2 track beside the column; rail terminals run out
     to the guard ring. A contact length puts the contacts at the top end of each
-    strip only. Returns the tracks and the box that the ring encloses."""
+    strip only. A strap that overhangs its contact by less than the default
+    clears the opposite strap of a short gate. Returns the tracks and the box
+    that the ring encloses."""
     top = y0 + (len(strips) - 1) * pitch + width
     left = [net for net, _ in strips if net not in (gate, rail)]
     right = [net for _, net in strips if net not in (gate, rail)]
@@ -120,8 +123,8 @@ def column(cell, strips, width, length, pitch, gate, rail, implant, x0=0.0, y0=0
     right = [net for net in dict.fromkeys([gate] + right if gate_right else right) if net not in left]
     track_x = {net: x0 - 0.9 - PITCH * k for k, net in enumerate(left)}
     track_x |= {net: x0 + length + 0.9 + PITCH * k for k, net in enumerate(right)}
-    inner = (min(track_x.values()) - 0.15 - GAP, y0 - END - GAP,
-             max(track_x.values()) + 0.15 + GAP, top + END + GAP)
+    inner = (min(list(track_x.values()) + [x0 - 0.9]) - 0.15 - GAP, y0 - END - GAP,
+             max(list(track_x.values()) + [x0 + length + 0.9]) + 0.15 + GAP, top + END + GAP)
     taps = {net: [] for net in track_x}
 
     # Devices
@@ -138,7 +141,8 @@ def column(cell, strips, width, length, pitch, gate, rail, implant, x0=0.0, y0=0
             else:
                 end = track_x[net]
                 taps[net].append((end, middle))
-            box(cell, MET1, min(x, end) - 0.15, middle - 0.3, max(x, end) + 0.15, middle + 0.3)
+            reach = (x - strap, end + 0.15) if end > x else (end - 0.15, x + strap)
+            box(cell, MET1, reach[0], middle - 0.3, reach[1], middle + 0.3)
 
     # Gate rows below and above
     for y in (y0 - END + 0.4, top + END - 0.4)[:2 if top_row else 1]:
@@ -287,6 +291,359 @@ def hutir_mirror(layout):
     return cell
 
 # -----------------------------------------------------------------------------
+# Leaf assembly
+# -----------------------------------------------------------------------------
+# The rail, start-up and trim cells place their devices as groups, each in
+# its own guard ring, in one or two rows. A group's nets leave it on vertical
+# met2 tracks. Nets shared between groups meet on met3 buses in a channel
+# beside the row (below the upper row, above the lower one), and each port
+# continues on its met2 track to the cell's edge.
+
+BUS = 0.9       # met3 bus pitch in the channel
+
+
+def group(layout, name, draw, *args, **kwargs):
+    """Draw a group into a cell of its own; returns the cell, its segments
+    (net, x, low, high) of met2 and its ring's outer box."""
+    cell = layout.create_cell(name)
+    segments, outer = draw(cell, *args, **kwargs)
+    return cell, segments, outer
+
+
+def ring_stub(cell, net, inner):
+    """met2 along the ring's left side, joined to the ring at both ends."""
+    x = inner[0] - RING / 2
+    low, high = inner[1] - RING / 2, inner[3] + RING / 2
+    for y in (low, high):
+        via1(cell, x, y)
+    box(cell, MET2, x - 0.15, low - 0.2, x + 0.15, high + 0.2)
+    return (net, x, low, high)
+
+
+def devices(cell, strips, width, length, pitch, gate, rail, kind, strap=0.15, stub=True, top_row=True):
+    """A column in its ring, nfets in a p+ ring or pfets in an n+ ring and
+    n-well, the poly padded where the gate is too short for a contact. A
+    ring that abuts one of its own net needs no stub."""
+    tracks, inner = column(cell, strips, width, length, pitch, gate, rail, NSDM if kind == "n" else PSDM,
+                           strap=strap, top_row=top_row)
+    ring(cell, *inner, PSDM if kind == "n" else NSDM)
+    if kind == "p":
+        box(cell, NWELL, inner[0] - RING - 0.18, inner[1] - RING - 0.18, inner[2] + RING + 0.18,
+            inner[3] + RING + 0.18)
+    if length < 0.33:
+        top = (len(strips) - 1) * pitch + width
+        for y in (-END + 0.4, top + END - 0.4)[:2 if top_row else 1]:
+            box(cell, POLY, length / 2 - 0.165, y - 0.165, length / 2 + 0.165, y + 0.165)
+    segments = [(net, x, low, high) for net, (x, low, high) in tracks.items()]
+    if stub:
+        segments.append(ring_stub(cell, rail, inner))
+    return segments, (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+
+
+def fingers(cell, rows, width, length_gap=1.5):
+    """nfet rows side by side on one gate net, each count fingers of one width
+    over one diffusion. Outer contacts join a met1 bus below the row, which
+    leaves at the row's far side, and inner contacts join one met2 bus across
+    every row. rows holds (count, length, outer, lvt) from left to right."""
+    bar_y = width + 0.7
+    bus_y = -0.75
+    middle_y = width / 2
+    left = []
+    inner_x = []
+    gate_x = []
+    x0 = 0.0
+    for index, (count, length, outer, lvt) in enumerate(rows):
+        pitch = length + 0.28
+        end = x0 + 2 * SD + count * length + (count - 1) * 0.28
+        box(cell, DIFF, x0, 0, end, width)
+        box(cell, NSDM, x0 - 0.125, -0.125, end + 0.125, width + 0.125)
+        if lvt:
+            box(cell, LVTN, x0 - 0.36, -0.36, end + 0.36, width + 1.1)
+        gates = [x0 + SD + k * pitch for k in range(count)]
+        for g in gates:
+            box(cell, POLY, g, -0.2, g + length, width + 0.9)
+        box(cell, POLY, gates[0], width + 0.5, gates[-1] + length, width + 0.9)
+        gate_row(cell, gates[0], gates[-1] + length, bar_y)
+        gate_x.append((gates[0], gates[-1] + length))
+
+        # Contacts
+        contacts = [gates[0] - 0.14] + [g + length + 0.14 for g in gates]
+        for k, x in enumerate(contacts):
+            terminal(cell, x, 0, width)
+            if k % 2 == 0:
+                box(cell, MET1, x - 0.115, bus_y, x + 0.115, 0.2)
+            else:
+                box(cell, MET1, x - 0.145, middle_y - 0.175, x + 0.145, middle_y + 0.175)
+                via1(cell, x, middle_y)
+                inner_x.append(x)
+
+        # Outer bus, out at the far side
+        exit_x = x0 - 1.0 if index == 0 else end + 1.0
+        low, high = min(contacts[0], exit_x), max(contacts[-1], exit_x)
+        box(cell, MET1, low - 0.15, bus_y - 0.25, high + 0.15, bus_y + 0.25)
+        via1(cell, exit_x, bus_y)
+        box(cell, MET2, exit_x - 0.15, bus_y - 0.2, exit_x + 0.15, bus_y + 0.2)
+        left.append((outer, exit_x, bus_y, bus_y))
+        x0 = end + length_gap
+
+    # Inner bus and gate bar
+    box(cell, MET2, min(inner_x) - 0.15, middle_y - 0.4, max(inner_x) + 0.15, middle_y + 0.4)
+    box(cell, MET1, gate_x[0][0], bar_y - 0.2, gate_x[-1][1], bar_y + 0.2)
+    return left, gate_x, bar_y
+
+
+def place(parent, groups, x, y, gaps, top=True):
+    """Row of groups from x, ring tops (or bottoms) at y; returns the moved
+    segments and the row's ring box. A parent of None places nothing."""
+    segments = []
+    extent = [x, y, x, y]
+    for (cell, own, outer), gap in zip(groups, gaps):
+        dx = snap(x + gap - outer[0])
+        dy = snap(y - outer[3] if top else y - outer[1])
+        if parent is not None:
+            parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
+        segments += [(net, sx + dx, low + dy, high + dy) for net, sx, low, high in own]
+        x = outer[2] + dx
+        extent = [min(extent[0], outer[0] + dx), min(extent[1], outer[1] + dy), x, max(extent[3], outer[3] + dy)]
+    return segments, extent
+
+
+def channel_height(below, above, extra=()):
+    """Height of the channel that channel() would draw."""
+    scratch = db.Layout()
+    _, top = channel(scratch.create_cell("scratch"), below, above, 0.0, extra)
+    return top
+
+
+def channel(cell, below, above, y0, extra=()):
+    """met3 buses from y0 upwards for every net with more than one segment.
+    Segments below reach up to their bus, segments above reach down to it.
+    extra holds (net, x) that a bus must also span. Returns each bus's y and
+    the channel's top."""
+    spans = {}
+    for net, x, _, _ in below + above:
+        spans.setdefault(net, []).append(x)
+    for net, x in extra:
+        spans[net].append(x)
+    shared = [net for net, xs in spans.items() if len(xs) > 1]
+    rows = []
+    level = {}
+    for net in sorted(shared, key=lambda n: min(spans[n])):
+        low, high = min(spans[net]) - 0.25, max(spans[net]) + 0.25
+        for index, end in enumerate(rows):
+            if end + 0.3 <= low:
+                rows[index] = high
+                level[net] = index
+                break
+        else:
+            level[net] = len(rows)
+            rows.append(high)
+    bus_y = {net: y0 + 0.6 + level[net] * BUS for net in shared}
+    for net in shared:
+        box(cell, MET3, min(spans[net]) - 0.25, bus_y[net] - 0.25, max(spans[net]) + 0.25, bus_y[net] + 0.25)
+    drawn = []
+    for segments, upwards in ((below, True), (above, False)):
+        for net, x, low, high in segments:
+            if net not in bus_y:
+                continue
+            y = bus_y[net]
+            start = high if upwards else low
+            span = (min(start, y) - 0.2, max(start, y) + 0.2)
+            for other, other_x, other_span in drawn:
+                if other != net and abs(other_x - x) < 0.45 and other_span[0] < span[1] + 0.14 \
+                        and span[0] < other_span[1] + 0.14:
+                    raise ValueError(f"met2 of {net} and {other} meet at x = {x:.2f}")
+            drawn.append((net, x, span))
+            box(cell, MET2, x - 0.15, span[0], x + 0.15, span[1])
+            box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top = y0 + 0.6 + max(len(rows) - 1, 0) * BUS + 0.55
+    return bus_y, top
+
+
+def port_track(cell, segment, edge):
+    """A port's met2 track continued to the cell's edge at edge, labelled there."""
+    net, x, low, high = segment
+    if edge > high:
+        box(cell, MET2, x - 0.15, high - 0.2, x + 0.15, edge)
+        port(cell, MET2, net, x, edge - 0.3)
+    else:
+        box(cell, MET2, x - 0.15, edge, x + 0.15, low + 0.2)
+        port(cell, MET2, net, x, edge + 0.3)
+
+
+def mim(cell, x, y, width, length):
+    """cap_mim_m3_1 with its lower left corner at x, y; top plate on met4."""
+    box(cell, CAPM, x, y, x + width, y + length)
+    cuts(cell, VIA3, x + 0.5, y + 0.5, x + width - 0.5, y + length - 0.5, 0.2, 1.8)
+    box(cell, MET4, x, y, x + width, y + length)
+
+
+def plate_down(cell, x, y):
+    """Bottom plate on met3 down to a met2 track at x, y."""
+    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def top_to_bus(cell, x, y_from, y_bus):
+    """Top plate's met4 tongue to a met3 bus."""
+    box(cell, MET4, x - 0.4, min(y_from, y_bus - 0.4), x + 0.4, max(y_from, y_bus + 0.4))
+    box(cell, VIA3, x - 0.1, y_bus - 0.1, x + 0.1, y_bus + 0.1)
+
+# -----------------------------------------------------------------------------
+# hutir_rail
+# -----------------------------------------------------------------------------
+# The sink, the copy of M4 and the pfet follower stand in one row beside the
+# nfet follower and its lvt cascode, which are fingered over one diffusion
+# each and share the met2 bus of their middle node. The two MIMs lie over
+# the left of the row, bottom plate on the sink's ring.
+
+def follower(cell):
+    outs, gates, bar_y = fingers(cell, [(8, 2.0, "vq", False), (8, 1.0, "vdd", True)], 20.0)
+    gate_x = (gates[0][1] + gates[1][0]) / 2
+    via1(cell, gate_x, bar_y)
+    box(cell, MET2, gate_x - 0.15, bar_y - 0.2, gate_x + 0.15, bar_y + 0.2)
+    inner = (outs[0][1] - 0.15 - GAP, -1.0 - GAP, outs[1][1] + 0.15 + GAP, bar_y + 0.2 + GAP)
+    ring(cell, *inner, PSDM)
+    segments = outs + [("vb", gate_x, bar_y, bar_y), ring_stub(cell, "vss", inner)]
+    return segments, (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+
+
+def hutir_rail(layout):
+    cell = layout.create_cell("hutir_rail")
+    sink = group(layout, "rail_sink", devices, [("kd", "vss"), ("vq", "vss")], 1.0, 20.0, 1.5, "kd", "vss", "n")
+    copy = group(layout, "rail_copy", devices, [("vb", "mr_1"), ("vdd", "mr_1")], 4.0, 20.0, 4.5, "vp", "vdd", "p")
+    shifter = group(layout, "rail_shifter", devices, [("kd", "vb")], 8.0, 0.5, 8.5, "vw", "vb", "p")
+    drive = group(layout, "rail_follower", follower)
+
+    # n-wells of different nets keep 1.27 um apart
+    segments, extent = place(cell, [sink, copy, shifter, drive], 0.0, 0.0, [0.0, 0.6, 2.0, 0.6])
+
+    # MIMs
+    plate = (extent[0] - 0.1, -29.62, extent[0] + 54.3, -1.2)
+    stub = next(s for s in segments if s[0] == "vss" and s[1] < plate[0] + 0.5)
+    box(cell, MET3, *plate)
+    for y in (stub[2] + 0.5, min(stub[3], plate[3]) - 0.5):
+        plate_down(cell, stub[1], y)
+    mim(cell, plate[0] + 1.2, plate[1] + 0.14, 26.0, 28.0)
+    mim(cell, plate[0] + 28.04, plate[1] + 0.14, 26.0, 28.0)
+    tongues = [plate[0] + 14.2, plate[0] + 41.04]
+
+    bus_y, top = channel(cell, segments, [], 0.0, [("vq", x) for x in tongues])
+    for x in tongues:
+        top_to_bus(cell, x, plate[3] - 0.5, bus_y["vq"])
+
+    # Ports
+    top = max(top, 2.5)
+    for net in ("vp", "vw", "vb", "vq", "vdd", "vss"):
+        candidates = [s for s in segments if s[0] == net]
+        port_track(cell, max(candidates, key=lambda s: s[3]), top)
+    cell.flatten(-1, True)
+    return cell
+
+# -----------------------------------------------------------------------------
+# hutir_startup
+# -----------------------------------------------------------------------------
+# The seeds, the vg sense pair and the vw injector stand above the channel,
+# the vy sense and the vp injector below it. Each MIM lies over the injector
+# that its seed drives, bottom plate down onto the injector's gate track.
+
+def hutir_startup(layout):
+    cell = layout.create_cell("hutir_startup")
+    seeds = group(layout, "start_seeds", devices, [("seed", "vdd"), ("kick", "vdd")], 0.42, 0.15, 1.0,
+                  "vdd", "vdd", "p", strap=0.115)
+    sense_vg = group(layout, "start_sense_vg", devices, [("kick", "sg"), ("vss", "sg")], 0.42, 2.0, 1.0,
+                     "vg", "vss", "n")
+    inject_vw = group(layout, "start_inject_vw", devices, [("vdd", "mw1"), ("vw", "mw1")], 0.5, 20.0, 1.0,
+                      "seed", "vss", "n", stub=False)
+    sense_vy = group(layout, "start_sense_vy", devices, [("seed", "vss")], 0.42, 2.0, 1.0, "vy", "vss", "n")
+    inject_vp = group(layout, "start_inject_vp", devices,
+                      [("vp", "mp1"), ("mp2", "mp1"), ("mp2", "mp3"), ("vss", "mp3")], 0.5, 20.0, 1.0,
+                      "kick", "vss", "n", stub=False)
+
+    upper = [seeds, sense_vg, inject_vw]
+    upper_gaps = [0.0, 0.6, 0.0]
+    below, low_extent = place(cell, [sense_vy, inject_vp], 3.0, 0.0, [0.0, 0.0])
+    above, high_extent = place(None, upper, 0.0, 0.0, upper_gaps, top=False)
+
+    # MIM places, from the injectors' gate tracks
+    seed = max((s for s in above if s[0] == "seed"), key=lambda s: s[1])
+    kick = next(s for s in below if s[0] == "kick")
+    tongue_seed, tongue_kick = seed[1] + 1.0, kick[1] + 8.0
+    extra = [("vdd", tongue_seed), ("vdd", tongue_kick)]
+
+    # Channel, then the upper row on top of it
+    lift = channel_height(below, above, extra) + 0.3
+    above, high_extent = place(cell, upper, 0.0, lift, upper_gaps, top=False)
+    seed = next(s for s in above if s[0] == "seed" and abs(s[1] - seed[1]) < 1e-6)
+    bus_y, channel_top = channel(cell, below, above, 0.0, extra)
+
+    # Seed MIMs
+    centre = (seed[2] + seed[3]) / 2
+    box(cell, MET3, seed[1] - 0.3, centre - 2.14, seed[1] + 4.74, centre + 2.14)
+    plate_down(cell, seed[1], centre)
+    mim(cell, seed[1] + 0.6, centre - 2.0, 4.0, 4.0)
+    top_to_bus(cell, tongue_seed, centre, bus_y["vdd"])
+
+    centre = (kick[2] + kick[3]) / 2
+    low = min(centre - 4.14, -9.5)
+    box(cell, MET3, kick[1] - 0.3, low, kick[1] + 8.74, low + 8.28)
+    plate_down(cell, kick[1], centre)
+    mim(cell, kick[1] + 0.6, low + 0.14, 8.0, 8.0)
+    top_to_bus(cell, tongue_kick, low + 4.14, bus_y["vdd"])
+
+    # Ports
+    bottom, top = min(low_extent[1], low) - 1.0, high_extent[3] + 2.5
+    for net, segments, edge in (("vy", below, bottom), ("vp", below, bottom), ("vss", below, bottom),
+                                ("vg", above, top), ("vw", above, top), ("vdd", above, top)):
+        port_track(cell, next(s for s in segments if s[0] == net), edge)
+    cell.flatten(-1, True)
+    return cell
+
+# -----------------------------------------------------------------------------
+# hutir_trim
+# -----------------------------------------------------------------------------
+# Each bit's code inverter pfet and drain switch abut in one n-well on vq
+# above the channel, and the inverter nfets abut in one p+ ring below it.
+# The switches' gates are contacted below the strip only, and their drain
+# straps stop short of the gate, because the upper gate row beside the drain
+# track put 0.4 fF from dk to nk.
+
+def hutir_trim(layout):
+    cell = layout.create_cell("hutir_trim")
+    upper, lower = [], []
+    for k in (4, 3, 2, 1, 0):
+        first = k == 4
+        upper.append(group(layout, f"trim_inverter_p{k}", devices, [(f"n{k}", "vq")], 0.42, 1.0, 1.0,
+                           f"tc{k}", "vq", "p", stub=first))
+        upper.append(group(layout, f"trim_switch{k}", devices, [(f"d{k}", "vq")], 0.42, 4.0, 1.0,
+                           f"n{k}", "vq", "p", stub=False, top_row=False, strap=0.115))
+        lower.append(group(layout, f"trim_inverter_n{k}", devices, [(f"n{k}", "vss")], 0.42, 1.0, 1.0,
+                           f"tc{k}", "vss", "n", stub=first))
+
+    above, high_extent = place(None, upper, 0.0, 0.0, [0.0] * 10, top=False)
+    below, low_extent = place(None, lower, 0.0, 0.0, [0.0] * 5)
+    shift = (high_extent[2] - low_extent[2]) / 2
+    below, low_extent = place(cell, lower, shift, 0.0, [0.0] * 5)
+    lift = channel_height(below, above) + 0.3
+    above, high_extent = place(cell, upper, 0.0, lift, [0.0] * 10, top=False)
+    channel(cell, below, above, 0.0)
+
+    # Ports
+    bottom, top = low_extent[1] - 1.0, high_extent[3] + 2.5
+    port_track(cell, next(s for s in below if s[0] == "vss"), bottom)
+    for net in ["vq"] + [f"tc{k}" for k in range(5)]:
+        port_track(cell, next(s for s in above if s[0] == net), top)
+
+    # The drains stay as short as the switch allows, because 0.39 fF from
+    # each dk to vq took the code step's settling at slow_cold from 3.85 to
+    # 5.70 ms (trim_step bench, schematic with that capacitance added). The
+    # top level meets the drain ports on their own tracks from met3 above.
+    for net in [f"d{k}" for k in range(5)]:
+        _, x, low, high = next(s for s in above if s[0] == net)
+        port(cell, MET2, net, x, high)
+    cell.flatten(-1, True)
+    return cell
+
+# -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
 
@@ -297,7 +654,7 @@ def main():
     args = parser.parse_args()
 
     args.gds.mkdir(parents=True, exist_ok=True)
-    for draw in (hutir_scm, hutir_mirror):
+    for draw in (hutir_scm, hutir_mirror, hutir_rail, hutir_startup, hutir_trim):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

@@ -28,15 +28,17 @@ xMLS kd vw vb vb sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=1
 xMKD kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xMK  vq kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nfet follower into vq, its width sets the trimmed codes
-xMF mfd vb vq vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* nfet follower into vq, its width sets the trimmed codes. It and its
+* cascode are drawn as 8 fingers of 20 um over one diffusion each, so the
+* junctions below are those of the shared drain and source strips.
+xMF mfd vb vq vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=22.4 as=28.4 pd=162.24 ps=202.84
 
 * Cascode of the follower's drain, gate also on vb. An lvt device leaves MF
 * 0.12 V of V_DS. Without it the supply reached vq through MF's drain, vw
 * followed through the deep n-well's junction, and the ripple figure at
 * slow_cold rose from 14 to 56 %/V with the well diodes in a private copy
 * (design note on the rail led by vw).
-xMC vdd vb mfd vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xMC vdd vb mfd vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=28.4 as=22.4 pd=202.84 ps=162.24
 
 * Decoupling of vq, 2.9 pF, the vq loop's dominant pole
 xCQ_a vq vss sky130_fd_pr__cap_mim_m3_1 w=26 l=28

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from hutir import post_mismatch
-from hutir.settled import AC_MATCH, INJECTORS, SettleError, run_folder, settled_output
+from hutir.settled import AC_MATCH, INJECTORS, SettleError, injectors, run_folder, settled_output
 from rawcases import FINAL, injector_name, write_raw, write_run
 
 # ---------------------------------------------------------------------------
@@ -124,3 +124,40 @@ def test_mismatch_post_fails_without_figure(monkeypatch, capsys, tmp_path):
         post_mismatch.main()
     assert exit_info.value.code not in (0, None)
     assert capsys.readouterr().out == ""
+
+# ---------------------------------------------------------------------------
+# Injectors of an extracted start-up
+# ---------------------------------------------------------------------------
+
+EXTRACTED = """\
+.subckt hutir_rail vdd vp vb vq vw vss
+X0 vw vb kd vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+.subckt hutir_startup vdd vp vw vy vg vss
+X1 mp1 kick vp vss sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58
++ w=0.5 l=20
+X4 mw1 seed vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
+X9 mw1 seed vw vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
+X10 vdd seed sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+.ends
+"""
+
+
+def test_extracted_injectors_found_by_their_nets(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    assert injectors(tmp_path) == ("x9", "x1")
+
+
+def test_schematic_names_without_a_startup_netlist(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert injectors(tmp_path) == INJECTORS
+    (tmp_path / "cells.spice").write_text(EXTRACTED.split(".subckt hutir_startup")[0])
+    assert injectors(tmp_path) == INJECTORS
+
+
+def test_two_devices_on_an_injected_net_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    (tmp_path / "cells.spice").write_text(EXTRACTED.replace("mw1 seed vdd", "mw1 seed vw"))
+    with pytest.raises(SettleError, match="2 nfets of hutir_startup on vw"):
+        injectors(tmp_path)
