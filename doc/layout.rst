@@ -4,9 +4,9 @@ HUTIR drawn core
 1. Design
 ---------
 
-The matched core of HUTIR is drawn as two leaf cells by layout/draw.py,
-a klayout.db script that writes build/gds/hutir_scm.gds and
-build/gds/hutir_mirror.gds (``make layout``). Both cells use one pattern. The
+HUTIR is drawn as leaf cells by layout/draw.py, a klayout.db script that
+writes build/gds/CELL.gds for each of them (``make layout``). The matched
+core, hutir_scm and hutir_mirror, uses one pattern. The
 units of a matched group are diffusion strips of one width under a single
 poly sheet that forms every gate, so the gate length and its edges are common
 to all units. Each strip has its contacts at both ends, and met1 straps run
@@ -27,7 +27,28 @@ hutir_mirror            M3 (3 units), M4, M10, 2 dummies, pfet          27.7 x 6
                         n+ ring on vdd; M5 nfet W = 4 um, L = 4 um and
                         its cascode M5c, W = 4 um, L = 1 um, in one p+
                         ring; two MIMs 22 x 22 um
+hutir_rail              MR_a, MR_b pfet 4/20 in an n-well on vdd; MLS   93.4 x 34.4 um    3211 um2
+                        pfet 8/0.5 in an n-well on vb; MKD, MK nfet
+                        1/20; MF 8 fingers of 20/2 and lvt MC 8 fingers
+                        of 20/1 in one p+ ring; two MIMs 26 x 28 um
+hutir_startup           MS, MSG pfet 0.42/0.15 in an n-well on vdd; MN, 39.0 x 22.9 um    891 um2
+                        MG1, MG2 nfet 0.42/2; MW1, MW and MP to MP3
+                        nfet 0.5/20; MIMs 4 x 4 and 8 x 8 um
+hutir_trim              five code inverters (pfet and nfet 0.42/1) and  73.4 x 16.9 um    1239 um2
+                        five drain switches (pfet 0.42/4), pfets in one
+                        n-well on vq, nfets in one p+ ring
 ======================  ==============================================  ================  ==========
+
+The rail, the start-up and the trim are assembled from groups. A group is
+a column of the pattern above in its own guard ring, or in hutir_rail the
+two fingered followers. The groups stand in one or two rows, with rings of
+the same net abutted. Nets shared between groups leave each group on met2
+tracks and meet on met3 buses in a channel beside the row (above a single
+row, between two rows). The script stops with an error when two tracks of
+different nets would meet in the channel. Each MIM lies over a group, its
+bottom plate dropped by via2 onto a track or ring of its net and its top
+plate taken to a bus by a met4 strap. The MIMs keep 1.34 um from the
+channel's met3 (capm.11).
 
 The output copy M10 moved from its own block into hutir_mirror, so that it
 shares the column with M4. The rail's copy of M4 stays in hutir_rail.
@@ -70,28 +91,49 @@ hutir_scm     vss                    met1 of the p+ ring
 hutir_mirror  vp, vg, iout, vy, vx   met2 tracks
 hutir_mirror  vdd                    met1 of the n+ ring
 hutir_mirror  vss                    met1 of M5's p+ ring
+hutir_rail    vq, vdd, vp, vb, vw,   met2 tracks at the top edge
+              vss
+hutir_startup vg, vdd, vw            met2 tracks at the top edge
+hutir_startup vss, vy, vp            met2 tracks at the bottom edge
+hutir_trim    vq, tc4 to tc0         met2 tracks at the top edge
+hutir_trim    vss                    met2 track at the bottom edge
+hutir_trim    d4 to d0               met2 tracks above each switch
 ============  =====================  ==========================
+
+The trim's drain ports stay on the short tracks of their switches, inside
+the cell, to keep the capacitance of dk low (design note on drawing the
+rail, start-up and trim). The top level reaches them from met3. Every
+n-well keeps at least 2.25 um from the cell's outline in hutir_rail and
+hutir_startup, half of the 4.5 um that nwell.7 asks of a deep n-well. In hutir_trim the
+n-well reaches the left and right edges.
 
 4. Sign-off
 -----------
 
-Each cell has a configuration of kind analog (signoff/hutir_scm.toml and
-signoff/hutir_mirror.toml) with the three corners of the locked limits. They
-run Magic's and KLayout's DRC, netgen LVS, the extraction and one row on the
-core bench, benches/core_cells.sp. That bench settles the whole reference,
+Each cell has a configuration of kind analog (signoff/CELL.toml) with the
+three corners of the locked limits. They run Magic's and KLayout's DRC,
+netgen LVS, the extraction and one row. The SCM and the mirror take theirs
+from the core bench, benches/core_cells.sp. That bench settles the whole reference,
 then holds vy at its settled value and runs the mirror, M5 and the SCM as a
 loop of their own, with the block under test extracted and the others
 schematic. The rows are given below.
 
-=================  ==========================================  ==========
-Row                Figure                                      Limit
-=================  ==========================================  ==========
-scm_sensitivity    S_IREF, change of I_REF per mV of V_X       5 %/mV
-mirror_line        change per volt of the 1:1 and 3:1 ratios   0.5 %/V
-=================  ==========================================  ==========
+==================  ==========================================  ==========
+Row                 Figure                                      Limit
+==================  ==========================================  ==========
+scm_sensitivity     S_IREF, change of I_REF per mV of V_X       5 %/mV
+mirror_line         change per volt of the 1:1 and 3:1 ratios   0.5 %/V
+rail_headroom       least vq - vw - 4 U_T at 0, 27 and 70 C     >= 7.5 mV
+startup_time        start-up to 99 % at 0 and 70 C              5 ms
+code_step_settling  time back within 1 % after a code step      5 ms
+==================  ==========================================  ==========
 
-In signoff/hutir.toml both cells carry their layout, so the benches of the
-whole reference simulate their extractions. The wire loads of
+The rail, start-up and trim rows run the operating, startup and trim_step
+benches on the whole reference, with the block under test extracted and
+the rest schematic through the [spice] includes of its configuration.
+
+In signoff/hutir.toml every drawn cell carries its layout, so the benches
+of the whole reference simulate their extractions. The wire loads of
 spice/hutir.spice stay, because each stands for a route between blocks that
 only the top-level assembly will draw.
 

@@ -542,8 +542,9 @@ def hutir_rail(layout):
 # -----------------------------------------------------------------------------
 # hutir_startup
 # -----------------------------------------------------------------------------
-# The seeds, the vg sense pair and the vw injector stand above the channel,
-# the vy sense and the vp injector below it. Each MIM lies over the injector
+# The vg sense pair, the seeds and the vw injector stand above the channel,
+# the vy sense and the vp injector below it. The seeds' n-well sits between
+# two p+ rings, clear of the cell's edges. Each MIM lies over the injector
 # that its seed drives, bottom plate down onto the injector's gate track.
 
 def hutir_startup(layout):
@@ -553,14 +554,14 @@ def hutir_startup(layout):
     sense_vg = group(layout, "start_sense_vg", devices, [("kick", "sg"), ("vss", "sg")], 0.42, 2.0, 1.0,
                      "vg", "vss", "n")
     inject_vw = group(layout, "start_inject_vw", devices, [("vdd", "mw1"), ("vw", "mw1")], 0.5, 20.0, 1.0,
-                      "seed", "vss", "n", stub=False)
+                      "seed", "vss", "n")
     sense_vy = group(layout, "start_sense_vy", devices, [("seed", "vss")], 0.42, 2.0, 1.0, "vy", "vss", "n")
     inject_vp = group(layout, "start_inject_vp", devices,
                       [("vp", "mp1"), ("mp2", "mp1"), ("mp2", "mp3"), ("vss", "mp3")], 0.5, 20.0, 1.0,
                       "kick", "vss", "n", stub=False)
 
-    upper = [seeds, sense_vg, inject_vw]
-    upper_gaps = [0.0, 0.6, 0.0]
+    upper = [sense_vg, seeds, inject_vw]
+    upper_gaps = [0.0, 0.6, 0.6]
     below, low_extent = place(cell, [sense_vy, inject_vp], 3.0, 0.0, [0.0, 0.0])
     above, high_extent = place(None, upper, 0.0, 0.0, upper_gaps, top=False)
 

@@ -36,16 +36,18 @@ II.
   vss ────────────────────────────────────────────────────────────────────
 ```
 
-The SCM and the mirror are drawn as matched leaf cells (doc/layout.rst).
+The SCM and the mirror are drawn as matched leaf cells, and the rail, the
+start-up and the trim switches as leaf cells of their own (doc/layout.rst).
 The output copy M10 sits in the mirror's column beside M4.
 
 ## Results
 
-The figures below come from `signoff run signoff/hutir.toml` on this
-revision, which runs each bench at each corner. hutir_scm and hutir_mirror
-are simulated from the extraction of their layout, the 4T reference, trim,
-rail and start-up from their schematics, and the deep n-well's junctions
-sit in every netlist at 1.5 times their estimated area. Figures marked S+E
+The figures below come from `signoff run signoff/hutir.toml` on the
+revision before the rail, the start-up and the trim were drawn, which runs
+each bench at each corner. hutir_scm and hutir_mirror were simulated
+from the extraction of their layout, the 4T reference, trim, rail and
+start-up from their schematics, and the deep n-well's junctions sit in
+every netlist at 1.5 times their estimated area. Figures marked S+E
 come from these transistor netlists, and those marked M from the model
 bench of the same run. The corners are tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst corner is
@@ -102,7 +104,7 @@ make test    # unit tests of the measurement code and the ACM equations
 ```
 
 Both first install the Python packages of `requirements.txt` with pip.
-`make sim` then draws the layout of the SCM and the mirror (`make layout`,
+`make sim` then draws the layout of the drawn cells (`make layout`,
 GDS in build/gds), runs each bench at the typical corner through `signoff
 sim` and prints the rows, and `make test` runs the pytest cases. `make
 signoff` runs the whole sign-off of every configuration, as CI does,
@@ -131,7 +133,7 @@ datasheet's curves in doc/plots from named runs.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level hutir.spice |
-| layout/ | klayout.db script of the drawn SCM and mirror |
+| layout/ | klayout.db script of the drawn cells |
 | benches/ | ngspice testbenches, one a row group, and the shared settle block |
 | hutir/ | measurement code, bench post-processing, trim search, ACM sizing |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
