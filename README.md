@@ -36,17 +36,18 @@ II.
   vss ────────────────────────────────────────────────────────────────────
 ```
 
-The SCM, the mirror and the 4T reference with the trim's units are drawn as
-leaf cells (doc/layout.rst). The output copy M10 sits in the mirror's column
+The SCM, the mirror, the 4T reference with the trim's units, the rail, the
+start-up and the trim's switches are drawn as leaf cells (doc/layout.rst). The output copy M10 sits in the mirror's column
 beside M4.
 
 ## Results
 
-The figures below come from `signoff run signoff/hutir.toml` on this
-revision, which runs each bench at each corner. hutir_scm and hutir_mirror
-are simulated from the extraction of their layout, the 4T reference, trim,
-rail and start-up from their schematics, and the deep n-well's junctions
-sit in every netlist at 1.5 times their estimated area. Figures marked S+E
+The figures below come from `signoff run signoff/hutir.toml` on the
+revision before the rail, the start-up and the trim were drawn, which runs
+each bench at each corner. hutir_scm and hutir_mirror were simulated
+from the extraction of their layout, the 4T reference, trim, rail and
+start-up from their schematics, and the deep n-well's junctions sit in
+every netlist at 1.5 times their estimated area. Figures marked S+E
 come from these transistor netlists, and those marked M from the model
 bench of the same run. The corners are tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst corner is
