@@ -14,14 +14,14 @@ import klayout.lay as lay
 # SKY130 layers and sizes
 # -----------------------------------------------------------------------------
 
-NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)
 POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
-NSDM, PSDM = (93, 44), (94, 20)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
-DNWELL, BOUNDARY = (64, 18), (235, 4)
+BOUNDARY = (235, 4)
 
 GRID  = 0.005
 SD    = 0.29    # contact 0.055 from the gate, diffusion 0.065 beyond it
@@ -108,12 +108,14 @@ def port(cell, layer, name, x, y):
 
 
 def column(cell, strips, width, length, pitch, gate, rail, implant, x0=0.0, y0=0.0, top_row=True,
-           contact=None, gate_right=False):
+           contact=None, gate_right=False, strap=0.15):
     """Strips of one width under a shared poly gate, each a device whose left and
     right terminals are named in strips, bottom to top. The gate and every other
     net but the rail get a met2 track beside the column; rail terminals run out
     to the guard ring. A contact length puts the contacts at the top end of each
-    strip only. Returns the tracks and the box that the ring encloses."""
+    strip only. A strap that overhangs its contact by less than the default
+    clears the opposite strap of a short gate. Returns the tracks and the box
+    that the ring encloses."""
     top = y0 + (len(strips) - 1) * pitch + width
     left = [net for net, _ in strips if net not in (gate, rail)]
     right = [net for _, net in strips if net not in (gate, rail)]
@@ -121,8 +123,8 @@ def column(cell, strips, width, length, pitch, gate, rail, implant, x0=0.0, y0=0
     right = [net for net in dict.fromkeys([gate] + right if gate_right else right) if net not in left]
     track_x = {net: x0 - 0.9 - PITCH * k for k, net in enumerate(left)}
     track_x |= {net: x0 + length + 0.9 + PITCH * k for k, net in enumerate(right)}
-    inner = (min(track_x.values()) - 0.15 - GAP, y0 - END - GAP,
-             max(track_x.values()) + 0.15 + GAP, top + END + GAP)
+    inner = (min(list(track_x.values()) + [x0 - 0.9]) - 0.15 - GAP, y0 - END - GAP,
+             max(list(track_x.values()) + [x0 + length + 0.9]) + 0.15 + GAP, top + END + GAP)
     taps = {net: [] for net in track_x}
 
     # Devices
@@ -139,7 +141,8 @@ def column(cell, strips, width, length, pitch, gate, rail, implant, x0=0.0, y0=0
             else:
                 end = track_x[net]
                 taps[net].append((end, middle))
-            box(cell, MET1, min(x, end) - 0.15, middle - 0.3, max(x, end) + 0.15, middle + 0.3)
+            reach = (x - strap, end + 0.15) if end > x else (end - 0.15, x + strap)
+            box(cell, MET1, reach[0], middle - 0.3, reach[1], middle + 0.3)
 
     # Gate rows below and above
     for y in (y0 - END + 0.4, top + END - 0.4)[:2 if top_row else 1]:
@@ -288,64 +291,635 @@ def hutir_mirror(layout):
     return cell
 
 # -----------------------------------------------------------------------------
-# Stand-ins for leaves not drawn yet
+# hutir_vref
 # -----------------------------------------------------------------------------
-# A stand-in is the leaf's expected outline with its ports on the edges, named
-# NAME_standin so that no GDS with one in it can pass for the reference. Ports
-# are (net, side, offset along the side); vdd and vss are met1 pads.
+# The leakers (M9 and the trim units) and M7 share the vw p-well, M8 has the vy
+# p-well, and both wells sit in one deep n-well on vq. The leakers are rows of
+# separate diffusions, each unit with its own source and drain as in the
+# schematic, and the drains reach met2 tracks laid over the row, which saves
+# the routing channel of a column. The p-wells' junctions are capacitance on
+# vw and vy, so the rows are packed as tightly as the rules allow.
 
-STANDINS = {
-    "hutir_vref":    (60, 60, [("vq", "left", 50)]
-                              + [(f"d{k}", "left", 3 + 3 * (4 - k)) for k in range(5)]
-                              + [("vw", "top", 15), ("vy", "top", 35), ("vx", "right", 50),
-                                 ("vss", "bottom", 30)]),
-    "hutir_rail":    (60, 70, [("vq", "right", 10), ("vw", "right", 40), ("vp", "right", 62),
-                               ("vb", "right", 25), ("vdd", "top", 30), ("vss", "left", 35)]),
-    "hutir_startup": (40, 40, [("vw", "bottom", 10), ("vy", "bottom", 25), ("vp", "top", 20),
-                               ("vg", "right", 20), ("vdd", "top", 32), ("vss", "top", 8)]),
-    "hutir_trim":    (30, 20, [("vq", "top", 25)]
-                              + [(f"d{k}", "right", 3 + 3 * (4 - k)) for k in range(5)]
-                              + [(f"tc{k}", "left", 3 + 3 * (4 - k)) for k in range(5)]
-                              + [("vss", "bottom", 15)]),
-}
+UNIT_W, UNIT_L, UNIT_PITCH = 4.0, 0.5, 1.35
+UNIT_ROWS, UNIT_COLUMNS    = 3, 27                 # core grid, end dummies beside
+ROW_PITCH                  = 4.9
+TRACK_PITCH                = 0.55
+M8_W, M8_L, M8_PITCH       = 1.0, 0.25, 1.1
+M8_UNITS                   = 21                    # per row, two rows
+M7_W, M7_L                 = 40.0, 0.7
+M6_W, M6_L, M6_STRIPS      = 10.45, 1.4, 2         # per column
+M6_COLUMNS                 = 5
+DRAINS                     = ("vq", "d4", "d3", "d2", "d1", "d0")
+HOLE_TAP                   = 0.13                  # p+ tap to the n-well edge
+DNW_INSIDE, DNW_OUTSIDE    = 1.1, 0.45             # n-well ring about the deep n-well edge
 
 
-def well_tap(cell, x, y):
-    """n+ tap with its contacts up to met1, so that a stand-in's well is tied."""
-    box(cell, TAP, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    box(cell, NSDM, x - 0.43, y - 0.43, x + 0.43, y + 0.43)
+def leaker_grid():
+    """Kind of each core position, row by row: m9, b0 to b4 or dummy. Each kind
+    is spread over the first half and mirrored through the centre, so every bit
+    has the array's centroid; the one b0 unit takes the centre."""
+    pairs = {"b1": 1, "b2": 2, "b3": 4, "b4": 8, "dummy": 5, "m9": 20}
+    half = UNIT_ROWS * UNIT_COLUMNS // 2
+    assert sum(pairs.values()) == half
+    placed = dict.fromkeys(pairs, 0)
+    kinds = []
+    for position in range(half):
+        kind = max(pairs, key=lambda k: ((position + 1) * pairs[k] / half - placed[k], pairs[k] == 1))
+        placed[kind] += 1
+        kinds.append(kind)
+    kinds = kinds + ["b0"] + kinds[::-1]
+    return [kinds[row * UNIT_COLUMNS:(row + 1) * UNIT_COLUMNS] for row in range(UNIT_ROWS)]
+
+
+def via2(cell, x, y):
+    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, MET2, x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+    box(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via_pad(cell, x, y):
+    """via1 on a met1 terminal column, with the enclosures widened."""
+    box(cell, MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box(cell, MET2, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+    via1(cell, x, y)
+
+
+def poly_contact(cell, x, y):
+    """licon on poly up to li, with its npc."""
     box(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(cell, LI, x - 0.17, y - 0.17, x + 0.17, y + 0.17)
-    box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(cell, MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
 
-def standin(layout, name):
-    width, height, ports = STANDINS[name]
-    cell = layout.create_cell(f"{name}_standin")
-    box(cell, BOUNDARY, 0, 0, width, height)
-    if name == "hutir_vref":
-        inner = db.DBox(1.5, 1.5, width - 1.5, height - 1.5)
-        box(cell, DNWELL, inner.left, inner.bottom, inner.right, inner.top)
-        well = db.Region(inner.enlarged(0.4, 0.4).to_itype(layout.dbu)) - db.Region(inner.enlarged(-1.5, -1.5).to_itype(layout.dbu))
-        cell.shapes(layout.layer(*NWELL)).insert(well)
-        well_tap(cell, 2.05, height / 2)
-    else:
-        box(cell, NWELL, 2.25, 2.25, width - 2.25, height - 2.25)
-        well_tap(cell, width / 2, height / 2)
-
-    for net, side, offset in ports:
-        x, y = {"left": (0, offset), "right": (width, offset), "bottom": (offset, 0), "top": (offset, height)}[side]
-        inward = {"left": (1, 0), "right": (-1, 0), "bottom": (0, 1), "top": (0, -1)}[side]
-        if net in ("vdd", "vss"):
-            centre = (x + inward[0] * 0.5, y + inward[1] * 0.5)
-            box(cell, MET1, centre[0] - 0.5, centre[1] - 0.5, centre[0] + 0.5, centre[1] + 0.5)
-            port(cell, MET1, net, *centre)
+def leaker_row(cell, kinds, x0, y0):
+    """One row of separate units, source left and drain right, gates on a poly
+    bar above the row that joins each unit's source in li. Returns the x of each
+    drain by net, and the y of the vw met1 bar above the row."""
+    top = y0 + UNIT_W
+    drains = {}
+    for index, kind in enumerate(kinds):
+        x = x0 + index * UNIT_PITCH
+        gate = x + SD
+        box(cell, DIFF, x, y0, x + UNIT_L + 2 * SD, top)
+        box(cell, POLY, gate, y0 - 0.13, gate + UNIT_L, top + 0.13)
+        source, drain = gate - 0.14, gate + UNIT_L + 0.14
+        terminal(cell, source, y0, top)
+        terminal(cell, drain, y0, top)
+        box(cell, MET1, source - 0.115, y0 + 1.0, source + 0.115, top + 0.4)
+        box(cell, LI, source - 0.085, top - 0.3, source + 0.085, top + 0.5)
+        poly_contact(cell, source, top + 0.33)
+        net = DRAINS[1 + 4 - int(kind[1])] if kind[0] == "b" else "vq" if kind == "m9" else "vw"
+        if net == "vw":
+            box(cell, MET1, drain - 0.115, y0 + 1.0, drain + 0.115, top + 0.4)
         else:
-            end = (x + inward[0], y + inward[1])
-            box(cell, MET2, min(x, end[0]) - 0.15 * abs(inward[1]), min(y, end[1]) - 0.15 * abs(inward[0]),
-                max(x, end[0]) + 0.15 * abs(inward[1]), max(y, end[1]) + 0.15 * abs(inward[0]))
-            port(cell, MET2, net, x + inward[0] * 0.5, y + inward[1] * 0.5)
+            drains.setdefault(net, []).append(drain)
+    right = x0 + len(kinds) * UNIT_PITCH - 0.27
+    box(cell, POLY, x0 - 0.15, top + 0.13, right + 0.15, top + 0.53)
+    box(cell, NPC, x0 - 0.2, top + 0.145, right + 0.2, top + 0.515)
+    box(cell, NSDM, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+    return drains, top + 0.33
+
+
+def m7(cell, x0, y0):
+    """M7 as one strip 40 um wide, gate across it, drain below and source above,
+    gate joined to the source at both ends. Returns the drain and source y."""
+    drain, source = y0 + 0.145, y0 + 0.29 + M7_L + 0.145
+    box(cell, DIFF, x0, y0, x0 + M7_W, y0 + 2 * SD + M7_L)
+    box(cell, POLY, x0 - 0.9, y0 + SD, x0 + M7_W + 0.9, y0 + SD + M7_L)
+    for y in (drain, source):
+        cuts(cell, LICON, x0 + 0.1, y - 0.085, x0 + M7_W - 0.1, y + 0.085, 0.17, 0.17)
+        mcon = cuts(cell, MCON, x0 + 0.1, y - 0.085, x0 + M7_W - 0.1, y + 0.085, 0.17, 0.19)
+        box(cell, LI, x0 + 0.05, y - 0.085, x0 + M7_W - 0.05, y + 0.085)
+    box(cell, MET1, x0 + 0.04, drain - 0.45, x0 + M7_W - 0.04, drain + 0.115)
+    box(cell, MET1, x0 - 0.8, source - 0.115, x0 + M7_W + 0.8, source + 0.45)
+    gate = y0 + SD + M7_L / 2
+    for x in (x0 - 0.5, x0 + M7_W + 0.5):
+        poly_contact(cell, x, gate)
+        box(cell, MCON, x - 0.085, gate - 0.085, x + 0.085, gate + 0.085)
+        box(cell, MET1, x - 0.3, gate - 0.2, x + 0.3, source + 0.45)
+    box(cell, NSDM, x0 - 0.125, y0 - 0.125, x0 + M7_W + 0.125, y0 + 2 * SD + M7_L + 0.125)
+    return drain, source
+
+
+def m8_rows(cell, x0, y0):
+    """M8 in two rows mirrored about a shared gate bar, drains (vw) meeting in
+    the middle, sources (vy) out to bars below and above. Returns the y of the
+    vw bar and of the two vy bars."""
+    low, high = y0, y0 + M8_W + 0.9
+    middle = (low + M8_W + high) / 2
+    for index in range(M8_UNITS):
+        x = x0 + index * M8_PITCH
+        gate = x + SD
+        source, drain = gate - 0.14, gate + M8_L + 0.14
+        for y in (low, high):
+            box(cell, DIFF, x, y, x + M8_L + 2 * SD, y + M8_W)
+            terminal(cell, source, y, y + M8_W)
+            terminal(cell, drain, y, y + M8_W)
+        box(cell, POLY, gate, low - 0.13, gate + M8_L, high + M8_W + 0.13)
+        box(cell, MET1, drain - 0.115, low + 0.5, drain + 0.115, high + 0.5)
+        box(cell, MET1, source - 0.115, low - 0.5, source + 0.115, low + 0.5)
+        box(cell, MET1, source - 0.115, high + 0.5, source + 0.115, high + M8_W + 0.5)
+        poly_contact(cell, drain, middle)
+        box(cell, MCON, drain - 0.085, middle - 0.085, drain + 0.085, middle + 0.085)
+    right = x0 + M8_UNITS * M8_PITCH - 0.27
+    box(cell, POLY, x0 - 0.15, low + M8_W + 0.13, right + 0.15, high - 0.13)
+    box(cell, NPC, x0 - 0.2, middle - 0.185, right + 0.2, middle + 0.185)
+    box(cell, NSDM, x0 - 0.125, low - 0.125, right + 0.125, high + M8_W + 0.125)
+    return middle, low - 0.55, high + M8_W + 0.55
+
+
+def tap_bar(cell, x1, y1, x2, y2, implant):
+    """Vertical tap bar between two columns, joining their ring."""
+    for layer in (TAP, LI, MET1):
+        box(cell, layer, x1, y1, x2, y2)
+    box(cell, implant, x1 - 0.125, y1, x2 + 0.125, y2)
+    for cut in (LICON, MCON):
+        cuts(cell, cut, x1 + 0.165, y1 + 0.3, x2 - 0.165, y2 - 0.3, 0.17, 0.33)
+
+
+def hutir_vref(layout):
+    cell = layout.create_cell("hutir_vref")
+    grid = leaker_grid()
+
+    # vw p-well: M7 below three leaker rows
+    row_units = UNIT_COLUMNS + 2
+    row_width = row_units * UNIT_PITCH - 0.27
+    m7_x = 0.0
+    array_x = m7_x + (M7_W - row_width) / 2
+    m7_drain, m7_source = m7(cell, m7_x, 0.0)
+    first_row = 2 * SD + M7_L + 0.75
+    tracks = {net: [] for net in DRAINS}
+    bars = []
+    for row, kinds in enumerate(grid):
+        y = first_row + row * ROW_PITCH
+        drains, bar = leaker_row(cell, ["dummy"] + kinds + ["dummy"], array_x, y)
+        bars.append(bar)
+        for k, net in enumerate(net for net in DRAINS if net in drains):
+            track_y = y + 0.45 + TRACK_PITCH * k
+            tracks[net].append(track_y)
+            for x in drains[net]:
+                via_pad(cell, x, track_y)
+            box(cell, MET2, array_x, track_y - 0.15, array_x + row_width, track_y + 0.15)
+    vw_inner = (m7_x - 1.4, -0.6, m7_x + M7_W + 1.4, bars[-1] + 0.8)
+    box(cell, LVTN, m7_x - 0.3, -0.2, m7_x + M7_W + 0.3, bars[-1] - 0.1)
+
+    # Taps that fill the row ends, so that the drawn hole is all p-well
+    fill_low, fill_high = first_row - 0.3, vw_inner[3]
+    for x1, x2 in ((vw_inner[0], array_x - 0.5), (array_x + row_width + 0.5, vw_inner[2])):
+        box(cell, TAP, x1, fill_low, x2, fill_high)
+        box(cell, PSDM, x1 - 0.125 if x1 > vw_inner[0] else x1, fill_low - 0.125,
+            x2 + 0.125 if x2 < vw_inner[2] else x2, fill_high)
+    for bar in bars:
+        box(cell, MET1, vw_inner[0], bar - 0.2, vw_inner[2], bar + 0.2)
+    ring(cell, *vw_inner, PSDM)
+
+    # vy p-well below, across an n-well bar
+    m8_width = M8_UNITS * M8_PITCH - 0.27
+    vw_hole_low = vw_inner[1] - RING - HOLE_TAP
+    m8_y = vw_hole_low - 1.0 - (RING + HOLE_TAP) - 0.35 - 0.55 - (2 * M8_W + 0.9)
+    m8_x = vw_inner[0] + 0.9
+    middle, vy_low, vy_high = m8_rows(cell, m8_x, m8_y)
+    vy_inner = (m8_x - 0.9, vy_low - 0.35, m8_x + m8_width + 0.9, vy_high + 0.35)
+    for y in (vy_low, vy_high):
+        box(cell, MET1, vy_inner[0], y - 0.2, vy_inner[2], y + 0.2)
+    box(cell, MET1, m8_x - 0.6, middle - 0.35, m8_x + m8_width, middle + 0.35)
+    ring(cell, *vy_inner, PSDM)
+
+    # Deep n-well and its n-well ring on vq
+    holes = [tuple(v + s * (RING + HOLE_TAP) for v, s in zip(inner, (-1, -1, 1, 1)))
+             for inner in (vw_inner, vy_inner)]
+    deep = (min(h[0] for h in holes) - DNW_INSIDE, min(h[1] for h in holes) - DNW_INSIDE,
+            max(h[2] for h in holes) + DNW_INSIDE, max(h[3] for h in holes) + DNW_INSIDE)
+    box(cell, DNWELL, *deep)
+    well = db.Region(db.Box(*(round(v * 1000) for v in (deep[0] - DNW_OUTSIDE, deep[1] - DNW_OUTSIDE,
+                                                          deep[2] + DNW_OUTSIDE, deep[3] + DNW_OUTSIDE))))
+    for hole in holes:
+        well -= db.Region(db.Box(*(round(v * 1000) for v in hole)))
+    cell.shapes(layout.layer(*NWELL)).insert(well)
+    n_ring = (deep[0] - 0.2 + RING, deep[1] - 0.2 + RING, deep[2] + 0.2 - RING, deep[3] + 0.2 - RING)
+    ring(cell, *n_ring, NSDM)
+
+    # M6 in the substrate, five columns in one p+ ring on vss
+    m6_x = deep[2] + DNW_OUTSIDE + 1.5 + RING + 1.65
+    m6_y = deep[1] + 1.6 + 0.5
+    m6_tracks = []
+    for column_index in range(M6_COLUMNS):
+        x0 = m6_x + column_index * 5.2
+        found, inner = column(cell, [("vy", "vss")] * M6_STRIPS, M6_W, M6_L, M6_W + 0.5, "vx", "vss", NSDM,
+                              x0, m6_y, gate_right=True)
+        box(cell, LVTN, x0 - 0.3, m6_y - 0.3, x0 + M6_L + 0.3, inner[3] - 1.0)
+        m6_tracks.append((found, inner))
+    m6_inner = (m6_tracks[0][1][0], m6_tracks[0][1][1], m6_tracks[-1][1][2], m6_tracks[0][1][3])
+    ring(cell, *m6_inner, PSDM)
+    for _, inner in m6_tracks[:-1]:
+        tap_bar(cell, inner[2], inner[1], inner[2] + RING, inner[3], PSDM)
+    m6_low = m6_inner[1] - RING
+    m6_high = m6_inner[3] + RING
+    m6_right = m6_inner[2] + RING
+
+    # Cell edges
+    top = max(deep[3] + DNW_OUTSIDE, m6_high) + 1.6
+    bottom = min(deep[1] - DNW_OUTSIDE, m6_low) - 1.6
+
+    # Drains up on met3 to the top edge, vq also to M7 and the n-well ring
+    bus_x = {net: array_x + row_width - 1.0 - 1.0 * k for k, net in enumerate(DRAINS)}
+    for net, x in bus_x.items():
+        low = min(tracks[net]) if net != "vq" else m7_drain
+        box(cell, MET3, x - 0.25, low - 0.25, x + 0.25, top)
+        for y in tracks[net]:
+            via2(cell, x, y)
+        via2(cell, x, top - 0.3)
+        port(cell, MET2, net, x, top - 0.3)
+    vq_x = bus_x["vq"]
+    for y in (m7_drain - 0.17, n_ring[3] + RING / 2):
+        via2(cell, vq_x, y)
+        via1(cell, vq_x, y)
+
+    # vw from the vw ring to the top edge and down to M8's gates and drains
+    vw_x = array_x + 1.0
+    via1(cell, vw_x, vw_inner[3] + RING / 2)
+    box(cell, MET2, vw_x - 0.15, vw_inner[3] + RING / 2 - 0.2, vw_x + 0.15, top)
+    port(cell, MET2, "vw", vw_x, top - 0.3)
+    link_x = m8_x - 0.4
+    via1(cell, link_x, middle)
+    via1(cell, link_x, vw_inner[1] - RING / 2)
+    box(cell, MET2, link_x - 0.15, middle - 0.2, link_x + 0.15, vw_inner[1] - RING / 2 + 0.2)
+
+    # vy from M7's source to the vy ring and on to M6's drains
+    vy_x = m8_x + m8_width - 1.0
+    via1(cell, vy_x, m7_source + 0.2)
+    via1(cell, vy_x, vy_inner[3] + RING / 2)
+    via1(cell, vy_x, vy_inner[1] - RING / 2)
+    trunk = bottom + 0.6
+    box(cell, MET2, vy_x - 0.15, trunk - 0.2, vy_x + 0.15, m7_source + 0.4)
+    m6_vy = [found["vy"] for found, _ in m6_tracks]
+    for x, low, _ in m6_vy:
+        box(cell, MET2, x - 0.15, trunk - 0.2, x + 0.15, low + 0.2)
+    box(cell, MET2, vy_x - 0.15, trunk - 0.2, m6_vy[-1][0] + 0.15, trunk + 0.2)
+    port(cell, MET2, "vy", vy_x, trunk)
+
+    # vx, M6's gate tracks joined above the ring
+    link = top - 0.6
+    m6_vx = [found["vx"] for found, _ in m6_tracks]
+    for x, _, high in m6_vx:
+        box(cell, MET2, x - 0.15, high - 0.2, x + 0.15, link + 0.2)
+    box(cell, MET2, m6_vx[0][0] - 0.15, link - 0.2, m6_vx[-1][0] + 0.15, link + 0.2)
+    port(cell, MET2, "vx", m6_vx[-1][0], link)
+    port(cell, MET1, "vss", m6_right - RING / 2, (m6_low + m6_high) / 2)
+    return cell
+
+# -----------------------------------------------------------------------------
+# Leaf assembly
+# -----------------------------------------------------------------------------
+# The rail, start-up and trim cells place their devices as groups, each in
+# its own guard ring, in one or two rows. A group's nets leave it on vertical
+# met2 tracks. Nets shared between groups meet on met3 buses in a channel
+# beside the row (below the upper row, above the lower one), and each port
+# continues on its met2 track to the cell's edge.
+
+BUS = 0.9       # met3 bus pitch in the channel
+
+
+def group(layout, name, draw, *args, **kwargs):
+    """Draw a group into a cell of its own; returns the cell, its segments
+    (net, x, low, high) of met2 and its ring's outer box."""
+    cell = layout.create_cell(name)
+    segments, outer = draw(cell, *args, **kwargs)
+    return cell, segments, outer
+
+
+def ring_stub(cell, net, inner):
+    """met2 along the ring's left side, joined to the ring at both ends."""
+    x = inner[0] - RING / 2
+    low, high = inner[1] - RING / 2, inner[3] + RING / 2
+    for y in (low, high):
+        via1(cell, x, y)
+    box(cell, MET2, x - 0.15, low - 0.2, x + 0.15, high + 0.2)
+    return (net, x, low, high)
+
+
+def devices(cell, strips, width, length, pitch, gate, rail, kind, strap=0.15, stub=True, top_row=True):
+    """A column in its ring, nfets in a p+ ring or pfets in an n+ ring and
+    n-well, the poly padded where the gate is too short for a contact. A
+    ring that abuts one of its own net needs no stub."""
+    tracks, inner = column(cell, strips, width, length, pitch, gate, rail, NSDM if kind == "n" else PSDM,
+                           strap=strap, top_row=top_row)
+    ring(cell, *inner, PSDM if kind == "n" else NSDM)
+    if kind == "p":
+        box(cell, NWELL, inner[0] - RING - 0.18, inner[1] - RING - 0.18, inner[2] + RING + 0.18,
+            inner[3] + RING + 0.18)
+    if length < 0.33:
+        top = (len(strips) - 1) * pitch + width
+        for y in (-END + 0.4, top + END - 0.4)[:2 if top_row else 1]:
+            box(cell, POLY, length / 2 - 0.165, y - 0.165, length / 2 + 0.165, y + 0.165)
+    segments = [(net, x, low, high) for net, (x, low, high) in tracks.items()]
+    if stub:
+        segments.append(ring_stub(cell, rail, inner))
+    return segments, (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+
+
+def fingers(cell, rows, width, length_gap=1.5):
+    """nfet rows side by side on one gate net, each count fingers of one width
+    over one diffusion. Outer contacts join a met1 bus below the row, which
+    leaves at the row's far side, and inner contacts join one met2 bus across
+    every row. rows holds (count, length, outer, lvt) from left to right."""
+    bar_y = width + 0.7
+    bus_y = -0.75
+    middle_y = width / 2
+    left = []
+    inner_x = []
+    gate_x = []
+    x0 = 0.0
+    for index, (count, length, outer, lvt) in enumerate(rows):
+        pitch = length + 0.28
+        end = x0 + 2 * SD + count * length + (count - 1) * 0.28
+        box(cell, DIFF, x0, 0, end, width)
+        box(cell, NSDM, x0 - 0.125, -0.125, end + 0.125, width + 0.125)
+        if lvt:
+            box(cell, LVTN, x0 - 0.36, -0.36, end + 0.36, width + 1.1)
+        gates = [x0 + SD + k * pitch for k in range(count)]
+        for g in gates:
+            box(cell, POLY, g, -0.2, g + length, width + 0.9)
+        box(cell, POLY, gates[0], width + 0.5, gates[-1] + length, width + 0.9)
+        gate_row(cell, gates[0], gates[-1] + length, bar_y)
+        gate_x.append((gates[0], gates[-1] + length))
+
+        # Contacts
+        contacts = [gates[0] - 0.14] + [g + length + 0.14 for g in gates]
+        for k, x in enumerate(contacts):
+            terminal(cell, x, 0, width)
+            if k % 2 == 0:
+                box(cell, MET1, x - 0.115, bus_y, x + 0.115, 0.2)
+            else:
+                box(cell, MET1, x - 0.145, middle_y - 0.175, x + 0.145, middle_y + 0.175)
+                via1(cell, x, middle_y)
+                inner_x.append(x)
+
+        # Outer bus, out at the far side
+        exit_x = x0 - 1.0 if index == 0 else end + 1.0
+        low, high = min(contacts[0], exit_x), max(contacts[-1], exit_x)
+        box(cell, MET1, low - 0.15, bus_y - 0.25, high + 0.15, bus_y + 0.25)
+        via1(cell, exit_x, bus_y)
+        box(cell, MET2, exit_x - 0.15, bus_y - 0.2, exit_x + 0.15, bus_y + 0.2)
+        left.append((outer, exit_x, bus_y, bus_y))
+        x0 = end + length_gap
+
+    # Inner bus and gate bar
+    box(cell, MET2, min(inner_x) - 0.15, middle_y - 0.4, max(inner_x) + 0.15, middle_y + 0.4)
+    box(cell, MET1, gate_x[0][0], bar_y - 0.2, gate_x[-1][1], bar_y + 0.2)
+    return left, gate_x, bar_y
+
+
+def place(parent, groups, x, y, gaps, top=True):
+    """Row of groups from x, ring tops (or bottoms) at y; returns the moved
+    segments and the row's ring box. A parent of None places nothing."""
+    segments = []
+    extent = [x, y, x, y]
+    for (cell, own, outer), gap in zip(groups, gaps):
+        dx = snap(x + gap - outer[0])
+        dy = snap(y - outer[3] if top else y - outer[1])
+        if parent is not None:
+            parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
+        segments += [(net, sx + dx, low + dy, high + dy) for net, sx, low, high in own]
+        x = outer[2] + dx
+        extent = [min(extent[0], outer[0] + dx), min(extent[1], outer[1] + dy), x, max(extent[3], outer[3] + dy)]
+    return segments, extent
+
+
+def channel_height(below, above, extra=()):
+    """Height of the channel that channel() would draw."""
+    scratch = db.Layout()
+    _, top = channel(scratch.create_cell("scratch"), below, above, 0.0, extra)
+    return top
+
+
+def channel(cell, below, above, y0, extra=()):
+    """met3 buses from y0 upwards for every net with more than one segment.
+    Segments below reach up to their bus, segments above reach down to it.
+    extra holds (net, x) that a bus must also span. Returns each bus's y and
+    the channel's top."""
+    spans = {}
+    for net, x, _, _ in below + above:
+        spans.setdefault(net, []).append(x)
+    for net, x in extra:
+        spans[net].append(x)
+    shared = [net for net, xs in spans.items() if len(xs) > 1]
+    rows = []
+    level = {}
+    for net in sorted(shared, key=lambda n: min(spans[n])):
+        low, high = min(spans[net]) - 0.25, max(spans[net]) + 0.25
+        for index, end in enumerate(rows):
+            if end + 0.3 <= low:
+                rows[index] = high
+                level[net] = index
+                break
+        else:
+            level[net] = len(rows)
+            rows.append(high)
+    bus_y = {net: y0 + 0.6 + level[net] * BUS for net in shared}
+    for net in shared:
+        box(cell, MET3, min(spans[net]) - 0.25, bus_y[net] - 0.25, max(spans[net]) + 0.25, bus_y[net] + 0.25)
+    drawn = []
+    for segments, upwards in ((below, True), (above, False)):
+        for net, x, low, high in segments:
+            if net not in bus_y:
+                continue
+            y = bus_y[net]
+            start = high if upwards else low
+            span = (min(start, y) - 0.2, max(start, y) + 0.2)
+            for other, other_x, other_span in drawn:
+                if other != net and abs(other_x - x) < 0.45 and other_span[0] < span[1] + 0.14 \
+                        and span[0] < other_span[1] + 0.14:
+                    raise ValueError(f"met2 of {net} and {other} meet at x = {x:.2f}")
+            drawn.append((net, x, span))
+            box(cell, MET2, x - 0.15, span[0], x + 0.15, span[1])
+            box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top = y0 + 0.6 + max(len(rows) - 1, 0) * BUS + 0.55
+    return bus_y, top
+
+
+def port_track(cell, segment, edge):
+    """A port's met2 track continued to the cell's edge at edge, labelled there."""
+    net, x, low, high = segment
+    if edge > high:
+        box(cell, MET2, x - 0.15, high - 0.2, x + 0.15, edge)
+        port(cell, MET2, net, x, edge - 0.3)
+    else:
+        box(cell, MET2, x - 0.15, edge, x + 0.15, low + 0.2)
+        port(cell, MET2, net, x, edge + 0.3)
+
+
+def mim(cell, x, y, width, length):
+    """cap_mim_m3_1 with its lower left corner at x, y; top plate on met4."""
+    box(cell, CAPM, x, y, x + width, y + length)
+    cuts(cell, VIA3, x + 0.5, y + 0.5, x + width - 0.5, y + length - 0.5, 0.2, 1.8)
+    box(cell, MET4, x, y, x + width, y + length)
+
+
+def plate_down(cell, x, y):
+    """Bottom plate on met3 down to a met2 track at x, y."""
+    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def top_to_bus(cell, x, y_from, y_bus):
+    """Top plate's met4 tongue to a met3 bus."""
+    box(cell, MET4, x - 0.4, min(y_from, y_bus - 0.4), x + 0.4, max(y_from, y_bus + 0.4))
+    box(cell, VIA3, x - 0.1, y_bus - 0.1, x + 0.1, y_bus + 0.1)
+
+# -----------------------------------------------------------------------------
+# hutir_rail
+# -----------------------------------------------------------------------------
+# The sink, the copy of M4 and the pfet follower stand in one row beside the
+# nfet follower and its lvt cascode, which are fingered over one diffusion
+# each and share the met2 bus of their middle node. The two MIMs lie over
+# the left of the row, bottom plate on the sink's ring.
+
+def follower(cell):
+    outs, gates, bar_y = fingers(cell, [(8, 2.0, "vq", False), (8, 1.0, "vdd", True)], 20.0)
+    gate_x = (gates[0][1] + gates[1][0]) / 2
+    via1(cell, gate_x, bar_y)
+    box(cell, MET2, gate_x - 0.15, bar_y - 0.2, gate_x + 0.15, bar_y + 0.2)
+    inner = (outs[0][1] - 0.15 - GAP, -1.0 - GAP, outs[1][1] + 0.15 + GAP, bar_y + 0.2 + GAP)
+    ring(cell, *inner, PSDM)
+    segments = outs + [("vb", gate_x, bar_y, bar_y), ring_stub(cell, "vss", inner)]
+    return segments, (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+
+
+def hutir_rail(layout):
+    cell = layout.create_cell("hutir_rail")
+    sink = group(layout, "rail_sink", devices, [("kd", "vss"), ("vq", "vss")], 1.0, 20.0, 1.5, "kd", "vss", "n")
+    copy = group(layout, "rail_copy", devices, [("vb", "mr_1"), ("vdd", "mr_1")], 4.0, 20.0, 4.5, "vp", "vdd", "p")
+    shifter = group(layout, "rail_shifter", devices, [("kd", "vb")], 8.0, 0.5, 8.5, "vw", "vb", "p")
+    drive = group(layout, "rail_follower", follower)
+
+    # n-wells of different nets keep 1.27 um apart
+    segments, extent = place(cell, [sink, copy, shifter, drive], 0.0, 0.0, [0.0, 0.6, 2.0, 0.6])
+
+    # MIMs
+    plate = (extent[0] - 0.1, -29.62, extent[0] + 54.3, -1.2)
+    stub = next(s for s in segments if s[0] == "vss" and s[1] < plate[0] + 0.5)
+    box(cell, MET3, *plate)
+    for y in (stub[2] + 0.5, min(stub[3], plate[3]) - 0.5):
+        plate_down(cell, stub[1], y)
+    mim(cell, plate[0] + 1.2, plate[1] + 0.14, 26.0, 28.0)
+    mim(cell, plate[0] + 28.04, plate[1] + 0.14, 26.0, 28.0)
+    tongues = [plate[0] + 14.2, plate[0] + 41.04]
+
+    bus_y, top = channel(cell, segments, [], 0.0, [("vq", x) for x in tongues])
+    for x in tongues:
+        top_to_bus(cell, x, plate[3] - 0.5, bus_y["vq"])
+
+    # Ports
+    top = max(top, 2.5)
+    for net in ("vp", "vw", "vb", "vq", "vdd", "vss"):
+        candidates = [s for s in segments if s[0] == net]
+        port_track(cell, max(candidates, key=lambda s: s[3]), top)
+    cell.flatten(-1, True)
+    return cell
+
+# -----------------------------------------------------------------------------
+# hutir_startup
+# -----------------------------------------------------------------------------
+# The vg sense pair, the seeds and the vw injector stand above the channel,
+# the vy sense and the vp injector below it. The seeds' n-well sits between
+# two p+ rings, clear of the cell's edges. Each MIM lies over the injector
+# that its seed drives, bottom plate down onto the injector's gate track.
+
+def hutir_startup(layout):
+    cell = layout.create_cell("hutir_startup")
+    seeds = group(layout, "start_seeds", devices, [("seed", "vdd"), ("kick", "vdd")], 0.42, 0.15, 1.0,
+                  "vdd", "vdd", "p", strap=0.115)
+    sense_vg = group(layout, "start_sense_vg", devices, [("kick", "sg"), ("vss", "sg")], 0.42, 2.0, 1.0,
+                     "vg", "vss", "n")
+    inject_vw = group(layout, "start_inject_vw", devices, [("vdd", "mw1"), ("vw", "mw1")], 0.5, 20.0, 1.0,
+                      "seed", "vss", "n")
+    sense_vy = group(layout, "start_sense_vy", devices, [("seed", "vss")], 0.42, 2.0, 1.0, "vy", "vss", "n")
+    inject_vp = group(layout, "start_inject_vp", devices,
+                      [("vp", "mp1"), ("mp2", "mp1"), ("mp2", "mp3"), ("vss", "mp3")], 0.5, 20.0, 1.0,
+                      "kick", "vss", "n", stub=False)
+
+    upper = [sense_vg, seeds, inject_vw]
+    upper_gaps = [0.0, 0.6, 0.6]
+    below, low_extent = place(cell, [sense_vy, inject_vp], 3.0, 0.0, [0.0, 0.0])
+    above, high_extent = place(None, upper, 0.0, 0.0, upper_gaps, top=False)
+
+    # MIM places, from the injectors' gate tracks
+    seed = max((s for s in above if s[0] == "seed"), key=lambda s: s[1])
+    kick = next(s for s in below if s[0] == "kick")
+    tongue_seed, tongue_kick = seed[1] + 1.0, kick[1] + 8.0
+    extra = [("vdd", tongue_seed), ("vdd", tongue_kick)]
+
+    # Channel, then the upper row on top of it
+    lift = channel_height(below, above, extra) + 0.3
+    above, high_extent = place(cell, upper, 0.0, lift, upper_gaps, top=False)
+    seed = next(s for s in above if s[0] == "seed" and abs(s[1] - seed[1]) < 1e-6)
+    bus_y, channel_top = channel(cell, below, above, 0.0, extra)
+
+    # Seed MIMs
+    centre = (seed[2] + seed[3]) / 2
+    box(cell, MET3, seed[1] - 0.3, centre - 2.14, seed[1] + 4.74, centre + 2.14)
+    plate_down(cell, seed[1], centre)
+    mim(cell, seed[1] + 0.6, centre - 2.0, 4.0, 4.0)
+    top_to_bus(cell, tongue_seed, centre, bus_y["vdd"])
+
+    centre = (kick[2] + kick[3]) / 2
+    low = min(centre - 4.14, -9.5)
+    box(cell, MET3, kick[1] - 0.3, low, kick[1] + 8.74, low + 8.28)
+    plate_down(cell, kick[1], centre)
+    mim(cell, kick[1] + 0.6, low + 0.14, 8.0, 8.0)
+    top_to_bus(cell, tongue_kick, low + 4.14, bus_y["vdd"])
+
+    # Ports
+    bottom, top = min(low_extent[1], low) - 1.0, high_extent[3] + 2.5
+    for net, segments, edge in (("vy", below, bottom), ("vp", below, bottom), ("vss", below, bottom),
+                                ("vg", above, top), ("vw", above, top), ("vdd", above, top)):
+        port_track(cell, next(s for s in segments if s[0] == net), edge)
+    cell.flatten(-1, True)
+    return cell
+
+# -----------------------------------------------------------------------------
+# hutir_trim
+# -----------------------------------------------------------------------------
+# Each bit's code inverter pfet and drain switch abut in one n-well on vq
+# above the channel, and the inverter nfets abut in one p+ ring below it.
+# The switches' gates are contacted below the strip only, and their drain
+# straps stop short of the gate, because the upper gate row beside the drain
+# track put 0.4 fF from dk to nk.
+
+def hutir_trim(layout):
+    cell = layout.create_cell("hutir_trim")
+    upper, lower = [], []
+    for k in (4, 3, 2, 1, 0):
+        first = k == 4
+        upper.append(group(layout, f"trim_inverter_p{k}", devices, [(f"n{k}", "vq")], 0.42, 1.0, 1.0,
+                           f"tc{k}", "vq", "p", stub=first))
+        upper.append(group(layout, f"trim_switch{k}", devices, [(f"d{k}", "vq")], 0.42, 4.0, 1.0,
+                           f"n{k}", "vq", "p", stub=False, top_row=False, strap=0.115))
+        lower.append(group(layout, f"trim_inverter_n{k}", devices, [(f"n{k}", "vss")], 0.42, 1.0, 1.0,
+                           f"tc{k}", "vss", "n", stub=first))
+
+    above, high_extent = place(None, upper, 0.0, 0.0, [0.0] * 10, top=False)
+    below, low_extent = place(None, lower, 0.0, 0.0, [0.0] * 5)
+    shift = (high_extent[2] - low_extent[2]) / 2
+    below, low_extent = place(cell, lower, shift, 0.0, [0.0] * 5)
+    lift = channel_height(below, above) + 0.3
+    above, high_extent = place(cell, upper, 0.0, lift, [0.0] * 10, top=False)
+    channel(cell, below, above, 0.0)
+
+    # Ports
+    bottom, top = low_extent[1] - 1.0, high_extent[3] + 2.5
+    port_track(cell, next(s for s in below if s[0] == "vss"), bottom)
+    for net in ["vq"] + [f"tc{k}" for k in range(5)]:
+        port_track(cell, next(s for s in above if s[0] == net), top)
+
+    # The drains stay as short as the switch allows, because 0.39 fF from
+    # each dk to vq took the code step's settling at slow_cold from 3.85 to
+    # 5.70 ms (trim_step bench, schematic with that capacitance added). The
+    # top level meets the drain ports on their own tracks from met3 above.
+    for net in [f"d{k}" for k in range(5)]:
+        _, x, low, high = next(s for s in above if s[0] == net)
+        port(cell, MET2, net, x, high)
+    cell.flatten(-1, True)
     return cell
 
 # -----------------------------------------------------------------------------
@@ -640,7 +1214,7 @@ def main():
     args = parser.parse_args()
 
     args.gds.mkdir(parents=True, exist_ok=True)
-    for draw in (hutir_scm, hutir_mirror, hutir):
+    for draw in (hutir_scm, hutir_mirror, hutir_vref, hutir_rail, hutir_startup, hutir_trim, hutir):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

@@ -36,16 +36,18 @@ II.
   vss ────────────────────────────────────────────────────────────────────
 ```
 
-The SCM and the mirror are drawn as matched leaf cells (doc/layout.rst).
-The output copy M10 sits in the mirror's column beside M4.
+The SCM, the mirror, the 4T reference with the trim's units, the rail, the
+start-up and the trim's switches are drawn as leaf cells (doc/layout.rst). The output copy M10 sits in the mirror's column
+beside M4.
 
 ## Results
 
-The figures below come from `signoff run signoff/hutir.toml` on this
-revision, which runs each bench at each corner. hutir_scm and hutir_mirror
-are simulated from the extraction of their layout, the 4T reference, trim,
-rail and start-up from their schematics, and the deep n-well's junctions
-sit in every netlist at 1.5 times their estimated area. Figures marked S+E
+The figures below come from `signoff run signoff/hutir.toml` on the
+revision before the rail, the start-up and the trim were drawn, which runs
+each bench at each corner. hutir_scm and hutir_mirror were simulated
+from the extraction of their layout, the 4T reference, trim, rail and
+start-up from their schematics, and the deep n-well's junctions sit in
+every netlist at 1.5 times their estimated area. Figures marked S+E
 come from these transistor netlists, and those marked M from the model
 bench of the same run. The corners are tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst corner is
@@ -102,9 +104,10 @@ make test    # unit tests of the measurement code and the ACM equations
 ```
 
 Both first install the Python packages of `requirements.txt` with pip.
-`make sim` then draws the layout of the SCM and the mirror (`make layout`,
-GDS in build/gds), runs each bench at the typical corner through `signoff
-sim` and prints the rows, and `make test` runs the pytest cases. `make
+`make sim` then draws the layout of the SCM, the mirror and the 4T (`make
+layout`, GDS in build/gds and the 4T's own extraction in build/own), runs
+each bench at the typical corner through `signoff sim` and prints the rows,
+and `make test` draws the layout too and runs the pytest cases. `make
 signoff` runs the whole sign-off of every configuration, as CI does,
 `make crossings` runs the shortest benches at the crossings of the specified
 ranges, outside CI (doc/crossings.rst), and `make plots` makes the
@@ -131,7 +134,7 @@ datasheet's curves in doc/plots from named runs.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level hutir.spice |
-| layout/ | klayout.db script of the drawn leaves and the top level |
+| layout/ | klayout.db script of the drawn leaves and the top level, and the configuration of Magic's extraction |
 | benches/ | ngspice testbenches, one a row group, and the shared settle block |
 | hutir/ | measurement code, bench post-processing, trim search, ACM sizing |
 | tests/ | pytest cases, with their inputs in tests/cases/ and planted faults in tests/faults/ |
