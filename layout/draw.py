@@ -925,57 +925,35 @@ def hutir_trim(layout):
 # -----------------------------------------------------------------------------
 # hutir
 # -----------------------------------------------------------------------------
-# The leaves are placed in three columns: the rail over the trim, the 4T with
-# the start-up and the mirror above it, and the SCM. vy and vw run only in the
-# channel between the 4T and the start-up and mirror above it, where vdd, vp
-# and the code pins never go. Every route is a trunk of met3 (horizontal) and
-# met4 (vertical), reached from each port by a stub on the port's own metal
-# that leaves the leaf by its nearest edge.
+# The 4T sits in the bottom row with the start-up and the rail on its left and
+# the mirror and the SCM on its right. The trim is mirrored and placed over the
+# 4T, so that its drain ports stand in the 4T's order over the 4T's drain buses
+# and the code pins face the top edge. The drains fan out in a staircase in the
+# gap between the two, on met3 up from the 4T and met4 across and up. vw runs
+# along the gap's level to the start-up and the rail, vy along the bottom, and
+# every other net in the channels between the leaves or over the top. Routes
+# are typed below as met3 (along x) and met4 (along y) point lists between the
+# leaves' port positions.
 
-WIRE    = 0.5    # met3 and met4 routes
-CHANNEL = 6.0    # between columns
-SPLIT   = 8.0    # between the 4T and the leaves above it, for vg, vw and vy
-MARGIN  = 1.0    # stub beyond a leaf's edge
+CHANNEL = 6.0    # start-up and 4T
+SIDE    = 8.0    # rail to start-up, 4T to mirror, mirror to SCM
+SPLIT   = 5.0    # 4T to trim
 RAIL    = 2.0    # width of the vss and vdd rings
-DNW_NW  = 4.5    # nwell.7, n-well to a deep n-well it does not belong to
+PAD     = 0.5    # met3 and met4 via pads (m3.6, m4.4a)
 
-
-def layer_box(cell, layer, trans=db.DTrans()):
-    index = cell.layout().find_layer(*layer)
-    if index is None:
-        return None
-    region = db.Region(cell.begin_shapes_rec(index))
-    return None if region.is_empty() else region.bbox().to_dtype(cell.layout().dbu).transformed(trans)
-
-
-def apart(near, far, vertical, least):
-    """Gap from the near leaf (left or below) to the far one: least, or more
-    where an n-well of one would come within 4.5 um of the other's deep n-well."""
-    gap = least
-    for first, second, sign in ((near, far, 1), (far, near, -1)):
-        deep, well = layer_box(first, DNWELL), layer_box(second, NWELL)
-        if deep is None or well is None:
-            continue
-        outline_first, outline_second = first.dbbox(), second.dbbox()
-        if vertical:
-            inset_first = outline_first.top - deep.top if sign > 0 else deep.bottom - outline_first.bottom
-            inset_second = well.bottom - outline_second.bottom if sign > 0 else outline_second.top - well.top
-        else:
-            inset_first = outline_first.right - deep.right if sign > 0 else deep.left - outline_first.left
-            inset_second = well.left - outline_second.left if sign > 0 else outline_second.right - well.right
-        gap = max(gap, DNW_NW + 0.5 - inset_first - inset_second)
-    return snap(gap)
+ORIENT = {"r0": db.DTrans.R0, "m90": db.DTrans.M90, "r270": db.DTrans.R270}
 
 
 class Leaf:
     """A placed leaf: its outline and port labels in the top cell's um."""
 
-    def __init__(self, top, cell, x, y):
-        outline = cell.dbbox()
-        self.trans = db.DTrans(db.DVector(snap(x - outline.left), snap(y - outline.bottom)))
+    def __init__(self, top, cell, orient, x, y):
+        turn = db.DTrans(ORIENT[orient])
+        outline = cell.dbbox().transformed(turn)
+        self.trans = db.DTrans(db.DVector(snap(x - outline.left), snap(y - outline.bottom))) * turn
         top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
         self.cell = cell
-        self.box = outline.transformed(self.trans)
+        self.box = cell.dbbox().transformed(self.trans)
         self.ports = {}
         for metal, text in TEXT.items():
             index = cell.layout().find_layer(*text)
@@ -984,7 +962,22 @@ class Leaf:
             for shape in cell.shapes(index).each():
                 if shape.is_text():
                     point = self.trans * db.DPoint(shape.dtext.x, shape.dtext.y)
-                    self.ports[shape.dtext.string] = (metal, point)
+                    self.ports[shape.dtext.string] = (metal, db.DPoint(snap(point.x), snap(point.y)))
+
+    def __getitem__(self, net):
+        return self.ports[net][1]
+
+    def out(self, cell, net, length=1.0):
+        """A port's met2 track continued straight out of the leaf's outline,
+        clear of the leaf's own met3; returns its end."""
+        point = self[net]
+        sides = {(point.x - self.box.left, -1, 0), (self.box.right - point.x, 1, 0),
+                 (point.y - self.box.bottom, 0, -1), (self.box.top - point.y, 0, 1)}
+        _, dx, dy = min(sides)
+        x = self.box.left - length if dx < 0 else self.box.right + length if dx > 0 else point.x
+        y = self.box.bottom - length if dy < 0 else self.box.top + length if dy > 0 else point.y
+        wire(cell, MET2, [(point.x, point.y), (x, y)], 0.3)
+        return db.DPoint(x, y)
 
     def metal(self, net):
         """Box of the leaf's metal under a port label, such as its guard ring."""
@@ -995,113 +988,54 @@ class Leaf:
                           .enlarged(0.01, 0.01).to_itype(layout.dbu))
         return region.interacting(probe).bbox().to_dtype(layout.dbu).transformed(self.trans)
 
-    def clear(self, metal, start, end, own):
-        """True where a stub on metal from start to end meets none of the
-        leaf's shapes on that metal, except the port's own shape."""
-        layout = self.cell.layout()
-        index = layout.find_layer(*metal)
-        if index is None:
-            return True
-        local = self.trans.inverted()
-        path = db.DBox(local * start, local * end).enlarged(0.25, 0.25).to_itype(layout.dbu)
-        shapes = db.Region(self.cell.begin_shapes_rec(index)).merged()
-        if metal == own:
-            probe = db.DBox(local * start, local * start).enlarged(0.01, 0.01).to_itype(layout.dbu)
-            shapes -= shapes.interacting(db.Region(probe))
-        return shapes.interacting(db.Region(path)).is_empty()
 
-    def side(self, net):
-        _, point = self.ports[net]
-        distances = {"left": point.x - self.box.left, "right": self.box.right - point.x,
-                     "bottom": point.y - self.box.bottom, "top": self.box.top - point.y}
-        return min(distances, key=distances.get)
+def offset(cell, orient, net):
+    """A port's place from the lower left corner of the turned leaf."""
+    turn = db.DTrans(ORIENT[orient])
+    outline = cell.dbbox().transformed(turn)
+    for metal, text in TEXT.items():
+        index = cell.layout().find_layer(*text)
+        for shape in cell.shapes(index).each() if index is not None else ():
+            if shape.is_text() and shape.dtext.string == net:
+                point = turn * db.DPoint(shape.dtext.x, shape.dtext.y)
+                return db.DPoint(point.x - outline.left, point.y - outline.bottom)
+    raise KeyError(f"{cell.name} has no port {net}")
 
 
-def segment(cell, x1, y1, x2, y2):
-    """Route piece: met3 along x, met4 along y."""
-    half = WIRE / 2
-    box(cell, MET3 if y1 == y2 else MET4, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+def wire(cell, layer, points, width=0.4):
+    """Path of boxes through the points on one metal."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 def stack(cell, x, y, low, high):
     """Vias from metal low up to metal high at one point, with their pads."""
     order = [MET1, MET2, MET3, MET4]
     for metal in order[order.index(low):order.index(high) + 1]:
-        width, height = (0.3, 0.4) if metal == MET2 else (WIRE, WIRE)
+        width, height = {MET1: (0.4, 0.4), MET2: (0.3, 0.4)}.get(metal, (PAD, PAD))
         box(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     for cut, size in ((VIA1, 0.15), (VIA2, 0.2), (VIA3, 0.2))[order.index(low):order.index(high)]:
         box(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def reach(cell, leaf, net, line, side=None):
-    """Stub from a port to a trunk line ("x", X) or ("y", Y); returns the
-    point where it meets the line, on met4 for x and met3 for y. The stub
-    leaves the leaf by its nearest edge on the port's metal, or one metal
-    higher where other nets of the leaf lie in its way."""
-    metal, point = leaf.ports[net]
-    side = side or leaf.side(net)
-    along_x = side in ("left", "right")
-    axis, value = line
-    outside = {"left": leaf.box.left - MARGIN, "right": leaf.box.right + MARGIN,
-               "bottom": leaf.box.bottom - MARGIN, "top": leaf.box.top + MARGIN}[side]
-    if along_x == (axis == "x"):
-        outside = value
-    end = db.DPoint(outside, point.y) if along_x else db.DPoint(point.x, outside)
-
-    order = [MET1, MET2, MET3, MET4]
-    stub = next(m for m in order[order.index(metal):] if leaf.clear(m, point, end, metal))
-    if stub != metal:
-        stack(cell, point.x, point.y, metal, stub)
-    half = 0.15 if stub in (MET1, MET2) else WIRE / 2
-    box(cell, stub, min(point.x, end.x) - half, min(point.y, end.y) - half, max(point.x, end.x) + half, max(point.y, end.y) + half)
-
-    if axis == "x":
-        target = db.DPoint(value, end.y)
-        if end == target:
-            stack(cell, end.x, end.y, stub, MET4)
-            return target
-        stack(cell, end.x, end.y, stub, MET3)
-        segment(cell, end.x, end.y, target.x, target.y)
-        stack(cell, target.x, target.y, MET3, MET4)
-        return target
-    target = db.DPoint(end.x, value)
-    if end == target:
-        stack(cell, end.x, end.y, stub, MET3)
-        return target
-    stack(cell, end.x, end.y, stub, MET4)
-    segment(cell, end.x, end.y, target.x, target.y)
-    stack(cell, target.x, target.y, MET3, MET4)
-    return target
-
-
-def trunk(cell, points):
-    """Spine of a net through the given corners, with vias at its bends."""
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        segment(cell, x1, y1, x2, y2)
+def route(cell, start, legs, end=None, width=0.4):
+    """A net from a met2 port through alternating met3 (x) and met4 (y) legs.
+    legs holds the x or y of each turn; the first leg runs along x. A met2
+    port at the end is reached by a stack, a met4 end is left open."""
+    points = [(start.x, start.y)]
+    for index, value in enumerate(legs):
+        x, y = points[-1]
+        points.append((value, y) if index % 2 == 0 else (x, value))
+    stack(cell, start.x, start.y, MET2, MET3)
+    for index, pair in enumerate(zip(points, points[1:])):
+        wire(cell, MET3 if index % 2 == 0 else MET4, pair, width)
     for x, y in points[1:-1]:
         stack(cell, x, y, MET3, MET4)
-
-
-def strap(cell, leaf, net, side, ring, metal):
-    """Supply strap from a leaf's supply metal straight out to a ring side."""
-    source = leaf.metal(net)
-    half = 0.5
-    if side in ("left", "right"):
-        y = snap(source.center().y)
-        start = source.left + 0.25 if side == "left" else source.right - 0.25
-        end = ring.left + RAIL / 2 if side == "left" else ring.right - RAIL / 2
-        points = [(start, y), (end, y)]
-    else:
-        x = snap(source.center().x)
-        start = source.bottom + 0.25 if side == "bottom" else source.top - 0.25
-        end = ring.bottom + RAIL / 2 if side == "bottom" else ring.top - RAIL / 2
-        points = [(x, start), (x, end)]
-    (x1, y1), (x2, y2) = points
-    box(cell, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-    if metal != MET1:
-        for x, y in points:
-            box(cell, MET1, x - half, y - half, x + half, y + half)
-            cuts(cell, VIA1, x - 0.35, y - 0.35, x + 0.35, y + 0.35, 0.15, 0.17)
+    if end == MET2:
+        x, y = points[-1]
+        stack(cell, x, y, MET2, MET4 if len(legs) % 2 == 0 else MET3)
+    return points[-1]
 
 
 def rail_ring(cell, inner):
@@ -1112,93 +1046,131 @@ def rail_ring(cell, inner):
     return outer
 
 
-DRAWN = {"hutir_scm": hutir_scm, "hutir_mirror": hutir_mirror}
+def strap(cell, x, y_from, y_to, metal, vias=()):
+    """Straight supply strap along y, with via1 arrays where it meets met1."""
+    box(cell, metal, x - 0.5, min(y_from, y_to), x + 0.5, max(y_from, y_to))
+    for y in vias:
+        box(cell, MET1, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        box(cell, metal, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        cuts(cell, VIA1, x - 0.35, y - 0.35, x + 0.35, y + 0.35, 0.15, 0.17)
 
 
 def hutir(layout):
-    cells = {name: DRAWN[name](layout) if name in DRAWN else standin(layout, name)
-             for name in ("hutir_vref", "hutir_rail", "hutir_startup", "hutir_trim", "hutir_scm", "hutir_mirror")}
+    vref, trim, rail, start, mirror, scm = (draw(layout) for draw in (
+        hutir_vref, hutir_trim, hutir_rail, hutir_startup, hutir_mirror, hutir_scm))
     top = layout.create_cell("hutir")
-    vref, rail, start, trim, scm, mirror = cells.values()
 
-    # Placement
-    size = {name: cell.dbbox() for name, cell in cells.items()}
-    rail_y = size["hutir_trim"].height() + apart(trim, rail, True, CHANNEL)
-    middle_x = max(size["hutir_rail"].width(), size["hutir_trim"].width()) \
-        + max(apart(rail, vref, False, CHANNEL), apart(trim, vref, False, CHANNEL))
-    upper_y = size["hutir_vref"].height() + max(apart(vref, start, True, SPLIT), apart(vref, mirror, True, SPLIT))
-    mirror_x = middle_x + size["hutir_startup"].width() + apart(start, mirror, False, 5.0)
-    scm_x = middle_x + size["hutir_vref"].width() + apart(vref, scm, False, CHANNEL)
-    T = Leaf(top, trim, 0, 0)
-    R = Leaf(top, rail, 0, rail_y)
-    V = Leaf(top, vref, middle_x, 0)
-    S = Leaf(top, start, middle_x, upper_y)
-    M = Leaf(top, mirror, mirror_x, upper_y)
-    C = Leaf(top, scm, scm_x, 0)
+    # Placement, from the 4T's lower left corner
+    V = Leaf(top, vref, "r0", 0, 0)
+    vw_y = V.box.top + 1.8
+    T = Leaf(top, trim, "m90", V["d2"].x - offset(trim, "m90", "d2").x, V.box.top + SPLIT)
+    S = Leaf(top, start, "r0", V.box.left - CHANNEL - start.dbbox().width(), 0)
+    R = Leaf(top, rail, "r270", S.box.left - SIDE - rail.dbbox().height(), vw_y - offset(rail, "r270", "vw").y)
+    M = Leaf(top, mirror, "m90", V.box.right + SIDE, 0)
+    C = Leaf(top, scm, "m90", M.box.right + SIDE, 0)
 
-    # Channels and their tracks
-    west = (max(R.box.right, T.box.right) + V.box.left) / 2       # rail to 4T
-    east = (V.box.right + C.box.left) / 2                          # 4T to SCM
-    gap = (S.box.right + M.box.left) / 2                           # start-up to mirror
-    outer = max(C.box.right, M.box.right) + 3.0                    # beyond SCM and mirror
-    split = V.box.top
-    low = (T.box.top + R.box.bottom) / 2                           # trim to rail
-    above = S.box.top + 2.0                                        # over the start-up
+    # Levels and channel tracks
+    vy_y, vp_y, vg_y = -2.5, -5.5, -8.5
+    vq_y = T.box.top + 2.0
+    over_y = max(M.box.top, T.box.top) + 4.0
+    left = (R.box.right + S.box.left) / 2
+    ch1 = (V.box.right + M.box.left) / 2
+    ch2 = (M.box.right + C.box.left) / 2
+    rail_vss, rail_vdd, rail_vq, rail_vp, start_vg = left - 2.0, left - 2.0, left - 0.8, left + 0.4, left + 1.6
+    iout_x, vp_x, vg_x, vx_x = ch2 - 2.4, ch2 - 1.2, ch2, ch2 + 1.2
 
-    # Picoampere nets between the 4T and the leaves above it
-    vy = [reach(top, leaf, "vy", ("y", split + 6.0)) for leaf in (V, S, M)]
-    trunk(top, [(min(p.x for p in vy), split + 6.0), (max(p.x for p in vy), split + 6.0)])
-    vw = [reach(top, leaf, "vw", ("y", split + 4.0)) for leaf in (V, S)]
-    rail_vw = reach(top, R, "vw", ("x", west + 1.5))
-    trunk(top, [(rail_vw.x, rail_vw.y), (rail_vw.x, split + 4.0), (max(p.x for p in vw), split + 4.0)])
+    # Trim code: up from the 4T's buses on met3, across and up on met4
+    for k, level in ((0, 1.0), (4, 1.0), (1, 2.0), (3, 2.0), (2, 0.5)):
+        low, high = V[f"d{k}"], T[f"d{k}"]
+        y = V.box.top + level
+        wire(top, MET3, [(low.x, V.box.top - 0.25), (low.x, y)], 0.5)
+        stack(top, low.x, y, MET3, MET4)
+        wire(top, MET4, [(low.x, y), (high.x, y), (high.x, high.y)], 0.3)
+        stack(top, high.x, high.y, MET2, MET4)
 
-    # vg from the SCM up between the start-up and the mirror
-    scm_vg = reach(top, C, "vg", ("x", east))
-    upper_vg = [reach(top, leaf, "vg", ("x", gap)) for leaf in (S, M)]
-    trunk(top, [(east, scm_vg.y), (east, split + 2.0), (gap, split + 2.0), (gap, max(p.y for p in upper_vg))])
+    # vq: across the drains' levels on met3, up over the trim on met4, to the
+    # trim's port and the rail
+    vq = V["vq"]
+    bend = (T["d2"].x + T["d3"].x) / 2
+    wire(top, MET3, [(vq.x, V.box.top - 0.25), (vq.x, V.box.top + 3.0), (bend, V.box.top + 3.0)], 0.5)
+    stack(top, bend, V.box.top + 3.0, MET3, MET4)
+    wire(top, MET4, [(bend, V.box.top + 3.0), (bend, vq_y)])
+    stack(top, bend, vq_y, MET3, MET4)
+    wire(top, MET2, [(T["vq"].x, T["vq"].y), (T["vq"].x, vq_y)], 0.3)
+    stack(top, T["vq"].x, vq_y, MET2, MET3)
+    wire(top, MET3, [(T["vq"].x, vq_y), (rail_vq, vq_y)])
+    stack(top, rail_vq, vq_y, MET3, MET4)
+    route(top, R.out(top, "vq"), [rail_vq, vq_y])
 
-    # vp over the start-up
-    rail_vp = reach(top, R, "vp", ("x", west))
-    start_vp = reach(top, S, "vp", ("y", above))
-    mirror_vp = reach(top, M, "vp", ("x", gap - 1.5))
-    trunk(top, [(rail_vp.x, rail_vp.y), (west, above), (gap - 1.5, above), (gap - 1.5, mirror_vp.y)])
+    # vw along the gap's level
+    for leaf in (V, S):
+        wire(top, MET2, [(leaf["vw"].x, leaf["vw"].y), (leaf["vw"].x, vw_y)], 0.3)
+        stack(top, leaf["vw"].x, vw_y, MET2, MET3)
+    route(top, R.out(top, "vw"), [V["vw"].x])
 
-    # vq from the rail down to the trim and the 4T
-    rail_vq = reach(top, R, "vq", ("x", west - 1.5))
-    vref_vq = reach(top, V, "vq", ("x", west - 1.5))
-    trim_vq = reach(top, T, "vq", ("y", low))
-    trunk(top, [(trim_vq.x, low), (west - 1.5, low), (west - 1.5, max(rail_vq.y, vref_vq.y))])
+    # vy along the bottom
+    for leaf in (S, V, M):
+        wire(top, MET2, [(leaf["vy"].x, leaf["vy"].y), (leaf["vy"].x, vy_y)], 0.3)
+        stack(top, leaf["vy"].x, vy_y, MET2, MET3)
+    wire(top, MET3, [(S["vy"].x, vy_y), (M["vy"].x, vy_y)])
 
-    # vx down the east side
-    vx = [reach(top, V, "vx", ("x", outer)), reach(top, C, "vx", ("x", outer)),
-          reach(top, M, "vx", ("x", outer), side="right")]
-    trunk(top, [(outer, min(p.y for p in vx)), (outer, max(p.y for p in vx))])
+    # vp: start-up below, rail and mirror over the top
+    wire(top, MET2, [(S["vp"].x, S["vp"].y), (S["vp"].x, vp_y)], 0.3)
+    route(top, db.DPoint(S["vp"].x, vp_y), [rail_vp, over_y, vp_x, M["vp"].y])
+    route(top, R.out(top, "vp"), [rail_vp])
+    stack(top, rail_vp, R["vp"].y, MET3, MET4)
+    wire(top, MET2, [(M["vp"].x, M["vp"].y), (vp_x, M["vp"].y)], 0.3)
+    stack(top, vp_x, M["vp"].y, MET2, MET4)
 
-    # Trim code to the 4T
-    for k in range(5):
-        x = T.box.right + 2.0 + 1.0 * k
-        ends = [reach(top, T, f"d{k}", ("x", x)), reach(top, V, f"d{k}", ("x", x))]
-        trunk(top, [(x, ends[0].y), (x, ends[1].y)])
+    # vg: start-up down the left channel and along the bottom to the mirror
+    # and the SCM
+    route(top, S["vg"], [start_vg, vg_y, vg_x, M["vg"].y])
+    wire(top, MET2, [(M["vg"].x, M["vg"].y), (vg_x, M["vg"].y)], 0.3)
+    stack(top, vg_x, M["vg"].y, MET2, MET4)
+    stack(top, vg_x, C["vg"].y, MET3, MET4)
+    wire(top, MET3, [(vg_x, C["vg"].y), (C["vg"].x, C["vg"].y)])
+    stack(top, C["vg"].x, C["vg"].y, MET2, MET3)
+
+    # vx: the 4T to the mirror's M5 down the first channel, on to the SCM
+    route(top, V["vx"], [ch1, M["vx"].y, M["vx"].x], MET2)
+    route(top, M["vx"], [vx_x, C["vx"].y, C["vx"].x], MET2)
 
     # Rings, vss inside vdd
     core = top.dbbox()
-    vss_ring = rail_ring(top, core.enlarged(2.0, 2.0))
-    vdd_ring = rail_ring(top, vss_ring.enlarged(1.5, 1.5))
+    vss_ring = rail_ring(top, core.enlarged(1.5, 1.5))
+    vdd_ring = rail_ring(top, vss_ring.enlarged(1.0, 1.0))
+    vss_low, vdd_low = vss_ring.bottom + RAIL / 2, vdd_ring.bottom + RAIL / 2
+    vss_high, vdd_high = vss_ring.top - RAIL / 2, vdd_ring.top - RAIL / 2
 
-    # Supply straps, vss on met1 and vdd on met2 across the vss ring
-    for leaf, side in ((T, "bottom"), (V, "bottom"), (C, "bottom"), (R, "left"), (S, "top"), (M, "right")):
-        strap(top, leaf, "vss", side, vss_ring, MET1)
-    for leaf in (R, S, M):
-        strap(top, leaf, "vdd", "top", vdd_ring, MET2)
+    # vss, straps down to the inner ring
+    for leaf in (V, M, C):
+        ring_box = leaf.metal("vss")
+        x = snap(ring_box.center().x)
+        box(top, MET1, x - 0.5, vss_low, x + 0.5, ring_box.bottom + 0.25)
+    strap(top, S["vss"].x, S["vss"].y, vss_low, MET2, [vss_low])
+    wire(top, MET2, [(T["vss"].x, T["vss"].y), (T["vss"].x, V.box.top + 4.2), (ch1 - 1.5, V.box.top + 4.2)], 0.4)
+    strap(top, ch1 - 1.5, V.box.top + 4.4, vss_low, MET2, [vss_low])
+    wire(top, MET2, [(R["vss"].x, R["vss"].y), (rail_vss, R["vss"].y)], 0.4)
+    strap(top, rail_vss, R["vss"].y, vss_low, MET2, [vss_low])
 
-    # Ports
-    edge = vdd_ring.enlarged(1.0, 1.0)
+    # vdd, straps up across the vss ring to the outer one
+    strap(top, S["vdd"].x, S["vdd"].y, vdd_high, MET2, [vdd_high])
+    wire(top, MET2, [(R["vdd"].x, R["vdd"].y), (rail_vdd, R["vdd"].y)], 0.4)
+    strap(top, rail_vdd, R["vdd"].y, vdd_high, MET2, [vdd_high])
+    ring_box = M.metal("vdd")
+    x = snap(ring_box.center().x)
+    strap(top, x, ring_box.top - 0.5, vdd_high, MET2, [vdd_high])
+    box(top, VIA1, x - 0.075, ring_box.top - 0.325, x + 0.075, ring_box.top - 0.175)
+
+    # Ports at the outline
     for k in range(5):
-        end = reach(top, T, f"tc{k}", ("x", edge.left))
-        port(top, MET2, f"tc{k}", end.x + 0.25, end.y)
-    iout = reach(top, M, "iout", ("x", gap + 1.5))
-    trunk(top, [(iout.x, iout.y), (iout.x, edge.top)])
-    port(top, MET4, "iout", iout.x, edge.top - 0.25)
+        pin = T[f"tc{k}"]
+        wire(top, MET2, [(pin.x, pin.y), (pin.x, vdd_ring.top)], 0.3)
+        port(top, MET2, f"tc{k}", pin.x, vdd_ring.top - 0.3)
+    wire(top, MET2, [(M["iout"].x, M["iout"].y), (iout_x, M["iout"].y)], 0.3)
+    stack(top, iout_x, M["iout"].y, MET2, MET4)
+    wire(top, MET4, [(iout_x, M["iout"].y), (iout_x, vdd_ring.bottom + 0.2)])
+    port(top, MET4, "iout", iout_x, vdd_ring.bottom + 0.3)
     port(top, MET1, "vss", vss_ring.left + RAIL / 2, vss_ring.center().y)
     port(top, MET1, "vdd", vdd_ring.left + RAIL / 2, vdd_ring.center().y)
     return top
