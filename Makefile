@@ -39,11 +39,11 @@ signoff: layout
 	  signoff run $$config || exit 1; \
 	done
 
-# GDS of the drawn cells, and the 4T's own extraction with the kit's well
-# junctions in place of Magic's well capacitance
+# GDS of the drawn cells, and the own extraction of the 4T and the top level
+# with the kit's well junctions in place of Magic's well capacitance
 layout:
 	$(KLAYOUT_PYTHON) layout/draw.py --gds build/gds
-	signoff extract layout/extract.toml hutir_vref
+	signoff extract layout/extract.toml hutir_vref hutir
 	$(KLAYOUT_PYTHON) -m hutir.junctions
 
 layout-png:

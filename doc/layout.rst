@@ -166,12 +166,20 @@ then holds vy at its settled value and runs the mirror, M5 and the SCM as a
 loop of their own, with the block under test extracted and the others
 schematic. The rows are given below.
 
-=================  ==========================================  ===Row                Figure                                      Limit
-=================  ==========================================  ==========
-scm_sensitivity    S_IREF, change of I_REF per mV of V_X       5 %/mV
-mirror_line        change per volt of the 1:1 and 3:1 ratios   0.5 %/V
-trim_lsb           change of the settled I_REF, code 16 to 15  2 %
-=================  ==========================================  ==========
+==================  ==========================================  ==========
+Row                 Figure                                      Limit
+==================  ==========================================  ==========
+scm_sensitivity     S_IREF, change of I_REF per mV of V_X       5 %/mV
+mirror_line         change per volt of the 1:1 and 3:1 ratios   0.5 %/V
+trim_lsb            change of the settled I_REF, code 16 to 15  2 %
+rail_headroom       least vq - vw - 4 U_T at 0, 27 and 70 C     >= 7.5 mV
+startup_time        start-up to 99 % at 0 and 70 C              5 ms
+code_step_settling  time back within 1 % after a code step      5 ms
+==================  ==========================================  ==========
+
+The rail, start-up and trim rows run the operating, startup and trim_step
+benches on the whole reference, with the block under test extracted and
+the rest schematic through the [spice] includes of its configuration.
 
 The row of hutir_vref (signoff/hutir_vref.toml) comes from
 benches/code_lsb.sp, which settles the whole reference at code 16 and takes
@@ -196,78 +204,95 @@ kit's diodes at the run's corner. Magic's netlist before the change stays in
 build/extracted, where tests/test_layout_vref.py compares M7's and the
 units' diffusion with the schematic's.
 
-In signoff/hutir.toml the three cells carry their layout, so the benches of
-the whole reference simulate their extractions. The wire loads of
-=======
-==================  ==========================================  ==========
-Row                 Figure                                      Limit
-==================  ==========================================  ==========
-scm_sensitivity     S_IREF, change of I_REF per mV of V_X       5 %/mV
-mirror_line         change per volt of the 1:1 and 3:1 ratios   0.5 %/V
-rail_headroom       least vq - vw - 4 U_T at 0, 27 and 70 C     >= 7.5 mV
-startup_time        start-up to 99 % at 0 and 70 C              5 ms
-code_step_settling  time back within 1 % after a code step      5 ms
-==================  ==========================================  ==========
-
-The rail, start-up and trim rows run the operating, startup and trim_step
-benches on the whole reference, with the block under test extracted and
-the rest schematic through the [spice] includes of its configuration.
-
-In signoff/hutir.toml every drawn cell carries its layout, so the benches
-of the whole reference simulate their extractions. The wire loads of
-spice/hutir.spice stay, because each stands for a route between blocks that
-only the top-level assembly will draw.
+hutir_vref and the top level hutir hold the deep n-well, and both are
+simulated from their own extraction (build/own/CELL.spice). In
+signoff/hutir.toml every drawn cell carries its layout, so the benches of
+the whole reference simulate their extractions. The top level is listed
+there too, so a bench that instantiates hutir simulates the whole drawn
+reference flat, routes included, and a bench that instantiates a leaf takes
+that leaf's extraction.
 
 5. Top level
 ------------
 
-The top cell hutir is assembled by the same script from the six leaves,
-placed as instances. The leaves stand in three columns: the rail over the
-trim, the 4T with the start-up and the mirror above it, and the SCM beside
-the 4T. vy and vw run only in the channel between the 4T and the two leaves
-above it, and vdd, vp and the code pins stay out of that channel. Every
-route is a trunk of met3 (horizontal) and met4 (vertical). Each port reaches
-its trunk by a stub that leaves the leaf by its nearest edge, on the port's
-metal or one metal higher where another net of the leaf lies in the way. Port
-positions are read from each leaf's labels, and the gaps between leaves
-are widened wherever an n-well would come within 4.5 um of the 4T's deep
-n-well (nwell.7). A vss ring on met1 and a vdd ring on met1 outside it close
-the cell. The leaves join vss by met1 straps and vdd by met2 straps that
-cross the vss ring.
+The top cell hutir places the six leaves as instances and joins them with
+routes typed in the script, met3 along x and met4 along y, each from a
+leaf's port position. The 4T stands in the bottom row, with the start-up
+and the rail on its left and the mirror and the SCM on its right. The trim
+is mirrored and placed over the 4T, so that its drain ports d0 to d4 stand
+in the same order as the 4T's drain buses and its code pins face the top
+edge. The trim's d2 port lies straight over the 4T's d2 bus. The other
+drains fan out in a staircase in the 5 um gap between the two cells, on
+met3 up from the 4T's buses and on met4 across the gap and up over the trim
+to its ports. vq crosses the staircase on met3 and climbs over the trim on
+met4, between d2 and d3, to a met3 line above the trim that reaches the
+trim's vq port and the rail.
 
-Leaves that are not drawn yet are placed as stand-ins named NAME_standin, each
-a box of the expected outline with its ports on the edges and a tied well.
-A cell that contains one cannot pass LVS. The placement below is the one that
-``make layout`` gives with the stand-ins (lower-left corner of each leaf's
-bounding box, in um).
+vw runs on met3 at one level, 1.8 um above the 4T, from the 4T's port to
+the start-up's and the rail's. vy runs along the bottom, below the start-up,
+the 4T and the mirror's M5. The rail is turned by 270 degrees, so its ports
+face the left channel at the height of vw. vp, vg and vx run in the
+channels beside the leaves, and vp reaches the mirror over the top of the
+trim. No route of vw or vy runs beside one of vdd, vp or the code pins. Two
+single crossings remain, vw over the start-up's vdd strap and the vp track
+of the left channel. Every n-well keeps 4.5 um from the 4T's deep n-well
+(nwell.7), which Magic's and KLayout's DRC confirm.
 
-==================  ==============  ===============
-Leaf                Position        Size
-==================  ==============  ===============
-hutir_trim          (0, 0)          30 x 20 (stand-in)
-hutir_rail          (0, 26)         60 x 70 (stand-in)
-hutir_vref          (66, 0)         60 x 60 (stand-in)
-hutir_startup       (66, 68)        40 x 40 (stand-in)
-hutir_mirror        (111, 68)       27.7 x 67.4
-hutir_scm           (132, 0)        33.1 x 35.7
-==================  ==============  ===============
+The leaves are placed as listed below, with the lower left corner of each
+leaf's outline in the top cell's frame (``make layout``).
 
-The cell measures 184.6 x 151.6 um (27984 um2), rings and pins included.
-The ports of the top cell are listed below.
+==================  ===========  ==================  =================
+Leaf                Orientation  Position (um)       Outline (um)
+==================  ===========  ==================  =================
+hutir_rail          R270         (6.50, 9.38)        34.37 x 93.43
+hutir_startup       R0           (48.87, 15.25)      39.00 x 22.85
+hutir_vref          R0           (93.87, 15.25)      75.28 x 31.68
+hutir_trim          mirrored     (95.96, 51.93)      73.36 x 16.89
+hutir_mirror        mirrored     (177.16, 15.25)     27.66 x 67.39
+hutir_scm           mirrored     (212.81, 15.25)     33.05 x 35.65
+==================  ===========  ==================  =================
 
-============  ============  ======================================
-Port          Layer         Place
-============  ============  ======================================
-vss           met1          inner ring
-vdd           met1          outer ring
-iout          met4          top edge, above the mirror's channel
-tc4 to tc0    met2          left edge, beside the trim
-============  ============  ======================================
+A vss ring on met1 encloses the leaves and routes, and a vdd ring on met1
+surrounds it. The 4T, the mirror and the SCM join vss by met1 straps down
+from their guard rings, and the rail, the start-up and the trim by met2
+straps from their vss ports. vdd straps are met2 and cross the vss ring.
+The cell measures 252.37 x 109.46 um (27623 um2), rings and pins included.
+The ports of the top cell are listed below, with their label positions from
+the outline's lower left corner.
+
+============  ======  =================================================
+Port          Layer   Label position (um)
+============  ======  =================================================
+vdd           met1    outer ring, left side (1.00, 54.66)
+vss           met1    inner ring, left side (4.00, 54.66)
+iout          met4    bottom edge (206.42, 0.30)
+tc0 to tc4    met2    top edge at y = 109.00, x = 108.99, 123.59,
+                      138.19, 152.79 and 167.39
+============  ======  =================================================
+
+The routes add the capacitance below to each net, taken as the total of the
+net's capacitors in Magic's extraction of the top cell less the same total
+in the leaves' own extractions (``signoff extract``, extracted layout).
+
+=======  ==========  =======  ==========  =======  ==========
+Net      Routes fF   Net      Routes fF   Net      Routes fF
+=======  ==========  =======  ==========  =======  ==========
+vq       18.3        d4       4.39        iout     3.94
+vw       below 0.5   d3       3.72        tc0      4.06
+vy       12.6        d2       1.85        tc1      3.96
+vx       9.70        d1       3.57        tc2      4.07
+vg       25.7        d0       4.35        tc3      4.19
+vp       27.9                             tc4      4.17
+=======  ==========  =======  ==========  =======  ==========
+
+The trim's drain ports stand 14.6 um apart and the 4T's drain buses 1 um,
+so the staircase is about 27 um long for d0 and d4 and 14 um for d1 and d3,
+which no placement of the two leaves as drawn can shorten.
 
 The top level is signed off by signoff/hutir_top.toml, which runs DRC, LVS
 against spice/hutir.spice with the leaves' schematics, and the operating
-bench on the extraction of the whole drawn reference at the three corners
-(row iout_drawn, 2.5 to 10 nA).
+bench on the own extraction of the whole drawn reference at the three
+corners (row iout_drawn, 2.5 to 10 nA).
 
 The pictures in doc/layout are generated files, rendered from the GDS by the
 same script (``make layout-png``).

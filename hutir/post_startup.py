@@ -118,7 +118,10 @@ def startup(folder):
     # The supply ramp starts at t = 0, a little ahead of the trace's first point
     t99 = time[0] + settle_time(time, real_trace(powerup, "i(vmeas)"), final, 0.01,
                                 start=time[0])
-    seed = real_trace(powerup, "v(xdut.xstart.seed)")
+    # A flat top-level extraction names the start-up's inner nets xstart_NET
+    seed_name = next((name for name in ("v(xdut.xstart.seed)", "v(xdut.xstart_seed)") if name in powerup.variables),
+                     "v(xdut.xstart.seed)")
+    seed = real_trace(powerup, seed_name)
     release = last_fall(time, seed, seed_level(seed, supply))
     return [f"tau_vy_ms = {constants['vy'] * 1e3:.4g}",
             f"tau_vw_ms = {constants['vw'] * 1e3:.4g}",

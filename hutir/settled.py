@@ -20,8 +20,9 @@ INJECTOR_LIMIT = 1e-12
 OUTPUT = "i(vmeas)"
 
 # Devices of hutir_startup that push current into the loop until it runs,
-# as the schematic names them, and the nets that they drive
-INJECTORS     = ("xmw", "xmp")
+# by their path below the reference as the schematic names them, and the
+# nets that they drive
+INJECTORS     = ("xstart.xmw", "xstart.xmp")
 INJECTED_NETS = ("vw", "vp")
 
 
@@ -44,21 +45,35 @@ def run_folder():
     return folder
 
 
-def startup_devices(text):
-    """Instance lines of hutir_startup in a netlist's text, continuation lines joined."""
+def subckt_devices(text, name):
+    """Instance lines of one subcircuit in a netlist's text, continuation lines joined."""
     lines = text.replace("\n+", " ").splitlines()
     inside, found = False, None
     for line in lines:
         words = line.lower().split()
         if not words:
             continue
-        if words[0] == ".subckt" and words[1:2] == ["hutir_startup"]:
+        if words[0] == ".subckt" and words[1:2] == [name]:
             inside, found = True, []
         elif words[0] == ".ends" and inside:
             inside = False
         elif inside and words[0].startswith("x"):
             found.append(words)
     return found
+
+
+def startup_devices(text):
+    """(path prefix, instance lines) of the start-up's devices. An extracted
+    hutir_startup keeps its own subcircuit. A flat top level names the
+    start-up's inner nets xstart_NET, and the injectors are the nfets whose
+    gate is such a net."""
+    devices = subckt_devices(text, "hutir_startup")
+    if devices is not None:
+        return "xstart.", devices
+    devices = subckt_devices(text, "hutir")
+    if devices is not None and any("xstart_" in word for words in devices for word in words[1:5]):
+        return "", [words for words in devices if len(words) > 5 and words[2].startswith("xstart_")]
+    return None, None
 
 
 def injectors(folder=None):
@@ -75,7 +90,7 @@ def injectors(folder=None):
     for path in paths:
         if not path.is_file():
             continue
-        devices = startup_devices(path.read_text(errors="replace"))
+        prefix, devices = startup_devices(path.read_text(errors="replace"))
         if devices is None:
             continue
         names = []
@@ -85,7 +100,7 @@ def injectors(folder=None):
             if len(matches) != 1:
                 raise SettleError(f"{path.name}: {len(matches)} nfets of hutir_startup on {net}, "
                                   "expected one injector")
-            names += matches
+            names += [prefix + name for name in matches]
         return tuple(names)
     return INJECTORS
 
@@ -95,7 +110,7 @@ def injector_currents(plot, devices=INJECTORS):
     currents = {}
     for device in devices:
         # ngspice writes a device current as @m...[id] or as i(@m...[id])
-        prefix = f"@m.xdut.xstart.{device}."
+        prefix = f"@m.xdut.{device}."
         names = [name for name in plot.variables
                  if name.removeprefix("i(").startswith(prefix)
                  and name.removesuffix(")").endswith("[id]")]

@@ -47,7 +47,7 @@ def write_raw(path, plotname, vectors):
 # ---------------------------------------------------------------------------
 
 def injector_name(device):
-    return f"i(@m.xdut.xstart.{device}.msky130_fd_pr__nfet_01v8[id])"
+    return f"i(@m.xdut.{device}.msky130_fd_pr__nfet_01v8[id])"
 
 
 def write_run(folder, powerup=None, operating=FINAL, injector=1e-16, confirm=None,

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_layout_vref.py: drawn diffusion and junctions of hutir_vref
+# test_layout_vref.py: drawn diffusion and junctions of the deep n-well
 # ---------------------------------------------------------------------------
 # Reads what make layout leaves in build/, so it runs after make layout and
 # fails when those files are missing.
@@ -11,9 +11,8 @@ import pytest
 
 ROOT      = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "hutir_vref.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "hutir_vref.spice"
-OWN       = ROOT / "build" / "own" / "hutir_vref.spice"
-GDS       = ROOT / "build" / "gds" / "hutir_vref.gds"
+BUILD     = ROOT / "build"
+EXTRACTED = BUILD / "extracted" / "hutir_vref.spice"
 
 LVT     = "sky130_fd_pr__nfet_01v8_lvt"
 TERMS   = ("ad", "as", "pd", "ps")
@@ -75,14 +74,19 @@ def test_every_leaker_unit_has_its_own_diffusion():
             assert values[term] == pytest.approx(wanted[term], rel=1e-3), term
 
 
-def test_vw_junction_is_the_kit_diode_counted_once():
+@pytest.mark.parametrize("cell", ["hutir_vref", "hutir"])
+def test_vw_junction_is_the_kit_diode_counted_once(cell):
     from hutir.junctions import MAGIC_AREA_CAP, measure
 
-    area, perimeter = measure(GDS)["vw"]
+    extracted, own_path = BUILD / "extracted" / f"{cell}.spice", BUILD / "own" / f"{cell}.spice"
+    for path in (extracted, own_path):
+        if not path.exists():
+            pytest.fail(f"{path.relative_to(ROOT)} is missing; run make layout")
+    area, perimeter = measure(BUILD / "gds" / f"{cell}.gds")["vw"]
     kit = PW2DN_TT
     expected = (area * kit["cj"] / (1 + VW_REVERSE / kit["pb"]) ** kit["mj"]
                 + perimeter * kit["cjsw"] / (1 + VW_REVERSE / kit["php"]) ** kit["mjsw"])
-    magic, _ = capacitance(EXTRACTED, "vw", "vq")
-    own, junction = capacitance(OWN, "vw", "vq")
+    magic, _ = capacitance(extracted, "vw", "vq")
+    own, junction = capacitance(own_path, "vw", "vq")
     assert junction == pytest.approx(expected, rel=0.05)
     assert own - junction == pytest.approx(magic - MAGIC_AREA_CAP * area, rel=1e-4)

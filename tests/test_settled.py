@@ -146,7 +146,23 @@ X10 vdd seed sky130_fd_pr__cap_mim_m3_1 l=4 w=4
 def test_extracted_injectors_found_by_their_nets(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     (tmp_path / "cells.spice").write_text(EXTRACTED)
-    assert injectors(tmp_path) == ("x9", "x1")
+    assert injectors(tmp_path) == ("xstart.x9", "xstart.x1")
+
+
+FLAT = """\
+.subckt hutir vdd vss iout tc4 tc3 tc2 tc1 tc0
+X0 vw vw vy vy sky130_fd_pr__nfet_01v8 w=1 l=0.25
+X1 xstart_mw1 xstart_seed vw vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
+X2 vp vg xmir_m5d vss sky130_fd_pr__nfet_01v8 w=4 l=1
+X3 vp xstart_kick xstart_mp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
+.ends
+"""
+
+
+def test_flat_top_level_injectors_found_by_their_gates(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    (tmp_path / "cells.spice").write_text(FLAT)
+    assert injectors(tmp_path) == ("x1", "x3")
 
 
 def test_schematic_names_without_a_startup_netlist(tmp_path, monkeypatch):
