@@ -208,9 +208,11 @@ hutir_vref and the top level hutir hold the deep n-well, and both are
 simulated from their own extraction (build/own/CELL.spice). In
 signoff/hutir.toml every drawn cell carries its layout, so the benches of
 the whole reference simulate their extractions. The top level is listed
-there too, so a bench that instantiates hutir simulates the whole drawn
-reference flat, routes included, and a bench that instantiates a leaf takes
-that leaf's extraction.
+there too, so a deck bench that instantiates hutir (operating, trim_step)
+simulates the whole drawn reference flat, routes included. The command
+benches (startup, line, ripple, trim, stability, model) name the leaves in
+their cell lists and include spice/hutir.spice in their own decks, so they
+still simulate the leaves' extractions without the routes.
 
 5. Top level
 ------------
