@@ -9,8 +9,9 @@ from hutir import post_line, post_ripple, post_stability, post_startup
 from hutir.benchio import POST_ERRORS
 from hutir.post_stability import StabilityError
 from hutir.rawfile import read_raw
-from hutir.trim import (CODES, DEFAULT_CODE, FAILURE, ROOT, SEARCH_TEMPERATURES, TRIM_SUPPLY,
-                        TrimError, bits, run_ngspice, signoff_files, trimmed_code)
+from hutir.trim import (CODES, DEFAULT_CODE, FAILURE, ROOT, SEARCH_TEMPERATURES, SETTLE, TOP,
+                        TRIM_SUPPLY, TrimError, bits, drawn_top, flat_names, run_ngspice, signoff_files,
+                        trimmed_code)
 
 REPORTS = {
     "startup":   post_startup.startup,
@@ -32,11 +33,12 @@ class CodedError(RuntimeError):
 # Deck
 # ---------------------------------------------------------------------------
 
-def coded_deck(text, header, netlist, code):
+def coded_deck(text, header, netlist, code, top_drawn=False):
     """The bench deck on signoff's header and cells, with its code pins at code.
 
     The deck's own includes are made absolute, because the run folder is not
-    the project's root.
+    the project's root. With top_drawn, where signoff's netlist holds the
+    drawn top level, the deck's include of the schematic top level is left out.
     """
     levels = dict(zip((4, 3, 2, 1, 0), bits(code)))
     pins = PIN.findall(text)
@@ -46,14 +48,22 @@ def coded_deck(text, header, netlist, code):
     text = PIN.sub(lambda match: match.group(1) + ("vdd" if levels[int(match.group(2))] else "0")
                    + match.group(4), text)
 
+    # The flat top level names a leaf's inner net xdut.xstart_seed, where the
+    # deck's probe copy of the top level keeps xdut.xstart.seed
+    flat = top_drawn and re.search(r"^xdut\s.*\shutir\s*$", text, re.MULTILINE)
+
     def absolute(match):
         path = ROOT / match.group(2)
+        if top_drawn and path == TOP:
+            return "* " + match.group(0)
+        if flat and path == SETTLE:
+            return flat_names(SETTLE.read_text())
         if not path.is_file():
             raise CodedError(f"deck includes {match.group(2)}, which does not exist")
         return match.group(1) + str(path)
 
     title, _, body = text.partition("\n")
-    body = INCLUDE.sub(absolute, body)
+    body = INCLUDE.sub(absolute, flat_names(body) if flat else body)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
@@ -121,7 +131,7 @@ def coded(bench):
         result = trimmed_code(folder, header, netlist, TRIM_SUPPLY)
         code, notes = result.code, result.notes()
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    run_ngspice(folder, coded_deck(deck, header, netlist, code))
+    run_ngspice(folder, coded_deck(deck, header, netlist, code, drawn_top(netlist)))
     return notes + REPORTS[bench](folder) + [f"code = {code}"]
 
 

@@ -5,6 +5,7 @@
 import csv
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -21,8 +22,8 @@ from hutir.post_noise import density_at
 from hutir.rawfile import read_raw
 from hutir.settled import AC_MATCH, END_MATCH, OUTPUT, SettleError, point_value, settled_output
 from hutir.trim import (CODES, DEFAULT_CODE, REPORT_TEMPERATURE, SEARCH_TEMPERATURES,
-                        SWEEP_TEMPERATURES, TOP, TrimError, circuit, run_ngspice, set_code,
-                        signoff_files, temperature_points, trimmed_code)
+                        SWEEP_TEMPERATURES, TrimError, circuit, run_ngspice, set_code,
+                        signoff_files, temperature_points, top_level, trimmed_code)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -57,13 +58,20 @@ GROUPS = {
     "M9":  ("nfet_01v8_lvt", 4.0,   0.5,  40),
 }
 
-# Device vectors of the schematic 4T read for the mismatch sensitivities
-DEVICES = {
-    "m6": "@m.xvref.xm6.msky130_fd_pr__nfet_01v8_lvt",
-    "m7": "@m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt",
-    "m8": "@m.xvref.xm8_0.msky130_fd_pr__nfet_01v8",
-    "m9": "@m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt",
-}
+# 4T devices read for the mismatch sensitivities, found in the hutir_vref
+# subcircuit of signoff's netlist by kind, size and the net on one side of
+# the channel, because an extraction renumbers them and may swap drain and
+# source: name, kind, W (None for any), L, net
+DEVICE_KINDS = (
+    ("m6", "nfet_01v8_lvt", None, 1.4,  "vy"),
+    ("m7", "nfet_01v8_lvt", 40.0, 0.7,  "vq"),
+    ("m8", "nfet_01v8",     1.0,  0.25, "vw"),
+    ("m9", "nfet_01v8_lvt", 4.0,  0.5,  "vq"),
+)
+
+# M6 may be drawn as several strips, whose currents and conductances add;
+# the others are read on one device
+SUMMED = ("m6",)
 
 
 class BenchError(RuntimeError):
@@ -83,7 +91,7 @@ def scm_deck(header, netlist, temperatures):
 * HUTIR model: SCM block bench
 .include {header}
 .include {netlist}
-.include {TOP}
+{top_level(netlist)}
 
 xscm    vg  vx  0  hutir_scm
 ig      0   gs  dc {3 * NOMINAL:g}
@@ -136,6 +144,29 @@ def gate_voltage(table, temperature, current):
 VREF_VECTORS = "v(vx) v(vy) v(vw) v(vq) v(vp) i(vvg) i(vmeas)"
 
 
+def vref_devices(netlist):
+    """{name: [vector prefix of each device]} of the 4T in signoff's netlist."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+hutir_vref\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{netlist} holds no hutir_vref subcircuit")
+    found = {name: [] for name, *_ in DEVICE_KINDS}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        kind = fields[5].removeprefix("sky130_fd_pr__")
+        sizes = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        for name, wanted, width, length, drain in DEVICE_KINDS:
+            if (kind == wanted and drain in (fields[1], fields[3]) and math.isclose(float(sizes.get("l", "nan")), length)
+                    and (width is None or math.isclose(float(sizes.get("w", "nan")), width))):
+                found[name].append(f"@m.xvref.{fields[0].lower()}.msky130_fd_pr__{kind}")
+    for name, prefixes in found.items():
+        if not prefixes:
+            raise BenchError(f"no {name} found in hutir_vref of {netlist}")
+    return {name: (prefixes if name in SUMMED else prefixes[:1]) for name, prefixes in found.items()}
+
+
 def vref_deck(header, netlist, supply, points, devices=False):
     """4T, trim, rail and the mirror with vg held and I sunk from vx.
 
@@ -144,8 +175,8 @@ def vref_deck(header, netlist, supply, points, devices=False):
     """
     saved = VREF_VECTORS
     if devices:
-        saved += " " + " ".join(f"{prefix}[{item}]" for prefix in DEVICES.values()
-                                for item in ("id", "gm", "gmbs"))
+        saved += " " + " ".join(f"{prefix}[{item}]" for prefixes in vref_devices(netlist).values()
+                                for prefix in prefixes for item in ("id", "gm", "gmbs"))
     steps, temperature = [], None
     for celsius, code, current, gate in points:
         if celsius != temperature:
@@ -160,7 +191,7 @@ def vref_deck(header, netlist, supply, points, devices=False):
 * HUTIR model: 4T, trim, rail and buffer block bench
 .include {header}
 .include {netlist}
-.include {TOP}
+{top_level(netlist)}
 
 vdd    vdd  0  {supply:g}
 xrail  vdd  vp  vb  vq  vw  0                 hutir_rail
@@ -319,15 +350,18 @@ def noise_figures(folder, settled):
 # Mismatch from the kit's matching constants
 # ---------------------------------------------------------------------------
 
-def device_parameters(plot):
+def device_parameters(plot, devices):
     values = {}
-    for name, prefix in DEVICES.items():
+    for name, prefixes in devices.items():
         for item in ("id", "gm", "gmbs"):
-            # ngspice writes a device current as i(@m...[id])
-            vector = f"{prefix}[{item}]"
-            if vector not in plot and f"i({vector})" in plot:
-                vector = f"i({vector})"
-            values[f"{name}_{item}"] = abs(point_value(plot, vector))
+            total = 0.0
+            for prefix in prefixes:
+                # ngspice writes a device current as i(@m...[id])
+                vector = f"{prefix}[{item}]"
+                if vector not in plot and f"i({vector})" in plot:
+                    vector = f"i({vector})"
+                total += abs(point_value(plot, vector))
+            values[f"{name}_{item}"] = total
     return values
 
 
@@ -463,7 +497,7 @@ def bench():
         points = [(REPORT_TEMPERATURE, other, i_ref)]
         _, plots = run_vref(folder / f"devices_{other}", header, netlist, supply, scm,
                             points, devices=True)
-        devices[other] = device_parameters(plots[0])
+        devices[other] = device_parameters(plots[0], vref_devices(netlist))
 
     # Transistor search and the whole reference at the model's code
     search = trimmed_code(folder, header, netlist, supply)

@@ -66,13 +66,14 @@ def startup_devices(text):
     """(path prefix, instance lines) of the start-up's devices. An extracted
     hutir_startup keeps its own subcircuit. A flat top level names the
     start-up's inner nets xstart_NET, and the injectors are the nfets whose
-    gate is such a net."""
-    devices = subckt_devices(text, "hutir_startup")
-    if devices is not None:
-        return "xstart.", devices
+    gate is such a net. A netlist that holds both takes the flat top level,
+    which is what the whole reference then simulates."""
     devices = subckt_devices(text, "hutir")
     if devices is not None and any("xstart_" in word for words in devices for word in words[1:5]):
         return "", [words for words in devices if len(words) > 5 and words[2].startswith("xstart_")]
+    devices = subckt_devices(text, "hutir_startup")
+    if devices is not None:
+        return "xstart.", devices
     return None, None
 
 

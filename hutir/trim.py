@@ -19,6 +19,8 @@ from hutir.settled import (END_MATCH, HIGHEST, LOWEST, OUTPUT, SettleError,
 
 ROOT   = Path(__file__).resolve().parent.parent
 TOP    = ROOT / "spice" / "hutir.spice"
+TOP_SUBCKT = re.compile(r"^\.subckt\s+hutir\s", re.IGNORECASE | re.MULTILINE)
+FLAT_NAME  = re.compile(r"\bxdut\.(x\w+)\.", re.IGNORECASE)
 SETTLE = ROOT / "benches" / "settle.inc"
 
 SEARCH_TEMPERATURES = (0, 70)
@@ -81,7 +83,7 @@ def circuit(header, netlist, temperature, code, supply):
 * HUTIR trim run at {temperature} C
 .include {header}
 .include {netlist}
-.include {TOP}
+{top_level(netlist)}
 .temp {temperature}
 .param trim_vdd = {supply:g}
 
@@ -93,8 +95,30 @@ vmeas  iout  load  0
 xload  load  load  0  0  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cload  load  0     100f
 
-.include {SETTLE}
+{settle_block(netlist)}
 """
+
+
+def drawn_top(netlist):
+    """Whether signoff's netlist holds the drawn top level's extraction."""
+    return bool(TOP_SUBCKT.search(Path(netlist).read_text()))
+
+
+def top_level(netlist):
+    """The include of the schematic top level, or nothing where signoff's
+    netlist already holds the drawn top level."""
+    return "" if drawn_top(netlist) else f".include {TOP}"
+
+
+def flat_names(text):
+    """Nets inside the leaves as the top level's flat extraction names them,
+    xdut.xstart_seed for xdut.xstart.seed."""
+    return FLAT_NAME.sub(r"xdut.\1_", text)
+
+
+def settle_block(netlist):
+    """The shared settle block, with flat names under a drawn top level."""
+    return flat_names(SETTLE.read_text()) if drawn_top(netlist) else f".include {SETTLE}"
 
 
 def set_code(code, supply):

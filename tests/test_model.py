@@ -341,17 +341,54 @@ def test_budget_rows_sum_magnitudes():
     assert float(rows[-1][2]) == pytest.approx(17.6)
 
 
-def test_scm_deck_feeds_three_to_one():
-    deck = model_bench.scm_deck("h.spice", "n.spice", [0.0, 70.0])
+def test_scm_deck_feeds_three_to_one(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* leaves\n")
+    deck = model_bench.scm_deck("h.spice", netlist, [0.0, 70.0])
     assert "fx      0   vx  vsense  0.333333333333" in deck
     assert deck.count("set temp = ") == 2
     assert deck.count("write scm.raw") == 2
 
 
-def test_vref_deck_holds_the_blocks_and_every_point():
+def test_vref_deck_holds_the_blocks_and_every_point(tmp_path):
     points = [(0.0, 5, 5e-9, 0.8), (0.0, 6, 5e-9, 0.8), (70.0, 5, 4e-9, 0.81)]
-    deck = model_bench.vref_deck("h.spice", "n.spice", 1.8, points)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* leaves\n")
+    deck = model_bench.vref_deck("h.spice", netlist, 1.8, points)
     assert "hutir_vref" in deck and "hutir_rail" in deck
     assert deck.count("write vref.raw") == 3
     assert deck.count("set temp = ") == 2
     assert "alter isink dc = 4e-09" in deck
+
+
+# ---------------------------------------------------------------------------
+# 4T devices in signoff's netlist
+# ---------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_vref_devices_in_an_extraction():
+    devices = model_bench.vref_devices(CASES / "vref_extracted.spice")
+    assert devices == {
+        "m6": ["@m.xvref.x1.msky130_fd_pr__nfet_01v8_lvt", "@m.xvref.x5.msky130_fd_pr__nfet_01v8_lvt"],
+        "m7": ["@m.xvref.x2.msky130_fd_pr__nfet_01v8_lvt"],
+        "m8": ["@m.xvref.x0.msky130_fd_pr__nfet_01v8"],
+        "m9": ["@m.xvref.x4.msky130_fd_pr__nfet_01v8_lvt"],
+    }
+
+
+def test_vref_devices_in_the_schematic():
+    devices = model_bench.vref_devices(Path(__file__).parent.parent / "spice" / "hutir_vref.spice")
+    assert devices["m7"] == ["@m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt"]
+    assert len(devices["m6"]) >= 1
+
+
+def test_vref_devices_missing(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "vref_extracted.spice").read_text().replace("w=40 l=0.7", "w=40 l=0.8"))
+    with pytest.raises(BenchError, match="no m7"):
+        model_bench.vref_devices(netlist)
+    netlist.write_text(".subckt hutir_scm vg vx vss\n.ends\n")
+    with pytest.raises(BenchError, match="no hutir_vref"):
+        model_bench.vref_devices(netlist)

@@ -165,6 +165,12 @@ def test_flat_top_level_injectors_found_by_their_gates(tmp_path, monkeypatch):
     assert injectors(tmp_path) == ("x1", "x3")
 
 
+def test_flat_top_level_before_the_extracted_startup(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    (tmp_path / "cells.spice").write_text(EXTRACTED + FLAT)
+    assert injectors(tmp_path) == ("x1", "x3")
+
+
 def test_schematic_names_without_a_startup_netlist(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert injectors(tmp_path) == INJECTORS

@@ -32,8 +32,15 @@ def test_bits_are_tc4_first():
             bits(code)
 
 
-def test_search_deck_steps_every_code():
-    deck = search_deck("h.spice", "n.spice", 70, 1.8)
+def netlist_file(folder, top=False):
+    """A stand-in for signoff's netlist, with or without a drawn top level."""
+    path = folder / "cells.spice"
+    path.write_text(".subckt hutir vdd vss iout tc4 tc3 tc2 tc1 tc0\n.ends\n" if top else "* leaves\n")
+    return path
+
+
+def test_search_deck_steps_every_code(tmp_path):
+    deck = search_deck("h.spice", netlist_file(tmp_path), 70, 1.8)
     assert re.search(r"^\.temp 70$", deck, re.M)
     assert re.search(r"^\.param trim_vdd = 1\.8$", deck, re.M)
     assert deck.count("write search.raw") == len(CODES)
@@ -49,8 +56,15 @@ def test_search_deck_steps_every_code():
     assert len(steps) == len(CODES)
 
 
-def test_trimmed_deck_powers_up_at_its_code():
-    deck = trimmed_deck("h.spice", "n.spice", 5, 1.62, neighbours=(4, 6))
+def test_drawn_top_deck_inlines_flat_names(tmp_path):
+    deck = search_deck("h.spice", netlist_file(tmp_path, top=True), 70, 1.8)
+    assert f".include {SETTLE}" not in deck
+    assert "hutir.spice" not in deck
+    assert "v(xdut.xstart_seed)" in deck and "xdut.xstart.seed" not in deck
+
+
+def test_trimmed_deck_powers_up_at_its_code(tmp_path):
+    deck = trimmed_deck("h.spice", netlist_file(tmp_path), 5, 1.62, neighbours=(4, 6))
     assert re.search(r"^\.temp 27$", deck, re.M)
     pins = re.findall(r"^vtc(\d) code\d 0 dc \{(\d)\*trim_vdd\}", deck, re.M)
     assert pins == [("4", "0"), ("3", "0"), ("2", "1"), ("1", "0"), ("0", "1")]
