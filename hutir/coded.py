@@ -10,7 +10,7 @@ from hutir.benchio import POST_ERRORS
 from hutir.post_stability import StabilityError
 from hutir.rawfile import read_raw
 from hutir.trim import (CODES, DEFAULT_CODE, FAILURE, ROOT, SEARCH_TEMPERATURES, SETTLE, TOP,
-                        TRIM_SUPPLY, TrimError, bits, drawn_top, flat_names, run_ngspice, signoff_files,
+                        TRIM_SUPPLY, TrimError, bits, drawn_top, flat_names, top_subckt, run_ngspice, signoff_files,
                         trimmed_code)
 
 REPORTS = {
@@ -33,12 +33,14 @@ class CodedError(RuntimeError):
 # Deck
 # ---------------------------------------------------------------------------
 
-def coded_deck(text, header, netlist, code, top_drawn=False):
+def coded_deck(text, header, netlist, code, top_given=False, top_drawn=False):
     """The bench deck on signoff's header and cells, with its code pins at code.
 
     The deck's own includes are made absolute, because the run folder is not
-    the project's root. With top_drawn, where signoff's netlist holds the
-    drawn top level, the deck's include of the schematic top level is left out.
+    the project's root. With top_given, where signoff's netlist holds a top
+    level, the deck's own include of the schematic top level is left out, and
+    with top_drawn, where that top level is the flat extraction, the leaves'
+    inner nets take their flat names.
     """
     levels = dict(zip((4, 3, 2, 1, 0), bits(code)))
     pins = PIN.findall(text)
@@ -54,7 +56,7 @@ def coded_deck(text, header, netlist, code, top_drawn=False):
 
     def absolute(match):
         path = ROOT / match.group(2)
-        if top_drawn and path == TOP:
+        if top_given and path == TOP:
             return "* " + match.group(0)
         if flat and path == SETTLE:
             return flat_names(SETTLE.read_text())
@@ -131,7 +133,8 @@ def coded(bench):
         result = trimmed_code(folder, header, netlist, TRIM_SUPPLY)
         code, notes = result.code, result.notes()
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    run_ngspice(folder, coded_deck(deck, header, netlist, code, drawn_top(netlist)))
+    run_ngspice(folder, coded_deck(deck, header, netlist, code, top_subckt(netlist) is not None,
+                                    drawn_top(netlist)))
     return notes + REPORTS[bench](folder) + [f"code = {code}"]
 
 

@@ -99,15 +99,28 @@ cload  load  0     100f
 """
 
 
+def top_subckt(netlist):
+    """The body of the hutir subcircuit in signoff's netlist, or None."""
+    text = Path(netlist).read_text()
+    match = TOP_SUBCKT.search(text)
+    if not match:
+        return None
+    end = re.compile(r"^\.ends", re.IGNORECASE | re.MULTILINE).search(text, match.end())
+    return text[match.end():end.start() if end else len(text)]
+
+
 def drawn_top(netlist):
-    """Whether signoff's netlist holds the drawn top level's extraction."""
-    return bool(TOP_SUBCKT.search(Path(netlist).read_text()))
+    """Whether signoff's netlist holds the drawn top level's flat extraction,
+    which names the start-up's inner nets xstart_NET, rather than the
+    schematic top level with its leaf instances."""
+    body = top_subckt(netlist)
+    return body is not None and "xstart_" in body
 
 
 def top_level(netlist):
     """The include of the schematic top level, or nothing where signoff's
-    netlist already holds the drawn top level."""
-    return "" if drawn_top(netlist) else f".include {TOP}"
+    netlist already holds a top level, drawn or schematic."""
+    return "" if top_subckt(netlist) is not None else f".include {TOP}"
 
 
 def flat_names(text):

@@ -211,7 +211,7 @@ def test_startup_after_a_settled_search_that_fails_fails(monkeypatch, capsys, si
 
 def test_drawn_top_leaves_out_the_schematic_top():
     plain = coded_deck(DECK, "/run/header.spice", "/run/cells.spice", 16)
-    drawn = coded_deck(DECK, "/run/header.spice", "/run/cells.spice", 16, top_drawn=True)
+    drawn = coded_deck(DECK, "/run/header.spice", "/run/cells.spice", 16, top_given=True)
     top = str(ROOT / "spice" / "hutir.spice")
     assert f".include {top}" in plain.splitlines()
     assert f".include {top}" not in drawn.splitlines()
@@ -221,8 +221,8 @@ def test_drawn_top_leaves_out_the_schematic_top():
 def test_drawn_top_takes_flat_names():
     deck = DECK.replace(".include benches/settle.inc",
                         "xdut vdd 0 iout tc4 tc3 tc2 tc1 tc0 hutir\n.include benches/settle.inc")
-    drawn = coded_deck(deck, "/run/h.spice", "/run/c.spice", 16, top_drawn=True)
+    drawn = coded_deck(deck, "/run/h.spice", "/run/c.spice", 16, top_given=True, top_drawn=True)
     assert "xdut.xstart.seed" not in drawn
     assert "v(xdut.xstart_seed)" in drawn
-    probe = coded_deck(DECK, "/run/h.spice", "/run/c.spice", 16, top_drawn=True)
+    probe = coded_deck(DECK, "/run/h.spice", "/run/c.spice", 16, top_given=True, top_drawn=True)
     assert "benches/settle.inc" in probe

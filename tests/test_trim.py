@@ -35,7 +35,8 @@ def test_bits_are_tc4_first():
 def netlist_file(folder, top=False):
     """A stand-in for signoff's netlist, with or without a drawn top level."""
     path = folder / "cells.spice"
-    path.write_text(".subckt hutir vdd vss iout tc4 tc3 tc2 tc1 tc0\n.ends\n" if top else "* leaves\n")
+    path.write_text(".subckt hutir vdd vss iout tc4 tc3 tc2 tc1 tc0\nX0 xstart_mw1 xstart_seed vw vss "
+                    "sky130_fd_pr__nfet_01v8 w=0.5 l=20\n.ends\n" if top else "* leaves\n")
     return path
 
 
@@ -61,6 +62,15 @@ def test_drawn_top_deck_inlines_flat_names(tmp_path):
     assert f".include {SETTLE}" not in deck
     assert "hutir.spice" not in deck
     assert "v(xdut.xstart_seed)" in deck and "xdut.xstart.seed" not in deck
+
+
+def test_schematic_top_keeps_hierarchical_names(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt hutir vdd vss iout tc4 tc3 tc2 tc1 tc0\n"
+                    "xstart vdd vp vw vy vg vss hutir_startup\n.ends\n")
+    deck = search_deck("h.spice", path, 70, 1.8)
+    assert f".include {SETTLE}" in deck
+    assert "hutir.spice" not in deck
 
 
 def test_trimmed_deck_powers_up_at_its_code(tmp_path):
