@@ -29,10 +29,20 @@ Cause
    hutir_startup, or else by the schematic's instance names. A flat
    extraction of the top cell holds neither, and names the start-up's inner
    nets xstart_NET.
-4. Not found yet. A likely cause, which no run has confirmed, is the off
-   bits' drains at code 16. They are joined to vw only through their units
-   at V_GS = 0 and to vq through their off switches, which carry
-   femtoamperes at 0 C, and the routes add 2 to 4 fF to each of them.
+4. Traced but not removed. The power-up of the flat top level at
+   slow_cold is flat from 100 ms to 1 s within 0.001 % at 4.4282 nA, so the
+   transient has settled, and the operating point from its nodesets lands
+   0.5 % higher. Comparing every node of the two (private copy of the
+   trim_step deck at slow_cold, signoff's .spiceinit) puts the difference
+   in the inner nodes of the start-up's injector stacks, 10 mV on
+   xstart_mw1 and xstart_mp1, 9 mV on xstart_mp2, 5 mV on xstart_mp3,
+   and under 1 mV everywhere else. Those nodes sit between two off
+   transistors, are set by femtoamperes of leakage, and the operating point
+   and the transient settle them differently. The likely path into I_REF
+   is MW's leakage out of vw, which no run has isolated yet. The same deck without signoff's ngbehavior=hsa ends at
+   4.4547 nA. Pulling each off bit's drain to vw through an lvt nfet in
+   the vw p-well, gated by the bit's inverter, left the power-up at
+   4.4282 nA, so the floating trim drains are not the cause.
 
 Fix
 ---
