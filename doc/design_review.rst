@@ -63,14 +63,20 @@ list.
    * - 5
      - Deep n-well leakage on vw appears in no netlist.
      - moderate
-     - The deep n-well sits on vq. The three junctions are in every simulated
-       netlist at the top level, on the project's own copy of the kit's diode
-       models without rs, at 1.5 times the estimated area and perimeter (see
-       C6).
-     - wells bench at every corner, own models against the kit's diodes
-       alone: capacitance at 0, 0.2 and 0.5 V and leakage at 27 and 70 C agree
-       exactly (row junction_model); vref_leak bench for the leakage against
-       the current charging vw.
+     - The deep n-well sits on vq. The signed-off netlist holds the three
+       junctions of the drawn 4T as capacitors at tt and 27 C, with no
+       leakage. The trim and start-up benches run a second time with
+       --wells, on a copy of that netlist with the project's own diodes (the
+       kit's pw2dn and ps2dn models without rs) at the drawn area and
+       perimeter in place of the capacitors.
+     - trim_wells bench at every corner (row tc_trimmed_wells): 65.41, 58.89
+       and 46.42 ppm/C at tt, slow_cold and fast_hot, against 73.55 ppm/C,
+       no value and 55.70 ppm/C from the trim bench without the leakage
+       (signoff sim, this revision, whole reference extracted); wells bench
+       at every corner, own diodes against the kit's diodes alone at the
+       drawn size, capacitance and leakage agree exactly (row
+       junction_diodes); vref_leak bench for the leakage against the current
+       charging vw.
    * - 6
      - A trim-code change while running drains vw and halves I_OUT for up to
        190 ms.

@@ -197,10 +197,15 @@ the drawn area and perimeter and the operating reverse bias (0.22 V for vw,
 signoff's pex check reads a capacitor's value only as a number and takes no
 expression of the kit's corner parameters, and it takes no per-corner
 netlist, so the capacitors hold their value at tt and 27 C at every corner.
-The junctions' leakage is not in any simulated netlist, because the kit's
+The junctions' leakage is not in the signed-off netlist, because the kit's
 diodes stall ngspice and signoff's pex check takes no device that the
 schematic lacks. The wells bench compares the three capacitors with the
-kit's diodes at the run's corner. Magic's netlist before the change stays in
+kit's diodes at the run's corner. The trim_wells and startup_wells benches
+run the trim and start-up benches on a copy of signoff's netlist in which
+hutir/wells.py has put diodes on the project's own junction models
+(spice/hutir_junctions.spice, the kit's pw2dn and ps2dn without series
+resistance) in place of the three capacitors, at the drawn area and
+perimeter, so that the junctions follow the corner and leak. Magic's netlist before the change stays in
 build/extracted, where tests/test_layout_vref.py compares M7's and the
 units' diffusion with the schematic's.
 

@@ -2,6 +2,7 @@
 # coded.py: settled benches at the corner's own trimmed code
 # ---------------------------------------------------------------------------
 
+import argparse
 import re
 import sys
 
@@ -120,11 +121,11 @@ def startup_code(folder, header, netlist):
 # Bench
 # ---------------------------------------------------------------------------
 
-def coded(bench):
+def coded(bench, wells=False):
     """Printed lines of a bench run at the code that the two-point trim picks."""
     if bench not in REPORTS:
         raise CodedError(f"no bench {bench!r}, expected one of {', '.join(REPORTS)}")
-    folder, header, netlist = signoff_files()
+    folder, header, netlist = signoff_files(wells)
     if bench == "startup":
         code, notes = startup_code(folder, header, netlist)
     else:
@@ -136,11 +137,14 @@ def coded(bench):
 
 
 def main():
-    bench = sys.argv[1] if len(sys.argv) == 2 else None
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=REPORTS)
+    parser.add_argument("--wells", action="store_true", help="with the deep n-well junctions as diodes")
+    args = parser.parse_args()
     try:
-        lines = coded(bench)
+        lines = coded(args.bench, args.wells)
     except (CodedError, TrimError, StabilityError, *POST_ERRORS) as error:
-        sys.exit(f"{bench}: {error}")
+        sys.exit(f"{args.bench}: {error}")
     print("\n".join(lines))
 
 

@@ -2,6 +2,7 @@
 # trim.py: TC trim search and trimmed temperature sweep
 # ---------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import subprocess
@@ -16,6 +17,7 @@ from hutir.rawfile import RawFileError, read_plot, read_raw
 from hutir.settled import (END_MATCH, HIGHEST, LOWEST, OUTPUT, SettleError,
                            check_operating_point, injector_currents, injectors,
                            point_value, run_folder, settled_output)
+from hutir.wells import WellsError, write_netlist
 
 ROOT   = Path(__file__).resolve().parent.parent
 TOP    = ROOT / "spice" / "hutir.spice"
@@ -256,8 +258,9 @@ def checked_sweep(path, code, cold, hot):
 # Bench
 # ---------------------------------------------------------------------------
 
-def signoff_files():
-    """Run folder, header and netlist that signoff names, each checked."""
+def signoff_files(wells=False):
+    """Run folder, header and netlist that signoff names, each checked. With
+    wells, the netlist is the copy with the junction diodes."""
     folder = run_folder()
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -267,6 +270,11 @@ def signoff_files():
     for path in (header, netlist, TOP, SETTLE):
         if not path.is_file():
             raise TrimError(f"missing {path}")
+    if wells:
+        try:
+            netlist = write_netlist(folder, netlist)
+        except WellsError as error:
+            raise TrimError(f"wells: {error}") from None
     return folder, header, netlist
 
 
@@ -287,9 +295,9 @@ def two_point_tc_ppm(cold, hot):
     return (hot - cold) / ((hot + cold) / 2) / span * 1e6
 
 
-def trim():
+def trim(wells=False):
     """Figures and notes of the trim bench, as printed lines."""
-    folder, header, netlist = signoff_files()
+    folder, header, netlist = signoff_files(wells)
     try:
         supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
@@ -337,13 +345,16 @@ def trim():
     return lines
 
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wells", action="store_true", help="with the deep n-well junctions as diodes")
+    args = parser.parse_args(argv)
     try:
-        lines = trim()
+        lines = trim(args.wells)
     except (TrimError, SettleError, MeasureError, RawFileError, OSError, KeyError) as error:
         sys.exit(f"trim: {error}")
     print("\n".join(lines))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

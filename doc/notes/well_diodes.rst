@@ -125,3 +125,47 @@ the rest schematic).
 At ss, 0 C, 1.98 V the start-up takes 2.57 ms. The junctions' drawn areas
 replace the estimates once the 4T is drawn, and these rows must then be run
 again.
+
+Drawn wells
+-----------
+
+With the 4T drawn, the signed-off netlist holds the junctions as capacitors
+at tt and 27 C, with no leakage (layout document, own extraction). The
+trim_wells and startup_wells benches run the trim and start-up benches on a
+copy of that netlist in which the three capacitors are diodes on
+hutir_pw2dn and hutir_ps2dn (spice/hutir_junctions.spice) at the drawn area
+and perimeter. The wells bench finds these diodes equal to the kit's at
+every corner in capacitance and leakage. The table below sets both runs
+side by side (signoff sim of each bench at each corner, whole reference
+extracted, flat top level).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Trimmed TC, capacitors
+     - 73.55 ppm/C, code 16
+     - no value
+     - 55.70 ppm/C, code 17
+   * - Trimmed TC, diodes
+     - 65.41 ppm/C, code 16
+     - 58.89 ppm/C, code 17
+     - 46.42 ppm/C, code 16
+   * - Start-up to 99 %, 0 / 70 C, capacitors
+     - 2.73 / 0.72 ms
+     - no value
+     - 1.77 / 0.44 ms
+   * - Start-up to 99 %, 0 / 70 C, diodes
+     - 2.73 / 0.73 ms
+     - 7.03 / 1.23 ms
+     - 1.64 / 0.42 ms
+
+The leakage lowers the trimmed TC by 8.1 ppm/C at tt and by 9.3 ppm/C at
+fast_hot, where the search also moves from code 17 to 16. At slow_cold the trim search's power-up at 0 C on the
+capacitors ends 0.320 % from its operating point, above the 0.3 % of the
+settle check, so neither the trim nor the start-up bench gives a value
+there. On the diodes the same search settles, and the start-up at 0 C
+misses 5 ms with a vw time constant of 6.54 ms.
