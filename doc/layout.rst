@@ -29,21 +29,23 @@ hutir_mirror            M3 (3 units), M4, M10, 2 dummies, pfet          27.7 x 6
                         n+ ring on vdd; M5 nfet W = 4 um, L = 4 um and
                         its cascode M5c, W = 4 um, L = 1 um, in one p+
                         ring; two MIMs 22 x 22 um
-hutir_vref              M7 lvt 40/0.7, M9 (40 units) and the trim (31    75.3 x 31.7 um    2385 um2
-                        units) lvt 4/0.5 with 16 dummies, in the vw
-                        p-well; M8 (42 units) nfet 1/0.25 in the vy
-                        p-well; one deep n-well on vq; M6 lvt 10.45/1.4
-                        (10 strips) in a p+ ring on vss
+hutir_vref              M7 lvt 20/0.7 (2 fingers), M9 (40 units)        63.8 x 32.7 um    2085 um2
+                        and the trim (31 units) lvt 4/0.5 with 10
+                        dummies, in the vw p-well; M8 (42 units) nfet
+                        1/0.25 in the vy p-well; one deep n-well on
+                        vq; M6 lvt 10.45/1.4 (10 strips) in a p+ ring
+                        on vss
 hutir_rail              MR_a, MR_b pfet 4/20 in an n-well on vdd; MLS   93.4 x 34.4 um    3211 um2
                         pfet 8/0.5 in an n-well on vb; MKD, MK nfet
-                        1/20; MF 8 fingers of 20/2 and lvt MC 8 fingers
-                        of 20/1 in one p+ ring; two MIMs 26 x 28 um
-hutir_startup           MS, MSG pfet 0.42/0.15 in an n-well on vdd; MN, 39.0 x 22.9 um    891 um2
-                        MG1, MG2 nfet 0.42/2; MW1, MW and MP to MP3
-                        nfet 0.5/20; MIMs 4 x 4 and 8 x 8 um
+                        1/20; MF 8 fingers of 20/2 and lvt MC 8
+                        fingers of 20/1 in one p+ ring; two MIMs
+                        26 x 28 um
+hutir_startup           MS, MSG pfet 0.42/0.15 in an n-well on vdd;     39.0 x 22.9 um    891 um2
+                        MN, MG1, MG2 nfet 0.42/2; MW1, MW and MP to
+                        MP3 nfet 0.5/20; MIMs 4 x 4 and 8 x 8 um
 hutir_trim              five code inverters (pfet and nfet 0.42/1) and  73.4 x 16.9 um    1239 um2
-                        five drain switches (pfet 0.42/4), pfets in one
-                        n-well on vq, nfets in one p+ ring
+                        five drain switches (pfet 0.42/4), pfets in
+                        one n-well on vq, nfets in one p+ ring
 ======================  ==============================================  ================  ==========
 
 The rail, the start-up and the trim are assembled from groups. A group is
@@ -84,21 +86,30 @@ extraction in the sign-off of hutir_mirror holds 0.016 fF from vy to vp and
 0.008 fF from vy to vg. The MIMs lie over the column, bottom plate on vdd
 on met3 and top plate on vp on met4.
 
-In hutir_vref the leaker units are rows of separate diffusions, each unit
-with its own source and drain, so that every unit keeps the schematic's
-1.16 um^2 and 8.58 um. The drains reach met2 tracks laid over the row, one
-track a net, and the tracks reach met3 buses that leave the cell at its top
-edge. A poly bar above each row joins the gates, and li joins each gate to
-its unit's source. The core grid of three rows of 27 is point-symmetric
-about its centre, where the one unit of bit 0 sits. Every other bit, M9 and
-the ten dummies that fill the grid come in pairs mirrored through the
-centre and spread along the rows, so each bit has the array's centroid.
-Each row ends in a dummy on either side. M7 is one strip 40 um wide below
-the rows, so its source and drain are 11.6 um^2 and 80.58 um each, as in the
-schematic. M8's 42 units lie in two rows mirrored about their gate bar, with
-their drains joined in the middle. Taps fill the ends of the leaker rows, so
-that Magic's p-well, which it derives from the diffusions and taps, equals
-the drawn hole of the n-well.
+In hutir_vref most leaker units are drawn in pairs that share their source
+between two gates, with a drain on either side, so each unit keeps the
+schematic's drain of 1.16 um^2 and 8.58 um and half a source (0.56 um^2,
+4.28 um). The source is on vw with the gate and the body, so its junction
+carries no current and the shared units behave as the single ones. Each
+row holds an end dummy, six pairs, one single unit in the centre, six
+pairs and an end dummy. The centre column holds the units of bit 1, bit 0
+and bit 1, so bit 0 sits at the centre of the array. The 36 pairs of M9,
+bits 4 to 2 and two dummy pairs are spread over the first half of the grid
+and mirrored through its centre, so each bit has the array's centroid.
+
+The drains stay on li up to their own met2 track over the row, where one
+contact and via take them up. The tracks are spread over the row, up to
+0.9 um apart, and end at their net's met3 bus, and the buses stand 1.5 um
+apart and leave the cell at its top edge. A trim drain of an open bit
+floats, so any capacitance that couples it to vq or to a closed drain drags
+it up with vq at power-up, and it then bleeds into vw through its units
+(design note on the start-up with the drawn 4T). A poly bar above each row
+joins the gates, and li joins each gate to its unit's source. M7 is drawn
+as two fingers of 20 um below the rows that share their drain on vq, so its
+two sources keep the 11.6 um^2 of one 40 um strip. M8's 42 units lie in two
+rows mirrored about their gate bar, with their drains joined in the middle.
+Taps fill the ends of the leaker rows, so that Magic's p-well, which it
+derives from the diffusions and taps, equals the drawn hole of the n-well.
 
 The two p-wells are holes in the n-well over one deep n-well, 1.1 um inside
 its edge, with an n-well bar of 1.0 um between them. The n-well reaches
@@ -116,9 +127,9 @@ The estimate is the one that the schematics were simulated with before the
 ================  ==================  ===================  ==================
 Junction          Drawn area          Drawn perimeter      Estimate x 1.5
 ================  ==================  ===================  ==================
-vw p-well         829.2 um^2          125.8 um             658.5 um^2, 127.5 um
+vw p-well         645.5 um^2          104.8 um             658.5 um^2, 127.5 um
 vy p-well         154.3 um^2          63.7 um              94.5 um^2, 48 um
-deep n-well       1294.4 um^2         148.5 um             1192.5 um^2, 178.5 um
+deep n-well       1007.8 um^2         127.5 um             1192.5 um^2, 178.5 um
 ================  ==================  ===================  ==================
 
 3. Ports
@@ -127,26 +138,26 @@ deep n-well       1294.4 um^2         148.5 um             1192.5 um^2, 178.5 um
 The ports are labelled on metal in the top cell of each layout, as listed
 below.
 
-============  =====================  ==========================
-Cell          Port                   Layer
-============  =====================  ==========================
-hutir_scm     vg, vx                 met2 tracks
-hutir_scm     vss                    met1 of the p+ ring
-hutir_mirror  vp, vg, iout, vy, vx   met2 tracks
-hutir_mirror  vdd                    met1 of the n+ ring
-hutir_mirror  vss                    met1 of M5's p+ ring
-hutir_vref    vq, d4 to d0, vw       met2 at the top edge
-hutir_vref    vx                     met2 above M6, top edge
-hutir_vref    vy                     met2 at the bottom edge
-hutir_vref    vss                    met1 of M6's p+ ring
-hutir_rail    vq, vdd, vp, vb, vw,   met2 tracks at the top edge
-              vss
-hutir_startup vg, vdd, vw            met2 tracks at the top edge
-hutir_startup vss, vy, vp            met2 tracks at the bottom edge
-hutir_trim    vq, tc4 to tc0         met2 tracks at the top edge
-hutir_trim    vss                    met2 track at the bottom edge
-hutir_trim    d4 to d0               met2 tracks above each switch
-============  =====================  ==========================
+=============  =====================  ===========================
+Cell           Port                   Layer
+=============  =====================  ===========================
+hutir_scm      vg, vx                 met2 tracks
+hutir_scm      vss                    met1 of the p+ ring
+hutir_mirror   vp, vg, iout, vy, vx   met2 tracks
+hutir_mirror   vdd                    met1 of the n+ ring
+hutir_mirror   vss                    met1 of M5's p+ ring
+hutir_vref     vq, d4 to d0, vw       met2 at the top edge
+hutir_vref     vx                     met2 above M6, top edge
+hutir_vref     vy                     met2 at the bottom edge
+hutir_vref     vss                    met1 of M6's p+ ring
+hutir_rail     vq, vdd, vp, vb, vw,   met2 tracks at the top edge
+               vss
+hutir_startup  vg, vdd, vw            met2 tracks at the top edge
+hutir_startup  vss, vy, vp            met2 tracks at the bottom edge
+hutir_trim     vq, tc4 to tc0         met2 tracks at the top edge
+hutir_trim     vss                    met2 track at the bottom edge
+hutir_trim     d4 to d0               met2 tracks above each switch
+=============  =====================  ===========================
 
 The trim's drain ports stay on the short tracks of their switches, inside
 the cell, to keep the capacitance of dk low (design note on drawing the
@@ -166,12 +177,20 @@ then holds vy at its settled value and runs the mirror, M5 and the SCM as a
 loop of their own, with the block under test extracted and the others
 schematic. The rows are given below.
 
-=================  ==========================================  ===Row                Figure                                      Limit
-=================  ==========================================  ==========
-scm_sensitivity    S_IREF, change of I_REF per mV of V_X       5 %/mV
-mirror_line        change per volt of the 1:1 and 3:1 ratios   0.5 %/V
-trim_lsb           change of the settled I_REF, code 16 to 15  2 %
-=================  ==========================================  ==========
+==================  ==========================================  ==========
+Row                 Figure                                      Limit
+==================  ==========================================  ==========
+scm_sensitivity     S_IREF, change of I_REF per mV of V_X       5 %/mV
+mirror_line         change per volt of the 1:1 and 3:1 ratios   0.5 %/V
+trim_lsb            change of the settled I_REF, code 16 to 15  2 %
+rail_headroom       least vq - vw - 4 U_T at 0, 27 and 70 C     >= 7.5 mV
+startup_time        start-up to 99 % at 0 and 70 C              5 ms
+code_step_settling  time back within 1 % after a code step      5 ms
+==================  ==========================================  ==========
+
+The rail, start-up and trim rows run the operating, startup and trim_step
+benches on the whole reference, with the block under test extracted and
+the rest schematic through the [spice] includes of its configuration.
 
 The row of hutir_vref (signoff/hutir_vref.toml) comes from
 benches/code_lsb.sp, which settles the whole reference at code 16 and takes
@@ -195,23 +214,6 @@ schematic lacks. The wells bench compares the three capacitors with the
 kit's diodes at the run's corner. Magic's netlist before the change stays in
 build/extracted, where tests/test_layout_vref.py compares M7's and the
 units' diffusion with the schematic's.
-
-In signoff/hutir.toml the three cells carry their layout, so the benches of
-the whole reference simulate their extractions. The wire loads of
-=======
-==================  ==========================================  ==========
-Row                 Figure                                      Limit
-==================  ==========================================  ==========
-scm_sensitivity     S_IREF, change of I_REF per mV of V_X       5 %/mV
-mirror_line         change per volt of the 1:1 and 3:1 ratios   0.5 %/V
-rail_headroom       least vq - vw - 4 U_T at 0, 27 and 70 C     >= 7.5 mV
-startup_time        start-up to 99 % at 0 and 70 C              5 ms
-code_step_settling  time back within 1 % after a code step      5 ms
-==================  ==========================================  ==========
-
-The rail, start-up and trim rows run the operating, startup and trim_step
-benches on the whole reference, with the block under test extracted and
-the rest schematic through the [spice] includes of its configuration.
 
 In signoff/hutir.toml every drawn cell carries its layout, so the benches
 of the whole reference simulate their extractions. The wire loads of

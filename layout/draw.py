@@ -295,31 +295,40 @@ def hutir_mirror(layout):
 # -----------------------------------------------------------------------------
 # The leakers (M9 and the trim units) and M7 share the vw p-well, M8 has the vy
 # p-well, and both wells sit in one deep n-well on vq. The leakers are rows of
-# separate diffusions, each unit with its own source and drain as in the
-# schematic, and the drains reach met2 tracks laid over the row, which saves
-# the routing channel of a column. The p-wells' junctions are capacitance on
-# vw and vy, so the rows are packed as tightly as the rules allow.
+# pairs that share their source on vw, so every unit keeps its own drain as
+# in the schematic, and the drains reach met2 tracks laid over the row, which
+# saves the routing channel of a column. The p-wells' junctions are capacitance on
+# vw and vy, so the rows are packed as tightly as the rules allow. The drains
+# stay on li up to their own track, and the tracks and buses are spread,
+# because a trim drain coupled to vq or to another drain is dragged up with
+# vq at power-up and then bleeds into vw through its open units.
 
 UNIT_W, UNIT_L, UNIT_PITCH = 4.0, 0.5, 1.35
-UNIT_ROWS, UNIT_COLUMNS    = 3, 27                 # core grid, end dummies beside
+SHARED                     = 0.28                  # source between the gates of a pair
+PAIR_PITCH                 = 2 * SD + 2 * UNIT_L + SHARED + 0.27
+UNIT_ROWS, ROW_PAIRS       = 3, 12                 # core grid, centre unit and end dummies beside
 ROW_PITCH                  = 4.9
-TRACK_PITCH                = 0.55
+TRACK_PITCH                = 0.9                   # widest, tracks spread over the row
+BUS_PITCH                  = 1.5
 M8_W, M8_L, M8_PITCH       = 1.0, 0.25, 1.1
 M8_UNITS                   = 21                    # per row, two rows
-M7_W, M7_L                 = 40.0, 0.7
+M7_W, M7_L                 = 20.0, 0.7             # per finger, two fingers
 M6_W, M6_L, M6_STRIPS      = 10.45, 1.4, 2         # per column
 M6_COLUMNS                 = 5
 DRAINS                     = ("vq", "d4", "d3", "d2", "d1", "d0")
 HOLE_TAP                   = 0.13                  # p+ tap to the n-well edge
+ROW_MARGIN                 = 1.0                   # row end to the vw ring
 DNW_INSIDE, DNW_OUTSIDE    = 1.1, 0.45             # n-well ring about the deep n-well edge
 
 
 def leaker_grid():
-    """Kind of each core position, row by row: m9, b0 to b4 or dummy. Each kind
-    is spread over the first half and mirrored through the centre, so every bit
-    has the array's centroid; the one b0 unit takes the centre."""
-    pairs = {"b1": 1, "b2": 2, "b3": 4, "b4": 8, "dummy": 5, "m9": 20}
-    half = UNIT_ROWS * UNIT_COLUMNS // 2
+    """Slots of each row, left to right, as (units, kind): an end dummy, half
+    the row's pairs, the centre unit, the other pairs and an end dummy. Pair
+    kinds are spread over the first half of the grid and mirrored through its
+    centre, and the centre column holds b1, b0, b1, so every bit has the
+    array's centroid."""
+    pairs = {"b2": 1, "b3": 2, "b4": 4, "dummy": 1, "m9": 10}
+    half = UNIT_ROWS * ROW_PAIRS // 2
     assert sum(pairs.values()) == half
     placed = dict.fromkeys(pairs, 0)
     kinds = []
@@ -327,8 +336,18 @@ def leaker_grid():
         kind = max(pairs, key=lambda k: ((position + 1) * pairs[k] / half - placed[k], pairs[k] == 1))
         placed[kind] += 1
         kinds.append(kind)
-    kinds = kinds + ["b0"] + kinds[::-1]
-    return [kinds[row * UNIT_COLUMNS:(row + 1) * UNIT_COLUMNS] for row in range(UNIT_ROWS)]
+    kinds = kinds + kinds[::-1]
+    centre = ("b1", "b0", "b1")
+    rows = []
+    for row in range(UNIT_ROWS):
+        own = [(2, kind) for kind in kinds[row * ROW_PAIRS:(row + 1) * ROW_PAIRS]]
+        middle = ROW_PAIRS // 2
+        rows.append([(1, "dummy")] + own[:middle] + [(1, centre[row])] + own[middle:] + [(1, "dummy")])
+    return rows
+
+
+def row_width(slots):
+    return sum(PAIR_PITCH if units == 2 else UNIT_PITCH for units, _ in slots) - 0.27
 
 
 def via2(cell, x, y):
@@ -351,29 +370,45 @@ def poly_contact(cell, x, y):
     box(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
 
-def leaker_row(cell, kinds, x0, y0):
-    """One row of separate units, source left and drain right, gates on a poly
-    bar above the row that joins each unit's source in li. Returns the x of each
-    drain by net, and the y of the vw met1 bar above the row."""
+def li_terminal(cell, x, y1, y2):
+    """Contact column up to li only, for a drain that meets met1 at its track."""
+    licon = cuts(cell, LICON, x - 0.085, y1 + 0.1, x + 0.085, y2 - 0.1, 0.17, 0.17)
+    box(cell, LI, x - 0.085, licon[1] - 0.08, x + 0.085, licon[3] + 0.08)
+
+
+def leaker_row(cell, slots, x0, y0):
+    """One row of single units (source left, drain right) and pairs that share
+    their source between two gates, with a drain at either side. The gates meet
+    a poly bar above the row, which li joins to each source. Returns the x of
+    each drain by net, and the y of the vw met1 bar above the row."""
     top = y0 + UNIT_W
     drains = {}
-    for index, kind in enumerate(kinds):
-        x = x0 + index * UNIT_PITCH
-        gate = x + SD
-        box(cell, DIFF, x, y0, x + UNIT_L + 2 * SD, top)
-        box(cell, POLY, gate, y0 - 0.13, gate + UNIT_L, top + 0.13)
-        source, drain = gate - 0.14, gate + UNIT_L + 0.14
+    x = x0
+    for units, kind in slots:
+        net = DRAINS[1 + 4 - int(kind[1])] if kind[0] == "b" else "vq" if kind == "m9" else "vw"
+        gates = [x + SD] if units == 1 else [x + SD, x + SD + UNIT_L + SHARED]
+        width = SD + UNIT_L + SD if units == 1 else 2 * SD + 2 * UNIT_L + SHARED
+        box(cell, DIFF, x, y0, x + width, top)
+        for gate in gates:
+            box(cell, POLY, gate, y0 - 0.13, gate + UNIT_L, top + 0.13)
+        source = gates[0] - 0.14 if units == 1 else gates[0] + UNIT_L + 0.14
+        ends = [gates[0] + UNIT_L + 0.14] if units == 1 else [gates[0] - 0.14, gates[1] + UNIT_L + 0.14]
         terminal(cell, source, y0, top)
-        terminal(cell, drain, y0, top)
+        for drain in ends:
+            if net == "vw":
+                terminal(cell, drain, y0, top)
+            else:
+                li_terminal(cell, drain, y0, top)
         box(cell, MET1, source - 0.115, y0 + 1.0, source + 0.115, top + 0.4)
         box(cell, LI, source - 0.085, top - 0.3, source + 0.085, top + 0.5)
         poly_contact(cell, source, top + 0.33)
-        net = DRAINS[1 + 4 - int(kind[1])] if kind[0] == "b" else "vq" if kind == "m9" else "vw"
-        if net == "vw":
-            box(cell, MET1, drain - 0.115, y0 + 1.0, drain + 0.115, top + 0.4)
-        else:
-            drains.setdefault(net, []).append(drain)
-    right = x0 + len(kinds) * UNIT_PITCH - 0.27
+        for drain in ends:
+            if net == "vw":
+                box(cell, MET1, drain - 0.115, y0 + 1.0, drain + 0.115, top + 0.4)
+            else:
+                drains.setdefault(net, []).append(drain)
+        x += width + 0.27
+    right = x0 + row_width(slots)
     box(cell, POLY, x0 - 0.15, top + 0.13, right + 0.15, top + 0.53)
     box(cell, NPC, x0 - 0.2, top + 0.145, right + 0.2, top + 0.515)
     box(cell, NSDM, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
@@ -381,24 +416,30 @@ def leaker_row(cell, kinds, x0, y0):
 
 
 def m7(cell, x0, y0):
-    """M7 as one strip 40 um wide, gate across it, drain below and source above,
-    gate joined to the source at both ends. Returns the drain and source y."""
-    drain, source = y0 + 0.145, y0 + 0.29 + M7_L + 0.145
-    box(cell, DIFF, x0, y0, x0 + M7_W, y0 + 2 * SD + M7_L)
-    box(cell, POLY, x0 - 0.9, y0 + SD, x0 + M7_W + 0.9, y0 + SD + M7_L)
-    for y in (drain, source):
+    """M7 as two fingers of 20 um sharing their drain, sources below and above,
+    gates joined to both sources at either end. The sources keep the area of
+    one 40 um strip. Returns the y of the drain and of the two sources, and
+    the height."""
+    height = 2 * SD + 2 * M7_L + SHARED
+    low, drain, high = y0 + 0.145, y0 + SD + M7_L + 0.14, y0 + height - 0.145
+    gates = (y0 + SD, y0 + SD + M7_L + SHARED)
+    box(cell, DIFF, x0, y0, x0 + M7_W, y0 + height)
+    for gate in gates:
+        box(cell, POLY, x0 - 0.9, gate, x0 + M7_W + 0.9, gate + M7_L)
+    for y in (low, drain, high):
         cuts(cell, LICON, x0 + 0.1, y - 0.085, x0 + M7_W - 0.1, y + 0.085, 0.17, 0.17)
-        mcon = cuts(cell, MCON, x0 + 0.1, y - 0.085, x0 + M7_W - 0.1, y + 0.085, 0.17, 0.19)
+        cuts(cell, MCON, x0 + 0.1, y - 0.085, x0 + M7_W - 0.1, y + 0.085, 0.17, 0.19)
         box(cell, LI, x0 + 0.05, y - 0.085, x0 + M7_W - 0.05, y + 0.085)
-    box(cell, MET1, x0 + 0.04, drain - 0.45, x0 + M7_W - 0.04, drain + 0.115)
-    box(cell, MET1, x0 - 0.8, source - 0.115, x0 + M7_W + 0.8, source + 0.45)
-    gate = y0 + SD + M7_L / 2
-    for x in (x0 - 0.5, x0 + M7_W + 0.5):
-        poly_contact(cell, x, gate)
-        box(cell, MCON, x - 0.085, gate - 0.085, x + 0.085, gate + 0.085)
-        box(cell, MET1, x - 0.3, gate - 0.2, x + 0.3, source + 0.45)
-    box(cell, NSDM, x0 - 0.125, y0 - 0.125, x0 + M7_W + 0.125, y0 + 2 * SD + M7_L + 0.125)
-    return drain, source
+    box(cell, MET1, x0 + 0.04, drain - 0.115, x0 + M7_W - 0.04, drain + 0.115)
+    box(cell, MET1, x0 - 0.8, low - 0.45, x0 + M7_W + 0.8, low + 0.115)
+    box(cell, MET1, x0 - 0.8, high - 0.115, x0 + M7_W + 0.8, high + 0.45)
+    for x, left, right in ((x0 - 0.5, 0.4, 0.3), (x0 + M7_W + 0.5, 0.3, 0.4)):
+        box(cell, POLY, x - left, gates[0], x + right, gates[1] + M7_L)
+        poly_contact(cell, x, drain)
+        box(cell, MCON, x - 0.085, drain - 0.085, x + 0.085, drain + 0.085)
+        box(cell, MET1, x - 0.3, low - 0.45, x + 0.3, high + 0.45)
+    box(cell, NSDM, x0 - 0.125, y0 - 0.125, x0 + M7_W + 0.125, y0 + height + 0.125)
+    return drain, low, high, height
 
 
 def m8_rows(cell, x0, y0):
@@ -442,30 +483,34 @@ def hutir_vref(layout):
     grid = leaker_grid()
 
     # vw p-well: M7 below three leaker rows
-    row_units = UNIT_COLUMNS + 2
-    row_width = row_units * UNIT_PITCH - 0.27
-    m7_x = 0.0
-    array_x = m7_x + (M7_W - row_width) / 2
-    m7_drain, m7_source = m7(cell, m7_x, 0.0)
-    first_row = 2 * SD + M7_L + 0.75
+    width = row_width(grid[0])
+    array_x = 0.0
+    m7_x = array_x + (width - M7_W) / 2
+    m7_drain, m7_low, m7_source, m7_height = m7(cell, m7_x, 0.0)
+    first_row = m7_height + 0.75
+    bus_x = {net: array_x + width - BUS_PITCH * (len(DRAINS) - k) for k, net in enumerate(DRAINS)}
     tracks = {net: [] for net in DRAINS}
     bars = []
-    for row, kinds in enumerate(grid):
+    for row, slots in enumerate(grid):
         y = first_row + row * ROW_PITCH
-        drains, bar = leaker_row(cell, ["dummy"] + kinds + ["dummy"], array_x, y)
+        drains, bar = leaker_row(cell, slots, array_x, y)
         bars.append(bar)
-        for k, net in enumerate(net for net in DRAINS if net in drains):
-            track_y = y + 0.45 + TRACK_PITCH * k
+        nets = [net for net in DRAINS if net in drains]
+        pitch = min(TRACK_PITCH, (UNIT_W - 0.8) / max(1, len(nets) - 1))
+        for k, net in enumerate(nets):
+            track_y = y + 0.45 + pitch * k
             tracks[net].append(track_y)
             for x in drains[net]:
+                box(cell, MCON, x - 0.085, track_y - 0.085, x + 0.085, track_y + 0.085)
                 via_pad(cell, x, track_y)
-            box(cell, MET2, array_x, track_y - 0.15, array_x + row_width, track_y + 0.15)
-    vw_inner = (m7_x - 1.4, -0.6, m7_x + M7_W + 1.4, bars[-1] + 0.8)
-    box(cell, LVTN, m7_x - 0.3, -0.2, m7_x + M7_W + 0.3, bars[-1] - 0.1)
+            box(cell, MET2, min(drains[net]) - 0.16, track_y - 0.15, max(drains[net] + [bus_x[net]]) + 0.2,
+                track_y + 0.15)
+    vw_inner = (array_x - ROW_MARGIN, -0.6, array_x + width + ROW_MARGIN, bars[-1] + 0.8)
+    box(cell, LVTN, array_x - 0.3, -0.2, array_x + width + 0.3, bars[-1] - 0.1)
 
     # Taps that fill the row ends, so that the drawn hole is all p-well
     fill_low, fill_high = first_row - 0.3, vw_inner[3]
-    for x1, x2 in ((vw_inner[0], array_x - 0.5), (array_x + row_width + 0.5, vw_inner[2])):
+    for x1, x2 in ((vw_inner[0], array_x - 0.5), (array_x + width + 0.5, vw_inner[2])):
         box(cell, TAP, x1, fill_low, x2, fill_high)
         box(cell, PSDM, x1 - 0.125 if x1 > vw_inner[0] else x1, fill_low - 0.125,
             x2 + 0.125 if x2 < vw_inner[2] else x2, fill_high)
@@ -522,7 +567,6 @@ def hutir_vref(layout):
     bottom = min(deep[1] - DNW_OUTSIDE, m6_low) - 1.6
 
     # Drains up on met3 to the top edge, vq also to M7 and the n-well ring
-    bus_x = {net: array_x + row_width - 1.0 - 1.0 * k for k, net in enumerate(DRAINS)}
     for net, x in bus_x.items():
         low = min(tracks[net]) if net != "vq" else m7_drain
         box(cell, MET3, x - 0.25, low - 0.25, x + 0.25, top)
@@ -531,9 +575,10 @@ def hutir_vref(layout):
         via2(cell, x, top - 0.3)
         port(cell, MET2, net, x, top - 0.3)
     vq_x = bus_x["vq"]
-    for y in (m7_drain - 0.17, n_ring[3] + RING / 2):
-        via2(cell, vq_x, y)
-        via1(cell, vq_x, y)
+    via_pad(cell, vq_x, m7_drain)
+    via2(cell, vq_x, m7_drain)
+    via1(cell, vq_x, n_ring[3] + RING / 2)
+    via2(cell, vq_x, n_ring[3] + RING / 2)
 
     # vw from the vw ring to the top edge and down to M8's gates and drains
     vw_x = array_x + 1.0

@@ -35,103 +35,99 @@ xM6_9  vy vx vss vss sky130_fd_pr__nfet_01v8_lvt w=10.45 l=1.4 ad=3.0305 as=3.03
 * M7: zero-VGS leaker under forward body bias, V_BS7 of 170 to 190 mV. Its
 * source junction carries 12 % of its channel current at 27 C and 66 % at
 * 70 C (tt, vref_leak bench), so its as and ps must stay equal to the drawn
-* values.
-xM7 vq vy vy vw sky130_fd_pr__nfet_01v8_lvt w=40 l=0.7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* values. Drawn as two fingers of 20 um that share the drain, whose sources
+* together keep the area of one 40 um strip.
+xM7_0 vq vy vy vw sky130_fd_pr__nfet_01v8_lvt w=20 l=0.7 ad=2.8 as=5.8 pd=20.28 ps=40.58
+xM7_1 vq vy vy vw sky130_fd_pr__nfet_01v8_lvt w=20 l=0.7 ad=2.8 as=5.8 pd=20.28 ps=40.58
 
 * M9: 40 leaker units, the trim's unit, typed out by trim_units.sh m9
-xM9_0  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_1  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_2  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_3  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_4  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_5  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_6  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_7  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_8  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_9  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_10 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_11 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_12 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_13 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_14 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_15 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_16 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_17 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_18 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_19 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_20 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_21 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_22 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_23 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_24 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_25 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_26 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_27 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_28 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_29 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_30 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_31 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_32 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_33 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_34 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_35 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_36 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_37 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_38 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xM9_39 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xM9_0  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_1  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_2  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_3  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_4  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_5  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_6  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_7  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_8  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_9  vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_10 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_11 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_12 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_13 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_14 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_15 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_16 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_17 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_18 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_19 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_20 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_21 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_22 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_23 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_24 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_25 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_26 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_27 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_28 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_29 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_30 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_31 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_32 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_33 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_34 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_35 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_36 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_37 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_38 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xM9_39 vq vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
 
 * Trim units, M9's unit, typed out by trim_units.sh trim. Bit k has 2^k
 * units on drain dk, which the trim's switch joins to vq.
-xU4_0  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_1  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_2  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_3  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_4  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_5  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_6  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_7  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_8  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_9  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_10 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_11 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_12 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_13 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_14 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU4_15 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU3_0  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU3_1  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU3_2  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU3_3  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU3_4  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU3_5  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU3_6  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU3_7  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU2_0  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU2_1  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU2_2  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xU2_3  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xU4_0  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_1  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_2  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_3  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_4  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_5  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_6  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_7  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_8  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_9  d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_10 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_11 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_12 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_13 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_14 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU4_15 d4 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU3_0  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU3_1  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU3_2  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU3_3  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU3_4  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU3_5  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU3_6  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU3_7  d3 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU2_0  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU2_1  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU2_2  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xU2_3  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
 xU1_0  d1 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xU1_1  d1 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xU0_0  d0 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Dummies of the leaker array, six at the row ends and ten that fill the
-* core grid, typed out by trim_units.sh dummy
+* Dummies of the leaker array, six at the row ends and two pairs that fill
+* the core grid, typed out by trim_units.sh dummy
 xMD_0  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xMD_1  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xMD_2  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xMD_3  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xMD_4  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xMD_5  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_6  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_7  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_8  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_9  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_10 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_11 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_12 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_13 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_14 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xMD_15 vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xMD_6  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xMD_7  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xMD_8  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
+xMD_9  vw vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58 ps=4.28
 
 * M8: 42 narrow units in its own p-well at vy, typed out by trim_units.sh m8.
 * The 1 um width raises M8's corner shift of V_T to that of the lvt leakers,

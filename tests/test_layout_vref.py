@@ -56,23 +56,48 @@ def schematic_values(name):
     return {key: float(value) for key, value in (field.split("=") for field in line.split() if "=" in field)}
 
 
+def schematic_devices(prefixes):
+    found = []
+    for line in SCHEMATIC.read_text().splitlines():
+        if line.startswith(prefixes):
+            found.append({key: float(value) for key, value in (field.split("=") for field in line.split() if "=" in field)})
+    return found
+
+
+def by_net(nets, values, net):
+    """Area and perimeter of the terminal on net, wherever Magic put it."""
+    if nets[0] == net:
+        return values["ad"], values["pd"]
+    if nets[2] == net:
+        return values["as"], values["ps"]
+    raise AssertionError(f"no terminal on {net} in {nets}")
+
+
 def test_m7_diffusion_as_drawn():
-    m7 = [values for nets, model, values in devices(EXTRACTED)
-          if model == LVT and values["w"] == 40 and values["l"] == 0.7]
-    assert len(m7) == 1
-    wanted = schematic_values("xM7")
-    for term in TERMS:
-        assert m7[0][term] == pytest.approx(wanted[term], rel=1e-3), term
+    fingers = [(nets, values) for nets, model, values in devices(EXTRACTED)
+               if model == LVT and values["w"] == 20 and values["l"] == 0.7]
+    wanted = schematic_devices(("xM7_",))
+    assert len(fingers) == len(wanted) == 2
+    for (nets, values), schematic in zip(fingers, wanted):
+        assert by_net(nets, values, "vq") == pytest.approx((schematic["ad"], schematic["pd"]), rel=1e-3)
+        assert by_net(nets, values, "vy") == pytest.approx((schematic["as"], schematic["ps"]), rel=1e-3)
 
 
-def test_every_leaker_unit_has_its_own_diffusion():
-    wanted = schematic_values("xM9_0")
-    units = [values for nets, model, values in devices(EXTRACTED)
+def test_leaker_units_as_drawn():
+    """Every unit's drain is a single unit's, and the sources shared in pairs
+    appear in the schematic as often as in the drawing."""
+    wanted = schematic_devices(("xM9_", "xU"))
+    units = [(nets, values) for nets, model, values in devices(EXTRACTED)
              if model == LVT and values["w"] == 4 and LEAKERS & set(nets)]
-    assert len(units) == 71
-    for values in units:
-        for term in TERMS:
-            assert values[term] == pytest.approx(wanted[term], rel=1e-3), term
+    assert len(units) == len(wanted) == 71
+    drawn_sources = []
+    for nets, values in units:
+        drain = next(net for net in (nets[0], nets[2]) if net in LEAKERS)
+        assert by_net(nets, values, drain) == pytest.approx((wanted[0]["ad"], wanted[0]["pd"]), rel=1e-3)
+        drawn_sources.append(by_net(nets, values, "vw"))
+    schematic_sources = sorted((values["as"], values["ps"]) for values in wanted)
+    for drawn, schematic in zip(sorted(drawn_sources), schematic_sources):
+        assert drawn == pytest.approx(schematic, rel=1e-3)
 
 
 def test_vw_junction_is_the_kit_diode_counted_once():
