@@ -29,21 +29,23 @@ hutir_mirror            M3 (3 units), M4, M10, 2 dummies, pfet          27.7 x 6
                         n+ ring on vdd; M5 nfet W = 4 um, L = 4 um and
                         its cascode M5c, W = 4 um, L = 1 um, in one p+
                         ring; two MIMs 22 x 22 um
-hutir_vref              M7 lvt 40/0.7, M9 (40 units) and the trim (31    75.3 x 31.7 um    2385 um2
-                        units) lvt 4/0.5 with 16 dummies, in the vw
-                        p-well; M8 (42 units) nfet 1/0.25 in the vy
-                        p-well; one deep n-well on vq; M6 lvt 10.45/1.4
-                        (10 strips) in a p+ ring on vss
+hutir_vref              M7 lvt 20/0.7 (2 fingers), M9 (40 units)        63.8 x 32.7 um    2085 um2
+                        and the trim (31 units) lvt 4/0.5 with 10
+                        dummies, in the vw p-well; M8 (42 units) nfet
+                        1/0.25 in the vy p-well; one deep n-well on
+                        vq; M6 lvt 10.45/1.4 (10 strips) in a p+ ring
+                        on vss
 hutir_rail              MR_a, MR_b pfet 4/20 in an n-well on vdd; MLS   93.4 x 34.4 um    3211 um2
                         pfet 8/0.5 in an n-well on vb; MKD, MK nfet
-                        1/20; MF 8 fingers of 20/2 and lvt MC 8 fingers
-                        of 20/1 in one p+ ring; two MIMs 26 x 28 um
-hutir_startup           MS, MSG pfet 0.42/0.15 in an n-well on vdd; MN, 39.0 x 22.9 um    891 um2
-                        MG1, MG2 nfet 0.42/2; MW1, MW and MP to MP3
-                        nfet 0.5/20; MIMs 4 x 4 and 8 x 8 um
+                        1/20; MF 8 fingers of 20/2 and lvt MC 8
+                        fingers of 20/1 in one p+ ring; two MIMs
+                        26 x 28 um
+hutir_startup           MS, MSG pfet 0.42/0.15 in an n-well on vdd;     39.0 x 22.9 um    891 um2
+                        MN, MG1, MG2 nfet 0.42/2; MW1, MW and MP to
+                        MP3 nfet 0.5/20; MIMs 4 x 4 and 8 x 8 um
 hutir_trim              five code inverters (pfet and nfet 0.42/1) and  73.4 x 16.9 um    1239 um2
-                        five drain switches (pfet 0.42/4), pfets in one
-                        n-well on vq, nfets in one p+ ring
+                        five drain switches (pfet 0.42/4), pfets in
+                        one n-well on vq, nfets in one p+ ring
 ======================  ==============================================  ================  ==========
 
 The rail, the start-up and the trim are assembled from groups. A group is
@@ -84,21 +86,30 @@ extraction in the sign-off of hutir_mirror holds 0.016 fF from vy to vp and
 0.008 fF from vy to vg. The MIMs lie over the column, bottom plate on vdd
 on met3 and top plate on vp on met4.
 
-In hutir_vref the leaker units are rows of separate diffusions, each unit
-with its own source and drain, so that every unit keeps the schematic's
-1.16 um^2 and 8.58 um. The drains reach met2 tracks laid over the row, one
-track a net, and the tracks reach met3 buses that leave the cell at its top
-edge. A poly bar above each row joins the gates, and li joins each gate to
-its unit's source. The core grid of three rows of 27 is point-symmetric
-about its centre, where the one unit of bit 0 sits. Every other bit, M9 and
-the ten dummies that fill the grid come in pairs mirrored through the
-centre and spread along the rows, so each bit has the array's centroid.
-Each row ends in a dummy on either side. M7 is one strip 40 um wide below
-the rows, so its source and drain are 11.6 um^2 and 80.58 um each, as in the
-schematic. M8's 42 units lie in two rows mirrored about their gate bar, with
-their drains joined in the middle. Taps fill the ends of the leaker rows, so
-that Magic's p-well, which it derives from the diffusions and taps, equals
-the drawn hole of the n-well.
+In hutir_vref most leaker units are drawn in pairs that share their source
+between two gates, with a drain on either side, so each unit keeps the
+schematic's drain of 1.16 um^2 and 8.58 um and half a source (0.56 um^2,
+4.28 um). The source is on vw with the gate and the body, so its junction
+carries no current and the shared units behave as the single ones. Each
+row holds an end dummy, six pairs, one single unit in the centre, six
+pairs and an end dummy. The centre column holds the units of bit 1, bit 0
+and bit 1, so bit 0 sits at the centre of the array. The 36 pairs of M9,
+bits 4 to 2 and two dummy pairs are spread over the first half of the grid
+and mirrored through its centre, so each bit has the array's centroid.
+
+The drains stay on li up to their own met2 track over the row, where one
+contact and via take them up. The tracks are spread over the row, up to
+0.9 um apart, and end at their net's met3 bus, and the buses stand 1.5 um
+apart and leave the cell at its top edge. A trim drain of an open bit
+floats, so any capacitance that couples it to vq or to a closed drain drags
+it up with vq at power-up, and it then bleeds into vw through its units
+(design note on the start-up with the drawn 4T). A poly bar above each row
+joins the gates, and li joins each gate to its unit's source. M7 is drawn
+as two fingers of 20 um below the rows that share their drain on vq, so its
+two sources keep the 11.6 um^2 of one 40 um strip. M8's 42 units lie in two
+rows mirrored about their gate bar, with their drains joined in the middle.
+Taps fill the ends of the leaker rows, so that Magic's p-well, which it
+derives from the diffusions and taps, equals the drawn hole of the n-well.
 
 The two p-wells are holes in the n-well over one deep n-well, 1.1 um inside
 its edge, with an n-well bar of 1.0 um between them. The n-well reaches
@@ -116,9 +127,9 @@ The estimate is the one that the schematics were simulated with before the
 ================  ==================  ===================  ==================
 Junction          Drawn area          Drawn perimeter      Estimate x 1.5
 ================  ==================  ===================  ==================
-vw p-well         829.2 um^2          125.8 um             658.5 um^2, 127.5 um
+vw p-well         645.5 um^2          104.8 um             658.5 um^2, 127.5 um
 vy p-well         154.3 um^2          63.7 um              94.5 um^2, 48 um
-deep n-well       1294.4 um^2         148.5 um             1192.5 um^2, 178.5 um
+deep n-well       1007.8 um^2         127.5 um             1192.5 um^2, 178.5 um
 ================  ==================  ===================  ==================
 
 3. Ports
@@ -127,26 +138,26 @@ deep n-well       1294.4 um^2         148.5 um             1192.5 um^2, 178.5 um
 The ports are labelled on metal in the top cell of each layout, as listed
 below.
 
-============  =====================  ==========================
-Cell          Port                   Layer
-============  =====================  ==========================
-hutir_scm     vg, vx                 met2 tracks
-hutir_scm     vss                    met1 of the p+ ring
-hutir_mirror  vp, vg, iout, vy, vx   met2 tracks
-hutir_mirror  vdd                    met1 of the n+ ring
-hutir_mirror  vss                    met1 of M5's p+ ring
-hutir_vref    vq, d4 to d0, vw       met2 at the top edge
-hutir_vref    vx                     met2 above M6, top edge
-hutir_vref    vy                     met2 at the bottom edge
-hutir_vref    vss                    met1 of M6's p+ ring
-hutir_rail    vq, vdd, vp, vb, vw,   met2 tracks at the top edge
-              vss
-hutir_startup vg, vdd, vw            met2 tracks at the top edge
-hutir_startup vss, vy, vp            met2 tracks at the bottom edge
-hutir_trim    vq, tc4 to tc0         met2 tracks at the top edge
-hutir_trim    vss                    met2 track at the bottom edge
-hutir_trim    d4 to d0               met2 tracks above each switch
-============  =====================  ==========================
+=============  =====================  ===========================
+Cell           Port                   Layer
+=============  =====================  ===========================
+hutir_scm      vg, vx                 met2 tracks
+hutir_scm      vss                    met1 of the p+ ring
+hutir_mirror   vp, vg, iout, vy, vx   met2 tracks
+hutir_mirror   vdd                    met1 of the n+ ring
+hutir_mirror   vss                    met1 of M5's p+ ring
+hutir_vref     vq, d4 to d0, vw       met2 at the top edge
+hutir_vref     vx                     met2 above M6, top edge
+hutir_vref     vy                     met2 at the bottom edge
+hutir_vref     vss                    met1 of M6's p+ ring
+hutir_rail     vq, vdd, vp, vb, vw,   met2 tracks at the top edge
+               vss
+hutir_startup  vg, vdd, vw            met2 tracks at the top edge
+hutir_startup  vss, vy, vp            met2 tracks at the bottom edge
+hutir_trim     vq, tc4 to tc0         met2 tracks at the top edge
+hutir_trim     vss                    met2 track at the bottom edge
+hutir_trim     d4 to d0               met2 tracks above each switch
+=============  =====================  ===========================
 
 The trim's drain ports stay on the short tracks of their switches, inside
 the cell, to keep the capacitance of dk low (design note on drawing the
@@ -215,9 +226,11 @@ signoff/hutir.toml every drawn cell carries its layout, so the benches of
 the whole reference simulate their extractions. The top level is listed
 there too, so a deck bench that instantiates hutir (operating, trim_step)
 simulates the whole drawn reference flat, routes included. The command
-benches (startup, line, ripple, trim, stability, model) name the leaves in
-their cell lists and include spice/hutir.spice in their own decks, so they
-still simulate the leaves' extractions without the routes.
+benches (startup, line, ripple, trim, model) list the top level too and
+leave out their own include of spice/hutir.spice when signoff's netlist
+holds it, so they simulate the same flat extraction. The stability bench's
+probe copy of the top level is built from the leaves' extractions, without
+the routes.
 
 5. Top level
 ------------
@@ -248,58 +261,6 @@ of the left channel. Every n-well keeps 4.5 um from the 4T's deep n-well
 The leaves are placed as listed below, with the lower left corner of each
 leaf's outline in the top cell's frame (``make layout``).
 
-==================  ===========  ==================  =================
-Leaf                Orientation  Position (um)       Outline (um)
-==================  ===========  ==================  =================
-hutir_rail          R270         (6.50, 9.38)        34.37 x 93.43
-hutir_startup       R0           (48.87, 15.25)      39.00 x 22.85
-hutir_vref          R0           (93.87, 15.25)      75.28 x 31.68
-hutir_trim          mirrored     (95.96, 51.93)      73.36 x 16.89
-hutir_mirror        mirrored     (177.16, 15.25)     27.66 x 67.39
-hutir_scm           mirrored     (212.81, 15.25)     33.05 x 35.65
-==================  ===========  ==================  =================
-
-A vss ring on met1 encloses the leaves and routes, and a vdd ring on met1
-surrounds it. The 4T, the mirror and the SCM join vss by met1 straps down
-from their guard rings, and the rail, the start-up and the trim by met2
-straps from their vss ports. vdd straps are met2 and cross the vss ring.
-The cell measures 252.37 x 109.46 um (27623 um2), rings and pins included.
-The ports of the top cell are listed below, with their label positions from
-the outline's lower left corner.
-
-============  ======  =================================================
-Port          Layer   Label position (um)
-============  ======  =================================================
-vdd           met1    outer ring, left side (1.00, 54.66)
-vss           met1    inner ring, left side (4.00, 54.66)
-iout          met4    bottom edge (206.42, 0.30)
-tc0 to tc4    met2    top edge at y = 109.00, x = 108.99, 123.59,
-                      138.19, 152.79 and 167.39
-============  ======  =================================================
-
-The routes add the capacitance below to each net, taken as the total of the
-net's capacitors in Magic's extraction of the top cell less the same total
-in the leaves' own extractions (``signoff extract``, extracted layout).
-
-=======  ==========  =======  ==========  =======  ==========
-Net      Routes fF   Net      Routes fF   Net      Routes fF
-=======  ==========  =======  ==========  =======  ==========
-vq       18.3        d4       4.39        iout     3.94
-vw       below 0.5   d3       3.72        tc0      4.06
-vy       12.6        d2       1.85        tc1      3.96
-vx       9.70        d1       3.57        tc2      4.07
-vg       25.7        d0       4.35        tc3      4.19
-vp       27.9                             tc4      4.17
-=======  ==========  =======  ==========  =======  ==========
-
-The trim's drain ports stand 14.6 um apart and the 4T's drain buses 1 um,
-so the staircase is about 27 um long for d0 and d4 and 14 um for d1 and d3,
-which no placement of the two leaves as drawn can shorten.
-
-The top level is signed off by signoff/hutir_top.toml, which runs DRC, LVS
-against spice/hutir.spice with the leaves' schematics, and the operating
-bench on the own extraction of the whole drawn reference at the three
-corners (row iout_drawn, 2.5 to 10 nA).
-
+==================  ===========  ==================  ==========
 The pictures in doc/layout are generated files, rendered from the GDS by the
 same script (``make layout-png``).
