@@ -239,28 +239,103 @@ The top cell hutir places the six leaves as instances and joins them with
 routes typed in the script, met3 along x and met4 along y, each from a
 leaf's port position. The 4T stands in the bottom row, with the start-up
 and the rail on its left and the mirror and the SCM on its right. The trim
-is mirrored and placed over the 4T, so that its drain ports d0 to d4 stand
-in the same order as the 4T's drain buses and its code pins face the top
-edge. The trim's d2 port lies straight over the 4T's d2 bus. The other
-drains fan out in a staircase in the 5 um gap between the two cells, on
-met3 up from the 4T's buses and on met4 across the gap and up over the trim
-to its ports. vq crosses the staircase on met3 and climbs over the trim on
-met4, between d2 and d3, to a met3 line above the trim that reaches the
-trim's vq port and the rail.
+is placed unturned 6 um over the 4T, so that its drain ports stand in the
+order of the 4T's drain buses (d4 on the left, d0 on the right) and its
+code pins face the top edge. The trim's d2 port lies straight over the
+4T's d2 bus. The other drains fan out in a staircase in the gap between
+the two cells, on met3 up from the 4T's buses and on met4 across the gap
+and up over the trim to its ports. The two drains that turn the same way
+are nested with the outer one lowest, so no drain route crosses another,
+and their legs run 2.4 um apart. Two levels of the gap are left free for
+five more code routes of the same kind. vq continues its bus on met3 up
+across the drains' legs and climbs over the trim on met4, 4.5 um left of
+d2, to a met3 line above the trim that reaches the trim's vq port and the
+rail. The trim's vss leaves on met2 at the top of the gap.
 
-vw runs on met3 at one level, 1.8 um above the 4T, from the 4T's port to
-the start-up's and the rail's. vy runs along the bottom, below the start-up,
-the 4T and the mirror's M5. The rail is turned by 270 degrees, so its ports
-face the left channel at the height of vw. vp, vg and vx run in the
-channels beside the leaves, and vp reaches the mirror over the top of the
-trim. No route of vw or vy runs beside one of vdd, vp or the code pins. Two
-single crossings remain, vw over the start-up's vdd strap and the vp track
-of the left channel. Every n-well keeps 4.5 um from the 4T's deep n-well
-(nwell.7), which Magic's and KLayout's DRC confirm.
+vw runs on met3 at one level, 0.4 um above the 4T, from the 4T's port to
+the start-up's and the rail's. vy runs along the bottom, below the
+start-up, the 4T and the mirror's M5. The rail is turned by 270 degrees,
+so its ports face the left channel at the height of vw. vp, vg and vx run
+in the channels beside the leaves, and vp reaches the mirror over the top
+of the trim. No route of vw or vy runs beside one of vdd, vp or the code
+pins. Two single crossings remain, vw over the start-up's vdd strap and
+the vp track of the left channel. Every n-well keeps 4.5 um from the 4T's
+deep n-well (nwell.7), which Magic's and KLayout's DRC confirm. The
+nearest one stands 17.6 um away (measured on the GDS).
 
 The leaves are placed as listed below, with the lower left corner of each
 leaf's outline in the top cell's frame (``make layout``).
 
-==================  ===========  ==================  ==========
+==================  ===========  ==================  =================
+Leaf                Orientation  Position (um)       Outline (um)
+==================  ===========  ==================  =================
+hutir_rail          R270         (6.50, 8.96)        34.37 x 93.43
+hutir_startup       R0           (48.87, 15.25)      39.00 x 22.85
+hutir_vref          R0           (93.87, 15.25)      63.83 x 32.66
+hutir_trim          R0           (85.46, 53.91)      73.36 x 16.89
+hutir_mirror        mirrored     (165.70, 15.25)     27.66 x 67.39
+hutir_scm           mirrored     (201.36, 15.25)     33.05 x 35.65
+==================  ===========  ==================  =================
+
+A vss ring on met1 encloses the leaves and routes, and a vdd ring on met1
+surrounds it. The 4T, the mirror and the SCM join vss by met1 straps down
+from their guard rings, and the rail, the start-up and the trim by met2
+straps from their vss ports. vdd straps are met2 and cross the vss ring.
+The cell measures 240.91 x 109.03 um (26267 um2), rings and pins included.
+The ports of the top cell are listed below, with their label positions from
+the outline's lower left corner.
+
+============  ======  =================================================
+Port          Layer   Label position (um)
+============  ======  =================================================
+vdd           met1    outer ring, left side (1.00, 54.44)
+vss           met1    inner ring, left side (4.00, 54.44)
+iout          met4    bottom edge (194.96, 0.30)
+tc4 to tc0    met2    top edge at y = 108.59, x = 87.39, 101.99,
+                      116.59, 131.19 and 145.79
+============  ======  =================================================
+
+The routes add the capacitance below to each net, taken as the total of the
+net's capacitors in Magic's extraction of the top cell less the same total
+in the leaves' own extractions (``signoff extract``, extracted layout). For
+vw the top cell holds 1.1 fF less than the leaves' own extractions
+together, so its route adds nothing that this comparison resolves.
+
+=======  ==========  =======  ==========  =======  ==========
+Net      Routes fF   Net      Routes fF   Net      Routes fF
+=======  ==========  =======  ==========  =======  ==========
+vq       13.9        d4       4.07        iout     3.94
+vw       -1.1        d3       3.40        tc0      3.78
+vy       11.6        d2       1.93        tc1      3.68
+vx       9.73        d1       3.23        tc2      3.99
+vg       24.7        d0       3.93        tc3      3.90
+vp       26.8                             tc4      3.98
+=======  ==========  =======  ==========  =======  ==========
+
+Of each drain's route capacitance, most is to vss, as listed below with
+the parts to vq and between the drains that turn the same way (same
+extractions).
+
+=======  ==========  ==========  ====================
+Drain    To vss fF   To vq fF    To its neighbour fF
+=======  ==========  ==========  ====================
+d4       2.54        0.52        0.55 (d3)
+d3       1.76        0.37        0.55 (d4)
+d2       0.95        0.42        0.13 (d3, d1 each)
+d1       1.89        0.17        0.55 (d0)
+d0       2.91        0.20        0.55 (d1)
+=======  ==========  ==========  ====================
+
+The trim's drain ports stand 14.6 um apart and the 4T's drain buses 1.5 um,
+so the staircase's legs are 26.2 um long for d0 and d4 and 13.1 um for d1
+and d3. No placement of the two leaves as drawn shortens their sum, and
+each route also climbs 12.1 um over the trim to its port in the trim's
+upper row.
+
+The top level is signed off by signoff/hutir_top.toml, which runs DRC, LVS
+against spice/hutir.spice with the leaves' schematics, and the operating
+bench on the own extraction of the whole drawn reference at the three
+corners (row iout_drawn, 2.5 to 10 nA).
+
 The pictures in doc/layout are generated files, rendered from the GDS by the
 same script (``make layout-png``).

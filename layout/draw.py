@@ -971,20 +971,28 @@ def hutir_trim(layout):
 # hutir
 # -----------------------------------------------------------------------------
 # The 4T sits in the bottom row with the start-up and the rail on its left and
-# the mirror and the SCM on its right. The trim is mirrored and placed over the
-# 4T, so that its drain ports stand in the 4T's order over the 4T's drain buses
-# and the code pins face the top edge. The drains fan out in a staircase in the
-# gap between the two, on met3 up from the 4T and met4 across and up. vw runs
-# along the gap's level to the start-up and the rail, vy along the bottom, and
-# every other net in the channels between the leaves or over the top. Routes
-# are typed below as met3 (along x) and met4 (along y) point lists between the
-# leaves' port positions.
+# the mirror and the SCM on its right. The trim is placed over the 4T, so that
+# its drain ports stand in the order of the 4T's drain buses, with d2 straight
+# over its bus, and the code pins face the top edge. The drains fan out in a
+# staircase in the gap between the two, on met3 up from the 4T and met4 across
+# and up. vw runs along the foot of the gap to the start-up and the rail, vy
+# along the bottom, and every other net in the channels between the leaves or
+# over the top. Routes are typed below as met3 (along x) and met4 (along y)
+# point lists between the leaves' port positions.
 
 CHANNEL = 6.0    # start-up and 4T
 SIDE    = 8.0    # rail to start-up, 4T to mirror, mirror to SCM
-SPLIT   = 5.0    # 4T to trim
+SPLIT   = 6.0    # 4T to trim
 RAIL    = 2.0    # width of the vss and vdd rings
 PAD     = 0.5    # met3 and met4 via pads (m3.6, m4.4a)
+
+# Levels in the gap above the 4T. The two drains that turn the same way run
+# 2.4 um apart, because at 0.8 um their legs put 1.2 fF between d4 and d3
+# (and d1 and d0). Levels 3.0 and 3.6 are kept free for five more code
+# routes of the same kind.
+VW_LEVEL    = 0.4
+CROSS_LEVEL = 5.2    # vq's climb and the trim's vss
+CODE_LEVELS = {"d2": 1.0, "d4": 2.0, "d0": 2.0, "d3": 4.4, "d1": 4.4}
 
 ORIENT = {"r0": db.DTrans.R0, "m90": db.DTrans.M90, "r270": db.DTrans.R270}
 
@@ -1107,8 +1115,8 @@ def hutir(layout):
 
     # Placement, from the 4T's lower left corner
     V = Leaf(top, vref, "r0", 0, 0)
-    vw_y = V.box.top + 1.8
-    T = Leaf(top, trim, "m90", V["d2"].x - offset(trim, "m90", "d2").x, V.box.top + SPLIT)
+    vw_y = V.box.top + VW_LEVEL
+    T = Leaf(top, trim, "r0", V["d2"].x - offset(trim, "r0", "d2").x, V.box.top + SPLIT)
     S = Leaf(top, start, "r0", V.box.left - CHANNEL - start.dbbox().width(), 0)
     R = Leaf(top, rail, "r270", S.box.left - SIDE - rail.dbbox().height(), vw_y - offset(rail, "r270", "vw").y)
     M = Leaf(top, mirror, "m90", V.box.right + SIDE, 0)
@@ -1124,30 +1132,32 @@ def hutir(layout):
     rail_vss, rail_vdd, rail_vq, rail_vp, start_vg = left - 2.0, left - 2.0, left - 0.8, left + 0.4, left + 1.6
     iout_x, vp_x, vg_x, vx_x = ch2 - 2.4, ch2 - 1.2, ch2, ch2 + 1.2
 
-    # Trim code: up from the 4T's buses on met3, across and up on met4
-    for k, level in ((0, 1.0), (4, 1.0), (1, 2.0), (3, 2.0), (2, 0.5)):
-        low, high = V[f"d{k}"], T[f"d{k}"]
+    # Trim drains: up from the 4T's buses on met3, across and up on met4.
+    # Routes that turn the same way are nested, the outer one lowest, so
+    # none crosses another.
+    for net, level in CODE_LEVELS.items():
+        low, high = V[net], T[net]
         y = V.box.top + level
         wire(top, MET3, [(low.x, V.box.top - 0.25), (low.x, y)], 0.5)
         stack(top, low.x, y, MET3, MET4)
         wire(top, MET4, [(low.x, y), (high.x, y), (high.x, high.y)], 0.3)
         stack(top, high.x, high.y, MET2, MET4)
 
-    # vq: across the drains' levels on met3, up over the trim on met4, to the
-    # trim's port and the rail
+    # vq: up its bus on met3 across the drains' levels, over the trim on
+    # met4, to the trim's port and the rail
     vq = V["vq"]
-    bend = (T["d2"].x + T["d3"].x) / 2
-    wire(top, MET3, [(vq.x, V.box.top - 0.25), (vq.x, V.box.top + 3.0), (bend, V.box.top + 3.0)], 0.5)
-    stack(top, bend, V.box.top + 3.0, MET3, MET4)
-    wire(top, MET4, [(bend, V.box.top + 3.0), (bend, vq_y)])
-    stack(top, bend, vq_y, MET3, MET4)
+    cross_y = V.box.top + CROSS_LEVEL
+    wire(top, MET3, [(vq.x, V.box.top - 0.25), (vq.x, cross_y)], 0.5)
+    stack(top, vq.x, cross_y, MET3, MET4)
+    wire(top, MET4, [(vq.x, cross_y), (vq.x, vq_y)])
+    stack(top, vq.x, vq_y, MET3, MET4)
     wire(top, MET2, [(T["vq"].x, T["vq"].y), (T["vq"].x, vq_y)], 0.3)
     stack(top, T["vq"].x, vq_y, MET2, MET3)
-    wire(top, MET3, [(T["vq"].x, vq_y), (rail_vq, vq_y)])
+    wire(top, MET3, [(vq.x, vq_y), (rail_vq, vq_y)])
     stack(top, rail_vq, vq_y, MET3, MET4)
     route(top, R.out(top, "vq"), [rail_vq, vq_y])
 
-    # vw along the gap's level
+    # vw along the foot of the gap
     for leaf in (V, S):
         wire(top, MET2, [(leaf["vw"].x, leaf["vw"].y), (leaf["vw"].x, vw_y)], 0.3)
         stack(top, leaf["vw"].x, vw_y, MET2, MET3)
@@ -1193,8 +1203,8 @@ def hutir(layout):
         x = snap(ring_box.center().x)
         box(top, MET1, x - 0.5, vss_low, x + 0.5, ring_box.bottom + 0.25)
     strap(top, S["vss"].x, S["vss"].y, vss_low, MET2, [vss_low])
-    wire(top, MET2, [(T["vss"].x, T["vss"].y), (T["vss"].x, V.box.top + 4.2), (ch1 - 1.5, V.box.top + 4.2)], 0.4)
-    strap(top, ch1 - 1.5, V.box.top + 4.4, vss_low, MET2, [vss_low])
+    wire(top, MET2, [(T["vss"].x, T["vss"].y), (T["vss"].x, cross_y), (ch1 - 1.5, cross_y)], 0.4)
+    strap(top, ch1 - 1.5, cross_y + 0.2, vss_low, MET2, [vss_low])
     wire(top, MET2, [(R["vss"].x, R["vss"].y), (rail_vss, R["vss"].y)], 0.4)
     strap(top, rail_vss, R["vss"].y, vss_low, MET2, [vss_low])
 

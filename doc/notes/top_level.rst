@@ -4,7 +4,8 @@ Drawing the top level
 Failure
 -------
 
-The first assembly of the top cell on the drawn leaves met four problems.
+The first assembly of the top cell on the drawn leaves met four problems,
+and the redrawn 4T a fifth and a sixth.
 
 1. signoff extract of the top cell did not match: one layout net held vw,
    vp and vb of the rail, with the schematic's three nets unmatched.
@@ -18,6 +19,13 @@ The first assembly of the top cell on the drawn leaves met four problems.
    The power-up itself is flat from 100 to 400 ms within 0.002 %. With the
    leaves extracted one by one and no routes, the same bench settles at
    4.444 nA (signoff sim, slow_cold).
+5. After hutir_vref was redrawn (outline 63.83 x 32.66 um, drain buses in
+   the order vq, d4 to d0 from the left, 1.5 um apart), signoff extract of
+   the top cell no longer matched. The layout held 5 lvt nfets against the
+   schematic's 9 and 54 nets against 58, with vw and the drains among the
+   schematic's unmatched nets.
+6. With the drains' legs nested at 0.8 um, Magic's extraction of the top
+   cell held 1.19 fF from d4 to d3 and from d1 to d0 in the routes alone.
 
 Cause
 -----
@@ -43,6 +51,10 @@ Cause
    4.4547 nA. Pulling each off bit's drain to vw through an lvt nfet in
    the vw p-well, gated by the bit's inverter, left the power-up at
    4.4282 nA, so the floating trim drains are not the cause.
+5. The routes were typed against the old port positions, and the trim was
+   mirrored to match the old order of the buses.
+6. Two legs that run side by side on met4 over 11.6 um couple about
+   0.1 fF/um at 0.5 um spacing.
 
 Fix
 ---
@@ -55,3 +67,8 @@ Fix
    whose drain or source is on vw or vp. The start-up bench reads the seed
    node under either name.
 4. Open, in signoff/pending.
+5. The trim stands unturned over the 4T, d2 straight over its bus, and
+   the code routes are a table of levels in the gap.
+6. The legs of two drains that turn the same way run 2.4 um apart, which
+   leaves 0.55 fF. At 3.4 um it was 0.38 fF, but d4's lower leg then ran
+   over vw and put 0.37 fF on it (signoff extract of the top cell).
