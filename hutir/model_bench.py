@@ -64,14 +64,14 @@ GROUPS = {
 # source: name, kind, W (None for any), L, net
 DEVICE_KINDS = (
     ("m6", "nfet_01v8_lvt", None, 1.4,  "vy"),
-    ("m7", "nfet_01v8_lvt", 40.0, 0.7,  "vq"),
+    ("m7", "nfet_01v8_lvt", None, 0.7,  "vq"),
     ("m8", "nfet_01v8",     1.0,  0.25, "vw"),
     ("m9", "nfet_01v8_lvt", 4.0,  0.5,  "vq"),
 )
 
-# M6 may be drawn as several strips, whose currents and conductances add;
-# the others are read on one device
-SUMMED = ("m6",)
+# M6 and M7 may be drawn as several strips, whose currents and conductances
+# add; the others are read on one device
+SUMMED = ("m6", "m7")
 
 
 class BenchError(RuntimeError):

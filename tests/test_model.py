@@ -380,7 +380,8 @@ def test_vref_devices_in_an_extraction():
 
 def test_vref_devices_in_the_schematic():
     devices = model_bench.vref_devices(Path(__file__).parent.parent / "spice" / "hutir_vref.spice")
-    assert devices["m7"] == ["@m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt"]
+    assert devices["m7"] == ["@m.xvref.xm7_0.msky130_fd_pr__nfet_01v8_lvt",
+                             "@m.xvref.xm7_1.msky130_fd_pr__nfet_01v8_lvt"]
     assert len(devices["m6"]) >= 1
 
 
