@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/hutir.toml
 BENCHES := operating startup line ripple stability mismatch trim noise trim_step vref_leak
 
-.PHONY: all deps sim test signoff sizing layout layout-png crossings plots clean
+.PHONY: all deps sim test signoff sizing gds layout layout-png crossings plots clean
 
 all: test
 
@@ -41,8 +41,11 @@ signoff: layout
 
 # GDS of the drawn cells, and the own extraction of the 4T and the top level
 # with the kit's well junctions in place of Magic's well capacitance
-layout:
+# GDS alone, for planted layout faults that LVS must refuse
+gds:
 	$(KLAYOUT_PYTHON) layout/draw.py --gds build/gds
+
+layout: gds
 	signoff extract layout/extract.toml hutir_vref hutir
 	$(KLAYOUT_PYTHON) -m hutir.junctions
 
