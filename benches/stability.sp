@@ -20,8 +20,8 @@
 .subckt hutir_probe vdd vss iout tc4 tc3 tc2 tc1 tc0
 
 xrail  vdd vp_r vb vq vw vss                hutir_rail
-xvref  vq_r vx vy vw d4 d3 d2 d1 d0 vss     hutir_vref
-xtrim  vq_r d4 d3 d2 d1 d0 tc4 tc3 tc2 tc1 tc0 vss hutir_trim
+xvref  vq_r vx vy vw d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss hutir_vref
+xtrim  vq_r d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 tc4 tc3 tc2 tc1 tc0 vss hutir_trim
 xscm   vg_r vx vss                          hutir_scm
 xmir   vdd vp vg vy_r vx iout vss           hutir_mirror
 xstart vdd vp vw vy vg vss                  hutir_startup

@@ -25,8 +25,8 @@ rbit2 b2 tc2 10k
 rbit1 b1 tc1 10k
 rbit0 b0 tc0 10k
 
-xvref vq vx vy vw d4 d3 d2 d1 d0 0 hutir_vref
-xtrim vq d4 d3 d2 d1 d0 tc4 tc3 tc2 tc1 tc0 0 hutir_trim
+xvref vq vx vy vw d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 hutir_vref
+xtrim vq d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 tc4 tc3 tc2 tc1 tc0 0 hutir_trim
 
 * -----------------------------------------------------------------------------
 * Deep n-well junctions, DC check

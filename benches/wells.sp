@@ -16,7 +16,7 @@
 * Simulated 4T, every port at 0 V
 * -----------------------------------------------------------------------------
 
-xvref  0 0 0 0 0 0 0 0 0 0  hutir_vref
+xvref  0 0 0 0 0 0 0 0 0 0 0 0 0 0 0  hutir_vref
 
 * -----------------------------------------------------------------------------
 * Kit junctions, anode at 0 V and cathode at the reverse bias

@@ -29,9 +29,10 @@ hutir_mirror            M3 (3 units), M4, M10, 2 dummies, pfet          27.7 x 6
                         n+ ring on vdd; M5 nfet W = 4 um, L = 4 um and
                         its cascode M5c, W = 4 um, L = 1 um, in one p+
                         ring; two MIMs 22 x 22 um
-hutir_vref              M7 lvt 20/0.7 (2 fingers), M9 (40 units)        63.8 x 32.7 um    2085 um2
+hutir_vref              M7 lvt 20/0.7 (2 fingers), M9 (40 units)        63.8 x 33.8 um    2156 um2
                         and the trim (31 units) lvt 4/0.5 with 10
-                        dummies, in the vw p-well; M8 (42 units) nfet
+                        dummies, five drain clamps lvt 0.42/0.5, in
+                        the vw p-well; M8 (42 units) nfet
                         1/0.25 in the vy p-well; one deep n-well on
                         vq; M6 lvt 10.45/1.4 (10 strips) in a p+ ring
                         on vss
@@ -108,6 +109,9 @@ joins the gates, and li joins each gate to its unit's source. M7 is drawn
 as two fingers of 20 um below the rows that share their drain on vq, so its
 two sources keep the 11.6 um^2 of one 40 um strip. M8's 42 units lie in two
 rows mirrored about their gate bar, with their drains joined in the middle.
+The drain clamps stand in a row above the last leaker row, each with its
+drain under its own dk bus. The gate line nk climbs on met3 between that
+bus and the next one to the top edge (design note on the code step clamps).
 Taps fill the ends of the leaker rows, so that Magic's p-well, which it
 derives from the diffusions and taps, equals the drawn hole of the n-well.
 
@@ -147,6 +151,8 @@ hutir_mirror   vp, vg, iout, vy, vx   met2 tracks
 hutir_mirror   vdd                    met1 of the n+ ring
 hutir_mirror   vss                    met1 of M5's p+ ring
 hutir_vref     vq, d4 to d0, vw       met2 at the top edge
+hutir_vref     n4 to n0               met2 at the top edge, each
+                                      right of its dk
 hutir_vref     vx                     met2 above M6, top edge
 hutir_vref     vy                     met2 at the bottom edge
 hutir_vref     vss                    met1 of M6's p+ ring
@@ -157,6 +163,8 @@ hutir_startup  vss, vy, vp            met2 tracks at the bottom edge
 hutir_trim     vq, tc4 to tc0         met2 tracks at the top edge
 hutir_trim     vss                    met2 track at the bottom edge
 hutir_trim     d4 to d0               met2 tracks above each switch
+hutir_trim     n4 to n0               met2 gate tracks of each switch,
+                                      beside dk
 =============  =====================  ===========================
 
 The trim's drain ports stay on the short tracks of their switches, inside

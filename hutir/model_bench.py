@@ -195,8 +195,8 @@ def vref_deck(header, netlist, supply, points, devices=False):
 
 vdd    vdd  0  {supply:g}
 xrail  vdd  vp  vb  vq  vw  0                 hutir_rail
-xvref  vq   vx  vy  vw  d4  d3  d2  d1  d0  0  hutir_vref
-xtrim  vq   d4  d3  d2  d1  d0  tc4 tc3 tc2 tc1 tc0 0  hutir_trim
+xvref  vq   vx  vy  vw  d4  d3  d2  d1  d0  n4  n3  n2  n1  n0  0  hutir_vref
+xtrim  vq   d4  d3  d2  d1  d0  n4  n3  n2  n1  n0  tc4 tc3 tc2 tc1 tc0 0  hutir_trim
 xmir   vdd  vp  vg  vy  vx  iout  0           hutir_mirror
 {pins}
 

@@ -319,6 +319,9 @@ DRAINS                     = ("vq", "d4", "d3", "d2", "d1", "d0")
 HOLE_TAP                   = 0.13                  # p+ tap to the n-well edge
 ROW_MARGIN                 = 1.0                   # row end to the vw ring
 DNW_INSIDE, DNW_OUTSIDE    = 1.1, 0.45             # n-well ring about the deep n-well edge
+CLAMP_W, CLAMP_L           = 0.42, 0.5
+CLAMP_GAP                  = 0.6                   # last row's bar to the clamps
+GATE_LINE                  = 0.75                  # nk line right of the dk bus
 
 
 def leaker_grid():
@@ -469,6 +472,35 @@ def m8_rows(cell, x0, y0):
     return middle, low - 0.55, high + M8_W + 0.55
 
 
+def small_via2(cell, x, y):
+    """via2 with its met3 pad narrowed to pass between two buses."""
+    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    box(cell, MET3, x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+
+
+def clamp(cell, drain, y0, bar):
+    """Drain clamp under its bus at x = drain: drain, gate and source left to
+    right, the source down on met1 to the row's vw bar at y = bar. Returns the
+    gate contact's y."""
+    gate = drain + 0.14
+    source = gate + CLAMP_L + 0.14
+    top = y0 + CLAMP_W
+    box(cell, DIFF, drain - 0.15, y0, source + 0.15, top)
+    box(cell, POLY, gate, y0 - 0.13, gate + CLAMP_L, top + 0.53)
+    for x in (drain, source):
+        licon = cuts(cell, LICON, x - 0.085, y0, x + 0.085, top, 0.17, 0.17)
+        box(cell, LI, x - 0.085, licon[1] - 0.08, x + 0.085, licon[3] + 0.08)
+        box(cell, MCON, x - 0.085, licon[1], x + 0.085, licon[3])
+    box(cell, MET1, source - 0.115, bar, source + 0.115, top - 0.005)
+    via_pad(cell, drain, y0 + CLAMP_W / 2)
+    via2(cell, drain, y0 + CLAMP_W / 2)
+    contact = top + 0.33
+    poly_contact(cell, gate + CLAMP_L / 2, contact)
+    box(cell, MCON, gate + CLAMP_L / 2 - 0.085, contact - 0.085, gate + CLAMP_L / 2 + 0.085, contact + 0.085)
+    return contact
+
+
 def tap_bar(cell, x1, y1, x2, y2, implant):
     """Vertical tap bar between two columns, joining their ring."""
     for layer in (TAP, LI, MET1):
@@ -505,8 +537,21 @@ def hutir_vref(layout):
                 via_pad(cell, x, track_y)
             box(cell, MET2, min(drains[net]) - 0.16, track_y - 0.15, max(drains[net] + [bus_x[net]]) + 0.2,
                 track_y + 0.15)
-    vw_inner = (array_x - ROW_MARGIN, -0.6, array_x + width + ROW_MARGIN, bars[-1] + 0.8)
+
+    # Drain clamps above the last row, each under its bus
+    clamp_y = bars[-1] + CLAMP_GAP
+    gate_y = {}
+    for k in range(5):
+        x = bus_x[f"d{k}"]
+        gate_y[k] = clamp(cell, x, clamp_y, bars[-1])
+        box(cell, MET1, x + 0.14 + CLAMP_L / 2 - 0.16, gate_y[k] - 0.16, x + GATE_LINE + 0.16, gate_y[k] + 0.16)
+        via1(cell, x + GATE_LINE, gate_y[k])
+    clamps_x = (bus_x["d4"] - 0.15, bus_x["d0"] + 0.93)
+    box(cell, NSDM, clamps_x[0] - 0.125, clamp_y - 0.125, clamps_x[1] + 0.125, clamp_y + CLAMP_W + 0.125)
+
+    vw_inner = (array_x - ROW_MARGIN, -0.6, array_x + width + ROW_MARGIN, clamp_y + CLAMP_W + 0.9)
     box(cell, LVTN, array_x - 0.3, -0.2, array_x + width + 0.3, bars[-1] - 0.1)
+    box(cell, LVTN, clamps_x[0] - 0.3, bars[-1] - 0.2, clamps_x[1] + 0.3, clamp_y + CLAMP_W + 0.3)
 
     # Taps that fill the row ends, so that the drawn hole is all p-well
     fill_low, fill_high = first_row - 0.3, vw_inner[3]
@@ -574,6 +619,13 @@ def hutir_vref(layout):
             via2(cell, x, y)
         via2(cell, x, top - 0.3)
         port(cell, MET2, net, x, top - 0.3)
+    for k, y in gate_y.items():
+        x = bus_x[f"d{k}"] + GATE_LINE
+        box(cell, MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        small_via2(cell, x, y)
+        box(cell, MET3, x - 0.17, y - 0.17, x + 0.17, top)
+        small_via2(cell, x, top - 0.3)
+        port(cell, MET2, f"n{k}", x, top - 0.3)
     vq_x = bus_x["vq"]
     via_pad(cell, vq_x, m7_drain)
     via2(cell, vq_x, m7_drain)
@@ -961,9 +1013,11 @@ def hutir_trim(layout):
     # each dk to vq took the code step's settling at slow_cold from 3.85 to
     # 5.70 ms (trim_step bench, schematic with that capacitance added). The
     # top level meets the drain ports on their own tracks from met3 above.
-    for net in [f"d{k}" for k in range(5)]:
-        _, x, low, high = next(s for s in above if s[0] == net)
-        port(cell, MET2, net, x, high)
+    for k in range(5):
+        _, x, low, high = next(s for s in above if s[0] == f"d{k}")
+        port(cell, MET2, f"d{k}", x, high)
+        _, x, low, high = min((s for s in above if s[0] == f"n{k}"), key=lambda s: abs(s[1] - x))
+        port(cell, MET2, f"n{k}", x, high)
     cell.flatten(-1, True)
     return cell
 

@@ -4,10 +4,11 @@
 * The code inverters and the drain switches of the trim. The 31 units sit in
 * hutir_vref, in the vw p-well beside M9, and bit k's units share the drain
 * dk. Every unit keeps gate, source and body on vw, so a code change moves no
-* gate charge onto vw. Each bit switches its units' drain to vq through a
-* long-L pfet, whose n-well sits on vq with the deep n-well.
+* unit's gate charge onto vw. Each bit switches its units' drain to vq through
+* a long-L pfet, whose n-well sits on vq with the deep n-well. The inverter
+* outputs n4 to n0 also drive the drain clamps in hutir_vref.
 
-.subckt hutir_trim vq d4 d3 d2 d1 d0 tc4 tc3 tc2 tc1 tc0 vss
+.subckt hutir_trim vq d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 tc4 tc3 tc2 tc1 tc0 vss
 
 * Code inverters on vq, not vdd. An off switch's gate then sits at its own
 * source, because a gate at vdd carried the supply ripple into vq through

@@ -17,7 +17,7 @@
 *   vw    509 fF  M9 and 16 trim units, 8.8 pA   5.1 ms
 *   vy    303 fF  M7 and M8, 16.1 pA             1.6 ms
 
-.subckt hutir_vref vq vx vy vw d4 d3 d2 d1 d0 vss
+.subckt hutir_vref vq vx vy vw d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss
 
 * M6: W*L = 146 um^2 for V_X matching, drawn as 10 strips of its own
 * diffusion, typed out by trim_units.sh m6
@@ -115,6 +115,17 @@ xU2_3  d2 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.56 pd=8.58
 xU1_0  d1 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xU1_1  d1 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xU0_0  d0 vw vw vw sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Drain clamps, one a bit, gate on the bit's code inverter output. An open
+* bit's drain would float and bleed the charge of a code step into vw for
+* milliseconds. With nk at vq the clamp holds dk at vw at V_GS = vq - vw,
+* and with nk at vss it is off under the closed switch (design note on the
+* code step clamps).
+xC4    d4 n4 vw vw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xC3    d3 n3 vw vw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xC2    d2 n2 vw vw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xC1    d1 n1 vw vw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xC0    d0 n0 vw vw sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Dummies of the leaker array, six at the row ends and two pairs that fill
 * the core grid, typed out by trim_units.sh dummy

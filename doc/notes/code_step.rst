@@ -109,3 +109,10 @@ charge of the peak, worst (fC)      537         5503        25.6
 back within 1 %, worst (ms)         0.95        3.85        0.12
 I_OUT at the end (%)                -0.0005     -0.025      -0.00002
 ==================================  ==========  ==========  ==========
+
+With every leaf drawn and extracted, the step missed the row at slow_cold
+(12.32 ms), because an open bit's drain floats and empties into vw through
+its own units. A clamp from each dk to vw, gated by the bit's code inverter
+output, brings it to 4.80 ms (trim_step bench, slow_cold, every leaf
+extracted under the schematic top level, design note on the code step
+clamps).
