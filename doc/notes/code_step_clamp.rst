@@ -114,6 +114,12 @@ moves from code 19 to 18, still within row tc_trimmed. Ripple at slow_cold
 is 9.76 %/V against 30 %/V, so the nk lines beside the dk buses add no
 coupling onto vw that the supply reaches.
 
+Both leaf configurations pass with the clamps. signoff/hutir_vref.toml
+gives a trim LSB of 1.606, 1.596 and 1.633 % at tt, slow_cold and fast_hot
+(code_lsb bench, extracted 4T), and signoff/hutir_trim.toml gives the code
+step back within 1 % after 0.637, 3.28 and 0.070 ms (trim_step bench,
+extracted trim, the rest schematic).
+
 Status
 ------
 
