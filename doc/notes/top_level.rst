@@ -29,20 +29,23 @@ Cause
    hutir_startup, or else by the schematic's instance names. A flat
    extraction of the top cell holds neither, and names the start-up's inner
    nets xstart_NET.
-4. Traced but not removed. The power-up of the flat top level at
-   slow_cold is flat from 100 ms to 1 s within 0.001 % at 4.4282 nA, so the
-   transient has settled, and the operating point from its nodesets lands
-   0.5 % higher. Comparing every node of the two (private copy of the
-   trim_step deck at slow_cold, signoff's .spiceinit) puts the difference
-   in the inner nodes of the start-up's injector stacks, 10 mV on
-   xstart_mw1 and xstart_mp1, 9 mV on xstart_mp2, 5 mV on xstart_mp3,
-   and under 1 mV everywhere else. Those nodes sit between two off
-   transistors, are set by femtoamperes of leakage, and the operating point
-   and the transient settle them differently. The likely path into I_REF
-   is MW's leakage out of vw, which no run has isolated yet. The same deck without signoff's ngbehavior=hsa ends at
-   4.4547 nA. Pulling each off bit's drain to vw through an lvt nfet in
-   the vw p-well, gated by the bit's inverter, left the power-up at
-   4.4282 nA, so the floating trim drains are not the cause.
+4. Traced to the simulation of the loop, not to the start-up. The power-up
+   of the flat top level at slow_cold is flat from 100 ms to 1 s within
+   0.001 % at 4.4282 nA, and the operating point from its nodesets lands
+   0.5 % higher. The injectors' inner nodes differ by 5 to 10 mV between
+   the two, but in private copies of the startup bench's deck under
+   signoff/hutir_startup.toml (slow_cold 0 C, signoff's .spiceinit)
+   holding those nodes, or taking the injectors off vw and vp, leaves the
+   difference unchanged. There the transient's resting level moves by
+   0.4 % with the time step and the integration method, and power-ups that
+   differ only in the linear solver end 0.300 % above (SPARSE) and 0.270 %
+   below (KLU) the same operating point. The design note on the settled
+   state at slow_cold gives the runs. A private copy of the flat top
+   level's trim_step deck without signoff's ngbehavior=hsa ends at
+   4.4547 nA. Pulling each off bit's drain to vw
+   through an lvt nfet in the vw p-well, gated by the bit's inverter, left
+   the power-up at 4.4282 nA, so the floating trim drains are not the
+   cause either.
 
 Fix
 ---
