@@ -37,7 +37,11 @@ save i(vmeas) v(xdut.vp) v(xdut.vg) v(xdut.vx) v(xdut.vy) v(xdut.vw) v(xdut.vq)
 * Power-up from every node at 0 V
 * The trace of a uic run begins at 0.1 us, not at the ramp's start at t = 0.
 * The checks take the else branch when the time vector is missing too.
-tran 20u 400m uic
+* Steps are held to 10 us, because at 20 us the level where a transient
+* comes to rest at slow_cold 0 C moved by 0.4 % with the step, the solver
+* and the integration method, where 1 and 10 us agreed within 0.001 %
+* (design note on the settled state at slow_cold).
+tran 20u 400m 0 10u uic
 if time[length(time) - 1] ge 399.99m
 else
   echo "power-up stopped before 400 ms"
@@ -74,7 +78,7 @@ op
 write settled.raw
 delete all
 save i(vmeas)
-tran 20u 5m
+tran 20u 5m 0 10u
 if time[length(time) - 1] ge 4.99m
 else
   echo "confirming transient stopped before 5 ms"
