@@ -254,11 +254,21 @@ code pins face the top edge. The trim's d2 port lies straight over the
 the two cells, on met3 up from the 4T's buses and on met4 across the gap
 and up over the trim to its ports. The two drains that turn the same way
 are nested with the outer one lowest, so no drain route crosses another,
-and their legs run 2.4 um apart. Two levels of the gap are left free for
-five more code routes of the same kind. vq continues its bus on met3 up
-across the drains' legs and climbs over the trim on met4, 4.5 um left of
-d2, to a met3 line above the trim that reaches the trim's vq port and the
-rail. The trim's vss leaves on met2 at the top of the gap.
+and their legs run 2.4 um apart.
+
+The clamp gates n4 to n0 leave the 4T on met3 between the drains' buses,
+0.75 um right of each dk, and climb past the drains' legs. n4 and n0 turn
+7.6 um above the 4T, and n3 and n1 9.2 um above it, so that their met4
+legs cross over the trim's lower row, 3.2 um or more from the drains' legs,
+and drop onto each bit's own nk bus in the trim's channel, 46.0 to 47.8 um
+above the 4T's lower edge. n2 climbs on met3 into the end of its bus. Each
+met4 landing stands at least 1.6 um from a drain's climb over the trim, where
+the trim's nk port, 0.5 um from its dk port, would have put the two on
+met4 side by side. No gate route runs beside vw or vy. vq continues its
+bus on met3 up across the drains and the gate lines and turns to met4 10.8
+um above the 4T, 4.5 um left of d2, to a met3 line above the trim that
+reaches the trim's vq port and the rail. The trim's vss leaves on met2 5.2
+um above the 4T.
 
 vw runs on met3 at one level, 0.4 um above the 4T, from the 4T's port to
 the start-up's and the rail's. vy runs along the bottom, below the
@@ -277,10 +287,10 @@ leaf's outline in the top cell's frame (``make layout``).
 ==================  ===========  ==================  =================
 Leaf                Orientation  Position (um)       Outline (um)
 ==================  ===========  ==================  =================
-hutir_rail          R270         (6.50, 8.96)        34.37 x 93.43
+hutir_rail          R270         (6.50, 10.07)       34.37 x 93.43
 hutir_startup       R0           (48.87, 15.25)      39.00 x 22.85
-hutir_vref          R0           (93.87, 15.25)      63.83 x 32.66
-hutir_trim          R0           (85.46, 53.91)      73.36 x 16.89
+hutir_vref          R0           (93.87, 15.25)      63.83 x 33.78
+hutir_trim          R0           (85.46, 55.03)      73.36 x 16.89
 hutir_mirror        mirrored     (165.70, 15.25)     27.66 x 67.39
 hutir_scm           mirrored     (201.36, 15.25)     33.05 x 35.65
 ==================  ===========  ==================  =================
@@ -289,17 +299,17 @@ A vss ring on met1 encloses the leaves and routes, and a vdd ring on met1
 surrounds it. The 4T, the mirror and the SCM join vss by met1 straps down
 from their guard rings, and the rail, the start-up and the trim by met2
 straps from their vss ports. vdd straps are met2 and cross the vss ring.
-The cell measures 240.91 x 109.03 um (26267 um2), rings and pins included.
+The cell measures 240.91 x 110.16 um (26537 um2), rings and pins included.
 The ports of the top cell are listed below, with their label positions from
 the outline's lower left corner.
 
 ============  ======  =================================================
 Port          Layer   Label position (um)
 ============  ======  =================================================
-vdd           met1    outer ring, left side (1.00, 54.44)
-vss           met1    inner ring, left side (4.00, 54.44)
+vdd           met1    outer ring, left side (1.00, 55.00)
+vss           met1    inner ring, left side (4.00, 55.00)
 iout          met4    bottom edge (194.96, 0.30)
-tc4 to tc0    met2    top edge at y = 108.59, x = 87.39, 101.99,
+tc4 to tc0    met2    top edge at y = 109.70, x = 87.39, 101.99,
                       116.59, 131.19 and 145.79
 ============  ======  =================================================
 
@@ -309,30 +319,42 @@ in the leaves' own extractions (``signoff extract``, extracted layout). For
 vw the top cell holds 1.1 fF less than the leaves' own extractions
 together, so its route adds nothing that this comparison resolves.
 
-=======  ==========  =======  ==========  =======  ==========
-Net      Routes fF   Net      Routes fF   Net      Routes fF
-=======  ==========  =======  ==========  =======  ==========
-vq       13.9        d4       4.07        iout     3.94
-vw       -1.1        d3       3.40        tc0      3.78
-vy       11.6        d2       1.93        tc1      3.68
-vx       9.73        d1       3.23        tc2      3.99
-vg       24.7        d0       3.93        tc3      3.90
-vp       26.8                             tc4      3.98
-=======  ==========  =======  ==========  =======  ==========
+=======  ==========  =======  ==========  =======  ==========  =======  ==========
+Net      Routes fF   Net      Routes fF   Net      Routes fF   Net      Routes fF
+=======  ==========  =======  ==========  =======  ==========  =======  ==========
+vq       14.3        d4       4.18        n4       3.40        tc4      4.03
+vw       -1.1        d3       4.04        n3       3.40        tc3      4.00
+vy       11.6        d2       2.41        n2       2.37        tc2      4.17
+vx       9.81        d1       3.90        n1       2.70        tc1      3.77
+vg       24.7        d0       4.23        n0       2.85        tc0      3.84
+vp       26.7                                                  iout     3.94
+=======  ==========  =======  ==========  =======  ==========  =======  ==========
 
-Of each drain's route capacitance, most is to vss, as listed below with
-the parts to vq and between the drains that turn the same way (same
-extractions).
+The drains' figures include the crossings of their climbs over the trim's
+nk buses, which the trim's ports did not name before the clamps. The parts
+of each drain's route capacitance are listed below (same extractions).
 
-=======  ==========  ==========  ====================
-Drain    To vss fF   To vq fF    To its neighbour fF
-=======  ==========  ==========  ====================
-d4       2.54        0.52        0.55 (d3)
-d3       1.76        0.37        0.55 (d4)
-d2       0.95        0.42        0.13 (d3, d1 each)
-d1       1.89        0.17        0.55 (d0)
-d0       2.91        0.20        0.55 (d1)
-=======  ==========  ==========  ====================
+=======  ==========  ==========  ==============  ==========================
+Drain    To vss fF   To vq fF    To drains fF    To gate lines fF
+=======  ==========  ==========  ==============  ==========================
+d4       2.53        0.52        0.43 (d3)       0.40 (n4)
+d3       1.22        0.28        0.43 (d4)       1.19 (n4), 0.67 (n3)
+d2       0.89        0.31        0.05 (d1)       0.52 (n2), 0.34 (n3)
+d1       1.34        0.17        0.43 (d0)       0.71 (n1), 0.59 (n0),
+                                                 0.48 (n2)
+d0       2.80        0.20        0.43 (d1)       0.46 (n0), 0.24 (n1)
+=======  ==========  ==========  ==============  ==========================
+
+Most of a drain's coupling to the gate lines comes from the climb out of
+the 4T, where each gate line runs beside two drains at 0.33 um. The gate
+lines also stand between the drains there, so the drains that turn the
+same way couple by 0.43 fF instead of the 0.55 fF of the top level without
+the clamps. A drawing with the drains climbing on met4 from the 4T's edge
+took each drain's route to 2.48 to 4.07 fF, with 0.57 fF between d4 and d3,
+and gave a code step back within 1 % after 5.032 ms going down and 4.912 ms
+going up, against 5.013 and 4.990 ms for the drawing kept (trim_step
+bench, slow_cold, top level extracted flat). The kept drawing leaves every
+drain route as it was.
 
 The trim's drain ports stand 14.6 um apart and the 4T's drain buses 1.5 um,
 so the staircase's legs are 26.2 um long for d0 and d4 and 13.1 um for d1

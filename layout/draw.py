@@ -1040,13 +1040,19 @@ SPLIT   = 6.0    # 4T to trim
 RAIL    = 2.0    # width of the vss and vdd rings
 PAD     = 0.5    # met3 and met4 via pads (m3.6, m4.4a)
 
-# Levels in the gap above the 4T. The two drains that turn the same way run
-# 2.4 um apart, because at 0.8 um their legs put 1.2 fF between d4 and d3
-# (and d1 and d0). Levels 3.0 and 3.6 are kept free for five more code
-# routes of the same kind.
+# Levels above the 4T. The two drains that turn the same way run 2.4 um
+# apart, because at 0.8 um their legs put 1.2 fF between d4 and d3 (and d1
+# and d0). The clamp gates cross above the drains' legs, over the trim's
+# lower row, and drop onto their own buses in the trim's channel, each with
+# its level and its landing x from the trim's d2 port. The gate lines climb
+# between the drains, which keeps d4 and d3 (and d1 and d0) 0.43 fF apart
+# where the drains alone on met4 put 0.57 fF between them.
 VW_LEVEL    = 0.4
-CROSS_LEVEL = 5.2    # vq's climb and the trim's vss
+CROSS_LEVEL = 5.2     # the trim's vss
+VQ_LEVEL    = 10.8    # vq turns to met4 above the gate lines
 CODE_LEVELS = {"d2": 1.0, "d4": 2.0, "d0": 2.0, "d3": 4.4, "d1": 4.4}
+GATE_LEVELS = {"n4": (7.6, -13.0), "n0": (7.6, 12.0), "n3": (9.2, -9.5), "n1": (9.2, 7.0)}
+GATE_WIDTH  = 0.34    # as the nk lines in the 4T
 
 ORIENT = {"r0": db.DTrans.R0, "m90": db.DTrans.M90, "r270": db.DTrans.R270}
 
@@ -1089,6 +1095,14 @@ class Leaf:
     def metal(self, net):
         """Box of the leaf's metal under a port label, such as its guard ring."""
         metal, point = self.ports[net]
+        return self.shape_at(metal, point)
+
+    def bus(self, net):
+        """Box of the leaf's met3 bus under the foot of a port's met2 track."""
+        track = self.metal(net)
+        return self.shape_at(MET3, db.DPoint(track.center().x, track.bottom + 0.2))
+
+    def shape_at(self, metal, point):
         layout = self.cell.layout()
         region = db.Region(self.cell.begin_shapes_rec(layout.layer(*metal))).merged()
         probe = db.Region(db.DBox(self.trans.inverted() * point, self.trans.inverted() * point)
@@ -1197,13 +1211,30 @@ def hutir(layout):
         wire(top, MET4, [(low.x, y), (high.x, y), (high.x, high.y)], 0.3)
         stack(top, high.x, high.y, MET2, MET4)
 
-    # vq: up its bus on met3 across the drains' levels, over the trim on
-    # met4, to the trim's port and the rail
+    # Clamp gates: up from the 4T's lines on met3, across over the trim's
+    # lower row and down onto the trim's buses on met4. n2 climbs on met3
+    # into the end of its bus.
+    for net, (level, across) in GATE_LEVELS.items():
+        low, bus = V[net], T.bus(net)
+        x, y = T["d2"].x + across, V.box.top + level
+        if not bus.left + PAD / 2 <= x <= bus.right - PAD / 2:
+            raise ValueError(f"{net} lands off its bus in {T.cell.name}")
+        wire(top, MET3, [(low.x, V.box.top - 0.25), (low.x, y)], GATE_WIDTH)
+        stack(top, low.x, y, MET3, MET4)
+        wire(top, MET4, [(low.x, y), (x, y), (x, bus.center().y)], 0.3)
+        stack(top, x, bus.center().y, MET3, MET4)
+    low, bus = V["n2"], T.bus("n2")
+    if not bus.left < low.x <= bus.right + GATE_WIDTH / 2:
+        raise ValueError(f"n2 misses its bus in {T.cell.name}")
+    wire(top, MET3, [(low.x, V.box.top - 0.25), (low.x, bus.center().y)], GATE_WIDTH)
+
+    # vq: up its bus on met3 across the drains and gate lines, over the trim
+    # on met4, to the trim's port and the rail
     vq = V["vq"]
-    cross_y = V.box.top + CROSS_LEVEL
-    wire(top, MET3, [(vq.x, V.box.top - 0.25), (vq.x, cross_y)], 0.5)
-    stack(top, vq.x, cross_y, MET3, MET4)
-    wire(top, MET4, [(vq.x, cross_y), (vq.x, vq_y)])
+    cross_y, climb_y = V.box.top + CROSS_LEVEL, V.box.top + VQ_LEVEL
+    wire(top, MET3, [(vq.x, V.box.top - 0.25), (vq.x, climb_y)], 0.5)
+    stack(top, vq.x, climb_y, MET3, MET4)
+    wire(top, MET4, [(vq.x, climb_y), (vq.x, vq_y)])
     stack(top, vq.x, vq_y, MET3, MET4)
     wire(top, MET2, [(T["vq"].x, T["vq"].y), (T["vq"].x, vq_y)], 0.3)
     stack(top, T["vq"].x, vq_y, MET2, MET3)

@@ -123,6 +123,19 @@ extracted trim, the rest schematic).
 Status
 ------
 
-The row is met at slow_cold with 0.20 ms to spare. The peak is the lever
-left if that margin is lost. The extracted top level has not been run with
-the clamps, because its routes do not take the nk ports yet.
+The row is met at slow_cold with 0.20 ms to spare, with the 4T extracted
+under the schematic top level. The peak is the lever left if that margin
+is lost.
+
+Top level
+---------
+
+With the gate routes drawn in the top level (layout document, section 5)
+and the whole reference simulated flat from its extraction, I_OUT is back
+within 1 % after 5.013 ms going down and 4.990 ms going up, 13 us over
+the row (trim_step bench, slow_cold, peak 262.3 %, charge 11000 fC, final
+-0.006 %). The routes add 2.4 to 4.2 fF to each dk. A second drawing, with
+the drains climbing out of the 4T on met4, took 0.1 to 0.4 fF off each
+drain but raised the coupling between the drains that turn the same way
+from 0.43 to 0.57 fF, and gave 5.032 and 4.912 ms, so the first drawing
+was kept. The row stays open at the top level.
