@@ -38,11 +38,13 @@ The block diagram shows the six blocks and the nets between them.
   ┌─────┴──────┐  ┌─┴──────┴───┴─┐    │    ┌───────────┐
   │ hutir_     │  │  hutir_vref  │    │    │ hutir_scm │
   │ startup    ├vw┤ M6 M7 M8 M9  ├────┴────┤ M2 top    │
-  └────────────┘  └──────┬───────┘   vx    │ M1 bottom │
-  ┌────────────┐         │vw               └───────────┘
-  │ hutir_trim ├─────────┘
-  │ 31 units   │◄── tc4 … tc0
-  └────────────┘
+  └────────────┘  │ 31 trim units│   vx    │ M1 bottom │
+                  └──────┬───────┘         └───────────┘
+                         │d4 … d0, n4 … n0
+                  ┌──────┴───────┐
+                  │  hutir_trim  │◄── tc4 … tc0
+                  │ switches     │
+                  └──────────────┘
   vss ────────────────────────────────────────────────────────────────────
 
 2. Ports

@@ -5,7 +5,8 @@ The plan was reviewed before design work, and a second reading of the plan
 and the specification added four cases later (S1 to S4). The corner work
 added six more (C1 to C6), and the rail that follows vw was reviewed
 again as C7 and later. A review of the plan for the model, the deep n-well
-junctions and the layout added R1 to R5. This table keeps every finding
+junctions and the layout added R1 to R5, and drawing the whole reference met
+D1 to D5. This table keeps every finding
 with its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it now. "Not covered yet" means that no committed
 bench or recorded run shows the case, and the item stands on the pending
@@ -351,17 +352,75 @@ list.
        because Magic extracts the p-well over the deep n-well as an overlap
        capacitance.
      - serious
-     - The junctions sit at the top level until the 4T is drawn; then the
-       leaf's extraction must replace Magic's overlap capacitors with the
-       junctions at the drawn area.
-     - Not covered yet: the 4T is not drawn (pending item layout).
+     - hutir/junctions.py takes Magic's netlists of hutir_vref and of the
+       top level, removes exactly its 120 aF/um^2 of well capacitance and
+       puts in one capacitor a junction, the kit's pw2dn or ps2dn
+       capacitance at the operating reverse bias and the drawn area and
+       perimeter (``extracted`` in the configurations). signoff takes only
+       numbers there, so the capacitors hold their tt, 27 C value and leak
+       nothing; the trim_wells and startup_wells benches put the junctions
+       back as diodes that follow the corner and leak (finding 5).
+     - tests/test_layout_vref.py: C(vw, vq) of both own netlists within 5 %
+       of the kit's diode at the drawn size and bias, Magic's overlap
+       counted once; wells bench at every corner (rows junction_model, on
+       the pending list as a tool row, and junction_diodes).
    * - R5
      - The planted circuit faults stop being caught once the 4T is drawn,
        because they patch its schematic.
      - serious
-     - When the 4T is drawn, its circuit faults move into the layout
-       script.
-     - Not covered yet: both circuit faults (startup_cap_vw and
-       m7_source_junction) still patch the schematic, which is what is
-       simulated while the 4T is not drawn; the second is caught on
-       tc_trimmed in the signoff run.
+     - The faults are drawn by the layout script: a 16 x 16 um MIM from vw
+       to vss over M6, in the script and the schematic
+       (startup_cap_vw_drawn), and M7's sources drawn 2 um deep where the
+       schematic gives 0.29 um (m7_source_drawn), which LVS passes. A trim
+       unit drawn on the wrong bit (trim_unit_wrong_bit) must fail LVS.
+     - signoff run of signoff/hutir.toml (faults on startup_time and
+       tc_trimmed) and of signoff/hutir_vref.toml (lvs);
+       tests/test_layout_vref.py compares M7's and every unit's extracted
+       diffusion with the schematic's. A private trim run with
+       m7_source_drawn gave 469 ppm/C at tt.
+   * - D1
+     - The drawn vw p-well (829 um^2) is nearly twice the estimate, and the
+       start-up at slow_cold 0 C takes 7.8 ms.
+     - serious
+     - Leakers drawn in pairs sharing their source, fewer filler dummies,
+       drains on li up to their own track and spread buses: 682 um^2 with
+       the clamps (design note on the start-up with the drawn 4T).
+     - startup bench at every corner, 0 and 70 C, on the whole reference
+       extracted (signoff run of signoff/hutir.toml).
+   * - D2
+     - A drawn trim drain couples to vq, vss and the other drains, and an
+       open bit's charge bleeds into vw for milliseconds: the code step
+       took 19 ms at slow_cold.
+     - serious
+     - One clamp a bit, an lvt nfet in the vw p-well from dk to vw gated by
+       the bit's inverter, and the drain routes kept short and nested
+       (design notes on the code step clamp and on drawing the top level).
+     - trim_step bench at every corner on the whole reference extracted
+       (row code_step_settling, on the pending list while it misses 5 ms
+       by 13 us at slow_cold); signoff run of signoff/hutir_trim.toml.
+   * - D3
+     - M6 drawn as 20 strips of 5.225 um raised I_OUT at tt to 5.29 nA,
+       because the lvt model has a width term.
+     - moderate
+     - Ten strips of 10.45 um, the schematic following the drawing (design
+       note on drawing the 4T).
+     - operating bench at every corner (rows iout_typical, iout_corners).
+   * - D4
+     - At slow_cold 0 C the power-up and the operating point from its
+       nodesets can differ by more than the 0.3 % end match, and the
+       difference moves with the time step and the linear solver.
+     - serious
+     - Settle block transients held to 10 us steps; the operating point's
+       own spread with the solver is not removed (design note on the
+       settled state at slow_cold).
+     - Not covered yet: the rows that miss their value at slow_cold stand
+       on the pending list with this cause.
+   * - D5
+     - Top-level routes that climb at a leaf's port label short to the
+       leaf's own met3, and the leaves' outlines move as they are redrawn.
+     - moderate
+     - Ports continue on their own metal out of the leaf before they climb;
+       routes are typed from the leaves' label positions (design note on
+       drawing the top level).
+     - signoff run of signoff/hutir_top.toml (DRC, LVS) and make layout,
+       which stops when the top level's extraction does not match.

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,10 @@ OUTPUT = "i(vmeas)"
 # nets that they drive
 INJECTORS     = ("xstart.xmw", "xstart.xmp")
 INJECTED_NETS = ("vw", "vp")
+
+# A deck whose device under test is the stability bench's probe copy of the
+# top level, built from the leaves
+LEAF_TOP = re.compile(r"^xdut\s.*\shutir_probe\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class SettleError(RuntimeError):
@@ -62,13 +67,14 @@ def subckt_devices(text, name):
     return found
 
 
-def startup_devices(text):
+def startup_devices(text, flat=True):
     """(path prefix, instance lines) of the start-up's devices. An extracted
     hutir_startup keeps its own subcircuit. A flat top level names the
     start-up's inner nets xstart_NET, and the injectors are the nfets whose
     gate is such a net. A netlist that holds both takes the flat top level,
-    which is what the whole reference then simulates."""
-    devices = subckt_devices(text, "hutir")
+    which is what the whole reference then simulates, unless flat is false
+    for a deck that builds the reference from its leaves."""
+    devices = subckt_devices(text, "hutir") if flat else None
     if devices is not None and any("xstart_" in word for words in devices for word in words[1:5]):
         return "", [words for words in devices if len(words) > 5 and words[2].startswith("xstart_")]
     devices = subckt_devices(text, "hutir_startup")
@@ -86,12 +92,14 @@ def injectors(folder=None):
     the schematic's names, which its plots then must hold.
     """
     paths = [Path(folder) / "cells.spice"] if folder else []
+    deck = Path(folder) / "run.sp" if folder else None
+    flat = not (deck and deck.is_file() and LEAF_TOP.search(deck.read_text(errors="replace")))
     if os.environ.get("SIGNOFF_NETLIST"):
         paths.append(Path(os.environ["SIGNOFF_NETLIST"]))
     for path in paths:
         if not path.is_file():
             continue
-        prefix, devices = startup_devices(path.read_text(errors="replace"))
+        prefix, devices = startup_devices(path.read_text(errors="replace"), flat)
         if devices is None:
             continue
         names = []

@@ -183,3 +183,10 @@ def test_two_devices_on_an_injected_net_fail(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text(EXTRACTED.replace("mw1 seed vdd", "mw1 seed vw"))
     with pytest.raises(SettleError, match="2 nfets of hutir_startup on vw"):
         injectors(tmp_path)
+
+
+def test_probe_copy_takes_the_extracted_startup(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    (tmp_path / "cells.spice").write_text(EXTRACTED + FLAT)
+    (tmp_path / "run.sp").write_text("* stability\nxdut vdd 0 iout tc4 tc3 tc2 tc1 tc0 hutir_probe\n.end\n")
+    assert injectors(tmp_path) == ("xstart.x9", "xstart.x1")

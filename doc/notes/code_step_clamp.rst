@@ -139,3 +139,13 @@ the drains climbing out of the 4T on met4, took 0.1 to 0.4 fF off each
 drain but raised the coupling between the drains that turn the same way
 from 0.43 to 0.57 fF, and gave 5.032 and 4.912 ms, so the first drawing
 was kept. The row stays open at the top level.
+
+A third attempt widened each clamp from 0.42 to 1.0 um, so that its gate
+overlap takes back more of the charge that a rising drain puts on vw. The
+step down then peaked at 155.5 % instead of 262.3 %, but the step up peaked
+at 299.5 %, and I_OUT came back within 1 % after 5.149 and 5.094 ms
+(trim_step bench, slow_cold, whole reference extracted flat, private copy).
+The tail after the peak, not the peak, sets the figure, so the 0.42 um
+clamps were kept. After three recorded attempts at the top level (the
+clamps, the drains on met4 and the wider clamps) the row stands on the
+pending list with its best figure, 5.013 ms.
