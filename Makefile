@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/hutir.toml
-BENCHES := operating startup line ripple stability mismatch trim noise trim_step vref_leak
+BENCHES := operating startup line ripple stability mismatch trim noise trim_step vref_leak model wells trim_wells startup_wells
 
 .PHONY: all deps sim test signoff sizing gds layout layout-png crossings plots clean
 

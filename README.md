@@ -38,54 +38,87 @@ II.
   vss ────────────────────────────────────────────────────────────────────
 ```
 
-The SCM, the mirror, the 4T reference with the trim's units, the rail, the
-start-up and the trim's switches are drawn as leaf cells (doc/layout.rst). The output copy M10 sits in the mirror's column
-beside M4.
+The whole reference is drawn by layout/draw.py: six leaf cells and the top
+cell hutir that places them and joins them by typed routes (doc/layout.rst).
 
 ## Results
 
-The figures below come from `signoff run signoff/hutir.toml` on the
-revision before the rail, the start-up and the trim were drawn, which runs
-each bench at each corner. hutir_scm and hutir_mirror were simulated
-from the extraction of their layout, the 4T reference, trim, rail and
-start-up from their schematics, and the deep n-well's junctions sit in
-every netlist at 1.5 times their estimated area. Figures marked S+E
-come from these transistor netlists, and those marked M from the model
-bench of the same run. The corners are tt (1.8 V, 27 C), slow_cold (ss,
-1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst corner is
-named. The datasheet (doc/datasheet.rst) gives every corner.
+The figures below come from `signoff run signoff/hutir.toml` on this
+revision, which ran each bench at each corner on the whole reference
+simulated flat from the extraction of its drawn top level. The deep
+n-well's junctions are capacitors at the drawn area and perimeter, at their
+tt, 27 C value (design note on drawing the 4T). Figures marked E come from
+that extracted netlist and those marked M from the model bench of the same
+run. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and
+fast_hot (ff, 1.98 V, 70 C), and the worst corner is named. The datasheet
+(doc/datasheet.rst) gives every corner.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.03 nA | tt | S+E | met |
-| I_OUT at each corner, code 16 | 2.5 to 10 nA | 4.26 nA | slow_cold | S+E | met |
-| TC after trim, 0 to 70 C | at most 300 ppm/C | 70.8 ppm/C (code 16) | slow_cold | S+E | met |
-| I_REF at 27 C after trim | 3.75 to 6.25 nA | 5.84 nA | fast_hot | S+E | met |
-| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 0.21 %/V | tt | S+E | met |
-| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 13.8 %/V | fast_hot | S+E | met |
-| Mismatch sigma/mu, 50 samples | at most 4 % | 2.85 % | tt | S+E | met |
-| Start-up to 99 %, 0 and 70 C | at most 5 ms | 3.72 ms | slow_cold, 0 C | S+E | met |
-| Supply power | at most 130 nW | 64.1 nW | tt | S+E | met |
-| Least loop phase margin | at least 45 deg | 54.4 deg | fast_hot | S+E | met |
-| Model against transistors | at most 3 % | 0.36 % | slow_cold | M against S+E | met |
-| TC after trim at typical (stretch) | at most 150 ppm/C | 62.9 ppm/C (code 15) | tt | S+E | met |
-| Start-up at typical (stretch) | at most 1 ms | 1.50 ms | tt | S+E | missed |
+| I_OUT at typical, code 16 | 4.75 to 5.25 nA | 5.14 nA | tt | E | met |
+| I_OUT at each corner, code 16 | 2.5 to 10 nA | 4.41 nA | slow_cold | E | met |
+| TC after trim, 0 to 70 C | at most 300 ppm/C | 96.2 ppm/C (code 19) | slow_cold | E | met |
+| I_REF at 27 C after trim | 3.75 to 6.25 nA | 5.97 nA | fast_hot | E | met |
+| Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 0.18 %/V | slow_cold | E | met |
+| Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 20.7 %/V | fast_hot | E | met |
+| Mismatch sigma/mu, 50 samples | at most 4 % | 3.34 % | tt | E | met |
+| Start-up to 99 %, 0 and 70 C | at most 5 ms | 4.98 ms | slow_cold, 0 C | E | met |
+| Supply power | at most 130 nW | 65.3 nW | tt | E | met |
+| Least loop phase margin | at least 45 deg | 53.7 deg | fast_hot | E | met |
+| Model against transistors | at most 3 % | 0.34 % | slow_cold | M against E | met |
+| TC after trim at typical (stretch) | at most 150 ppm/C | 84.5 ppm/C (code 17) | tt | E | met |
+| Start-up at typical (stretch) | at most 1 ms | 1.50 ms | tt | E | missed |
 
-The run also holds three rows of the design: a code step from 16 to 15 and
-back settles within 1 % after 3.85 ms at worst (slow_cold, at most 5 ms)
-and leaves I_OUT within 0.03 % of its level, and the project's junction
-models agree with the kit's diodes at every corner. The trim search picked
-code 15 at tt and 16 at slow_cold and fast_hot, and the startup, line,
-ripple, stability and model benches ran at those codes. The model picks the
-same codes, its end-to-end error e(70 C) - e(0 C) is -0.04 to -0.08 %, and
-its output noise estimate from .noise at 27 C is 0.35 to 0.58 pA/sqrt(Hz) at
-10 Hz. The rail's positive loop peaks at a gain of 0.84 at slow_cold, above
-the 0.5 that the architecture allows, and stands on the pending list with
-its attempts (design note on the rail loop gain). The code step's peak is
-192.9 % at slow_cold (design note on the code step). The drawn cells each
-pass DRC, LVS and their own row in `signoff run signoff/hutir_scm.toml`
-and `signoff run signoff/hutir_mirror.toml`. `signoff run
-signoff/hutir.toml` took 5 min 21 s on 8 cores.
+The run also holds rows of the design. A code step from 16 to 15 and back
+is back within 1 % after 5.008 ms at slow_cold, 8 us over its 5 ms, and
+stands on the pending list after three recorded attempts (design note on the
+code step clamp); I_OUT returns within 0.01 % of its level. The trim and
+start-up benches run a second time with the junctions as diodes that follow
+the corner and leak (the --wells benches), because the signed-off netlist
+can hold them only as fixed capacitors: the trimmed TC is then 79.7 ppm/C
+at worst, and the start-up at slow_cold 0 C takes 5.158 ms, on the pending
+list. The trim search picked code 17 at tt and fast_hot and 19 at slow_cold.
+The model picks the same code at tt and fast_hot and 18 at slow_cold, and
+its error e(70 C) - e(0 C) is -0.05 to 0.12 %. The rail's positive loop
+peaks at a gain of 0.83 at slow_cold, above the 0.5 that the architecture
+allows, on the pending list with its attempts. The three planted faults of
+the layout are caught: a MIM on vw on startup_time, M7's sources drawn deep
+on tc_trimmed, and a trim unit on the wrong bit by LVS of hutir_vref.
+`signoff run signoff/hutir.toml` took 16 min 30 s on 8 cores.
+
+## Status
+
+Each block is a hand-written subcircuit in spice/, drawn by layout/draw.py
+and signed off by its own configuration, which runs Magic's and KLayout's
+DRC, netgen LVS, the extraction and one row of that block in the whole
+reference at the three corners. The table below gives the state of each
+block on this revision and the run that shows it.
+
+| Block | Schematic | Simulated at corners | Drawn | DRC | LVS | Extracted and re-simulated | Run |
+|---|---|---|---|---|---|---|---|
+| hutir_scm | yes | yes | yes | pass | match | S_IREF row met | `signoff run signoff/hutir_scm.toml` |
+| hutir_mirror | yes | yes | yes | pass | match | mirror line row met | `signoff run signoff/hutir_mirror.toml` |
+| hutir_vref | yes | yes | yes | pass | match | trim LSB row met, own extraction | `signoff run signoff/hutir_vref.toml` |
+| hutir_trim | yes | yes | yes | pass | match | code step row met | `signoff run signoff/hutir_trim.toml` |
+| hutir_rail | yes | yes | yes | pass | match | headroom row met | `signoff run signoff/hutir_rail.toml` |
+| hutir_startup | yes | yes | yes | pass | match | start-up met at five of six points, slow_cold 0 C open | `signoff run signoff/hutir_startup.toml` |
+| hutir (top) | yes | yes | yes | pass | match | I_OUT row met, own extraction | `signoff run signoff/hutir_top.toml` |
+| whole reference | | | | | | every row above, three open | `signoff run signoff/hutir.toml` |
+
+## Area
+
+Area is reported, not bound. The table below gives each drawn cell's
+outline (`make layout`).
+
+| Cell | Outline | Area |
+|---|---|---|
+| hutir_scm | 33.05 x 35.65 um | 1178 um2 |
+| hutir_mirror | 27.66 x 67.39 um | 1864 um2 |
+| hutir_vref | 63.83 x 33.78 um | 2156 um2 |
+| hutir_trim | 73.36 x 16.89 um | 1239 um2 |
+| hutir_rail | 93.43 x 34.37 um | 3211 um2 |
+| hutir_startup | 39.00 x 22.85 um | 891 um2 |
+| hutir, top level with rings | 240.91 x 110.16 um | 26537 um2 |
 
 ## Ports
 
@@ -106,8 +139,9 @@ make test    # unit tests of the measurement code and the ACM equations
 ```
 
 Both first install the Python packages of `requirements.txt` with pip.
-`make sim` then draws the layout of the SCM, the mirror and the 4T (`make
-layout`, GDS in build/gds and the 4T's own extraction in build/own), runs
+`make sim` then draws every cell and the top level (`make layout`, GDS in
+build/gds, and the own extractions of the 4T and the top level in
+build/own), runs
 each bench at the typical corner through `signoff sim` and prints the rows,
 and `make test` draws the layout too and runs the pytest cases. `make
 signoff` runs the whole sign-off of every configuration, as CI does,
