@@ -5,7 +5,9 @@
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/hutir.toml
-BENCHES := operating startup line ripple stability mismatch trim noise trim_step vref_leak model wells trim_wells startup_wells
+BENCHES := operating startup line ripple stability mismatch trim noise trim_step model wells trim_wells startup_wells
+# Block benches that read devices by their schematic names
+SCHEMATIC_BENCHES := vref_leak
 
 .PHONY: all deps sim test signoff sizing gds layout layout-png crossings plots clean
 
@@ -22,6 +24,9 @@ sim: deps layout
 	for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || status=1; \
 	done > build/sim_tt.log 2>&1; \
+	for bench in $(SCHEMATIC_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --schematic || status=1; \
+	done >> build/sim_tt.log 2>&1; \
 	cat build/sim_tt.log; \
 	echo "=== typical-corner rows"; \
 	sort -u build/signoff/hutir.sim.*/spec/values.csv | grep -v '^row,'; \

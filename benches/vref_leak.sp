@@ -4,7 +4,9 @@
 * -----------------------------------------------------------------------------
 * Block bench of hutir_vref and hutir_trim on a fixed vq. The ideal amplifier
 * eamp stands in for M5 and the SCM here only, and holds vy at its settled
-* level while V_X is read from its output.
+* level while V_X is read from its output. It reads devices by their
+* schematic names, so it runs with --schematic (M7's ratio on one of its
+* two fingers).
 
 .include spice/hutir.spice
 
@@ -33,24 +35,22 @@ xtrim vq d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 tc4 tc3 tc2 tc1 tc0 0 hutir_trim
 * -----------------------------------------------------------------------------
 * The kit's well diodes stall every transient of the reference (the well
 * diode note), so they sit here alone, between ideal copies of vw and vy and
-* the fixed vq, and only their leakage is read. Areas and perimeters are
-* estimates until the 4T is drawn: each device takes W*(L + 0.58) um^2 of
-* active area, packed at an aspect ratio of 1.5 with 1 um to the well edge
-* for taps, and the deep n-well adds a 1.5 um n-well ring and a 1.5 um strip
-* between the vw and vy p-wells.
+* the fixed vq, and only their leakage is read, at the drawn areas and
+* perimeters that make layout measures.
 
 ecopyw vwcopy 0 vw 0 1
 ecopyy vycopy 0 vy 0 1
-xwellw vwcopy vq sky130_fd_pr__model__parasitic__diode_pw2dn area=439 perim=85
-xwelly vycopy vq sky130_fd_pr__model__parasitic__diode_pw2dn area=63  perim=32
-xwelln 0      vq sky130_fd_pr__model__parasitic__diode_ps2dn area=795 perim=119
+.include build/own/hutir_vref_wells.inc
+xwellw vwcopy vq sky130_fd_pr__model__parasitic__diode_pw2dn area={vw_area} perim={vw_perimeter}
+xwelly vycopy vq sky130_fd_pr__model__parasitic__diode_pw2dn area={vy_area} perim={vy_perimeter}
+xwelln 0      vq sky130_fd_pr__model__parasitic__diode_ps2dn area={dnwell_area} perim={dnwell_perimeter}
 
 .nodeset v(vw)=0.64 v(vx)=0.06
 
 .control
 save v(vdd) v(vx) v(vy) v(vw)
 + @m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm9_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
-+ @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[ibs]
++ @m.xvref.xm7_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xm7_0.msky130_fd_pr__nfet_01v8_lvt[ibs]
 + @m.xvref.xu4_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + @m.xvref.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xvref.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
 + @d.xwellw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
@@ -70,7 +70,7 @@ foreach celsius 27 70
   let ibon_pa   = 1e12*@m.xvref.xu4_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
   let ioff_pa   = 1e12*@m.xvref.xu3_0.msky130_fd_pr__nfet_01v8_lvt[id]
   let iboff_pa  = 1e12*@m.xvref.xu3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
-  let j7_share  = @m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[ibs]/@m.xvref.xm7.msky130_fd_pr__nfet_01v8_lvt[id]
+  let j7_share  = @m.xvref.xm7_0.msky130_fd_pr__nfet_01v8_lvt[ibs]/@m.xvref.xm7_0.msky130_fd_pr__nfet_01v8_lvt[id]
   let charge_pa = 40*i9_pa + 16*ion_pa
   let wellw_pa  = -1e12*@d.xwellw.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
   let welly_pa  = -1e12*@d.xwelly.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]

@@ -131,9 +131,9 @@ The estimate is the one that the schematics were simulated with before the
 ================  ==================  ===================  ==================
 Junction          Drawn area          Drawn perimeter      Estimate x 1.5
 ================  ==================  ===================  ==================
-vw p-well         645.5 um^2          104.8 um             658.5 um^2, 127.5 um
+vw p-well         682.0 um^2          107.0 um             658.5 um^2, 127.5 um
 vy p-well         154.3 um^2          63.7 um              94.5 um^2, 48 um
-deep n-well       1007.8 um^2         127.5 um             1192.5 um^2, 178.5 um
+deep n-well       1046.8 um^2         129.8 um             1192.5 um^2, 178.5 um
 ================  ==================  ===================  ==================
 
 3. Ports
