@@ -66,7 +66,8 @@ crossings: deps layout
 	@for crossing in "slow_cold --at vdd=1.98" "fast_hot --at vdd=1.62" "tt --at vdd=1.62 --at temp=0"; do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "=== $$bench at $$crossing"; \
-	    signoff sim $(CONFIG) $$bench --corner $$crossing || echo "=== $$bench at $$crossing: signoff sim exited non-zero, a row missed or the bench failed"; \
+	    case " $(SCHEMATIC_BENCHES) " in *" $$bench "*) flag=--schematic ;; *) flag= ;; esac; \
+	    signoff sim $(CONFIG) $$bench --corner $$crossing $$flag || echo "=== $$bench at $$crossing: signoff sim exited non-zero, a row missed or the bench failed"; \
 	  done; \
 	done 2>&1 | tee build/crossings.log
 

@@ -56,3 +56,26 @@ tt, 0 C, 1.62 V             2.02 / not run
 
 With the junctions and the follower at 2 um, ss, 0 C, 1.98 V took 5.73 ms
 (design note on the rail loop gain).
+
+4. Extracted reference
+----------------------
+
+With the whole reference drawn, the crossings were run again with
+``make crossings`` on the revision that carries this record, the operating
+and startup benches on the flat extraction of the top level, and the
+vref_leak bench, which reads devices by their schematic names, on the
+schematics of hutir_vref and hutir_trim (``--schematic``).
+
+==========================  ===========  ==========  ===============  =====================
+Crossing                    I_OUT (nA)   Power (nW)  V_X at 27 C (mV)  Start-up, 0 / 70 C (ms)
+==========================  ===========  ==========  ===============  =====================
+ss, 0 C, 1.98 V             4.41         61.5        57.3             3.68 / 0.70
+ff, 70 C, 1.62 V            5.86         77.4        61.7             1.56 / 0.39
+tt, 0 C, 1.62 V             5.11         58.2        59.5             1.98 / not run
+==========================  ===========  ==========  ===============  =====================
+
+The reference settled at every crossing, and every start-up meets 5 ms,
+at the code that the two-point trim picks there (19, 17 and 17). The seed
+was released within 0.15 to 0.47 ms. The operating bench's command exited
+non-zero at ss and ff only because the typical row, 4.75 to 5.25 nA, is
+printed against those corners too; the crossing does not bind it.
