@@ -22,13 +22,13 @@ locked corners.
 The figures of each crossing are listed below. A start-up over 5 ms misses
 the specification's start-up row.
 
-==========================  ===========  ==========  ===============  =====================
-Crossing                    I_OUT (nA)   Power (nW)  V_X at 27 C (mV)  Start-up, 0 / 70 C (ms)
-==========================  ===========  ==========  ===============  =====================
-ss, 0 C, 1.98 V             4.33         60.3        56.5             3.00 / 0.43
-ff, 70 C, 1.62 V            5.89         77.9        61.5             1.36 / 0.23
-tt, 0 C, 1.62 V             5.08         57.9        59.0             1.85 / not run
-==========================  ===========  ==========  ===============  =====================
+==========================  ===========  ==========  =================  =======================
+Crossing                    I_OUT (nA)   Power (nW)  V_X at 27 C (mV)   Start-up, 0 / 70 C (ms)
+==========================  ===========  ==========  =================  =======================
+ss, 0 C, 1.98 V             4.33         60.3        56.5               3.00 / 0.43
+ff, 70 C, 1.62 V            5.89         77.9        61.5               1.36 / 0.23
+tt, 0 C, 1.62 V             5.08         57.9        59.0               1.85 / not run
+==========================  ===========  ==========  =================  =======================
 
 Every block worked at every crossing: the reference settled at 4.3 to
 5.9 nA, the injectors let go (seed released within 0.14 to 0.40 ms), and the
@@ -66,13 +66,13 @@ and startup benches on the flat extraction of the top level, and the
 vref_leak bench, which reads devices by their schematic names, on the
 schematics of hutir_vref and hutir_trim (``--schematic``).
 
-==========================  ===========  ==========  ===============  =====================
-Crossing                    I_OUT (nA)   Power (nW)  V_X at 27 C (mV)  Start-up, 0 / 70 C (ms)
-==========================  ===========  ==========  ===============  =====================
-ss, 0 C, 1.98 V             4.41         61.5        57.3             3.68 / 0.70
-ff, 70 C, 1.62 V            5.86         77.4        61.7             1.56 / 0.39
-tt, 0 C, 1.62 V             5.11         58.2        59.5             1.98 / not run
-==========================  ===========  ==========  ===============  =====================
+==========================  ===========  ==========  =================  =======================
+Crossing                    I_OUT (nA)   Power (nW)  V_X at 27 C (mV)   Start-up, 0 / 70 C (ms)
+==========================  ===========  ==========  =================  =======================
+ss, 0 C, 1.98 V             4.41         61.5        57.3               3.68 / 0.70
+ff, 70 C, 1.62 V            5.86         77.4        61.7               1.56 / 0.39
+tt, 0 C, 1.62 V             5.11         58.2        59.5               1.98 / not run
+==========================  ===========  ==========  =================  =======================
 
 The reference settled at every crossing, and every start-up meets 5 ms,
 at the code that the two-point trim picks there (19, 17 and 17). The seed

@@ -194,6 +194,7 @@ trim_lsb            change of the settled I_REF, code 16 to 15  2 %
 rail_headroom       least vq - vw - 4 U_T at 0, 27 and 70 C     >= 7.5 mV
 startup_time        start-up to 99 % at 0 and 70 C              5 ms
 code_step_settling  time back within 1 % after a code step      5 ms
+iout_drawn          I_OUT of the drawn reference, code 16       2.5 to 10 nA
 ==================  ==========================================  ==========
 
 The rail, start-up and trim rows run the operating, startup and trim_step
