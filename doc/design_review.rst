@@ -29,9 +29,10 @@ list.
        of the 4T current, no MIM on vy or vw, an injector that lifts vw
        during the ramp (see C1), and a rail vq that follows vw (see C7).
      - startup bench at every corner, 0 and 70 C, with the deep n-well
-       junctions in, printing tau of vy and vw: 3.72 ms at slow_cold 0 C,
-       1.72 ms at tt and fast_hot 0 C (signoff run, this revision, SCM and mirror extracted, the rest schematic), and 2.57 ms at ss,
-       0 C, 1.98 V (make crossings, startup column).
+       junctions in, printing tau of vy and vw: 4.98 ms at slow_cold 0 C,
+       1.10 and 1.60 ms at tt and fast_hot 0 C (signoff run, this revision,
+       whole reference extracted), and 3.68 ms at ss, 0 C, 1.98 V (make
+       crossings, extracted reference).
    * - 2
      - M9 and the trim units in the substrate lose their current and turn
        the trim backwards at 70 C.
@@ -60,7 +61,8 @@ list.
        follows vw through a pfet follower and a cascoded nfet follower
        (see C7).
      - line bench at every corner, operating points from 1.62 to 1.98 V
-       (see C13): 0.17 to 0.21 %/V (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+       (see C13): 0.17 to 0.18 %/V (signoff run, this revision, whole
+       reference extracted).
    * - 5
      - Deep n-well leakage on vw appears in no netlist.
      - moderate
@@ -92,7 +94,7 @@ list.
      - trim_step bench at every corner, rows code_step_settling (at most
        5 ms) and code_step_return (within 0.3 %): peak 68.6, 192.9 and 8.4 %,
        back within 1 % after 0.95, 3.85 and 0.12 ms at tt, slow_cold and
-       fast_hot, and I_OUT returns within 0.03 % of its level (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+       fast_hot, and I_OUT returns within 0.03 % of its level (signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic).
    * - 7
      - The trim beside M9 moves I_REF by several percent per step.
      - serious
@@ -112,8 +114,9 @@ list.
        lower bound, with a note (design note on the start-up bench's lower
        bound).
      - pytest cases for settle_time and the lower bound, and the planted
-       fault tests/faults/startup_cap_vw.patch (10 pF of MIM on vw), caught on
-       startup_time at every corner in the signoff run.
+       fault tests/faults/startup_cap_vw_drawn.patch (a 16 x 16 um MIM on vw,
+       drawn and in the schematic), caught on startup_time in the signoff
+       run; D4 for the slow_cold settled state.
    * - 9
      - AC benches linearise around an unchecked operating point.
      - moderate
@@ -144,7 +147,7 @@ list.
        I_REF(V_X, T) with the ACM equations in two windows (design note on the
        model's SCM fit).
      - model bench at every corner (row model_agreement): 0.28, 0.36 and
-       0.29 % at tt, slow_cold and fast_hot (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+       0.29 % at tt, slow_cold and fast_hot (signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic).
    * - S1
      - The rail's 5 to 10 nA cannot feed the leakers at ff and 70 C.
      - serious
@@ -251,7 +254,7 @@ list.
      - serious
      - A cascode on the follower's drain, gate on vb.
      - ripple bench at every corner with the deep n-well junctions in:
-       12.1 to 13.8 %/V (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+       12.1 to 13.8 %/V (signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic).
    * - C10
      - The rail's positive loop from vw through vq back into vw peaks at a
        loop gain of 0.93 at slow_cold with the deep n-well junctions in, which
@@ -262,14 +265,14 @@ list.
        at the rail's current (design note on the rail loop gain).
      - stability bench at every corner, printing each loop's peak gain and,
        near unity, its phase: least margin 56.7, 67.4 and 54.4 deg at tt,
-       slow_cold and fast_hot (signoff run, this revision, SCM and mirror extracted, the rest schematic). The rail loop stays above 0.5
+       slow_cold and fast_hot (signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic). The rail loop stays above 0.5
        and is C14.
    * - C11
      - At ss, 0 C, 1.98 V the start-up took 5.73 ms, and 5.08 ms at slow_cold
        0 C, with the deep n-well junctions at 1.5 times the estimated area.
      - moderate
      - The rail's pfet follower at 8 um (C10).
-     - startup bench at every corner: 3.72 ms at slow_cold 0 C (signoff run, this revision, SCM and mirror extracted, the rest schematic),
+     - startup bench at every corner: 3.72 ms at slow_cold 0 C (signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic),
        and make crossings: 2.57 ms at ss, 0 C, 1.98 V, 1.56 ms at ff, 70 C,
        1.62 V and 2.02 ms at tt, 0 C, 1.62 V.
    * - C12
@@ -281,7 +284,7 @@ list.
      - operating bench at every corner, printing vq - vw at 0, 27 and 70 C
        (least 198.6 mV at fast_hot 70 C) and the headroom over 4 U_T, and the
        mismatch bench, which prints vq - vw for every sample (mean 230.2 mV,
-       sigma 2.48 mV over 50 samples at tt, signoff run, this revision, SCM and mirror extracted, the rest schematic).
+       sigma 2.48 mV over 50 samples at tt, signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic).
    * - C13
      - With the deep n-well junctions in, the first point of a dc temp or
        dc vdd sweep lands on another state than the settled one (73 nA at tt,
@@ -320,7 +323,7 @@ list.
        trimmed I_REF to 4.95 nA at tt.
      - trim bench at every corner: 4.95, 4.28 and 5.84 nA at tt, slow_cold
        and fast_hot, that is 14.0 % and 6.5 % of margin inside 3.75 to
-       6.25 nA (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+       6.25 nA (signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic).
    * - R1
      - The 4T's block bench cannot give V_X from temperature and code alone,
        because vq - vw and vy depend on I_REF.
@@ -329,7 +332,7 @@ list.
        mirror, sinks a bench current at vx, and tabulates V_X(T, code, I) at
        three currents; the model solves the loop.
      - model bench at every corner: vy within 0.08 mV and vq - vw within
-       0.89 mV of the whole loop at every point (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+       0.89 mV of the whole loop at every point (signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic).
    * - R2
      - The 3 % agreement limit does not protect the model's trim: a tilt of
        1.8 % over 70 K is 257 ppm/C.
@@ -346,7 +349,7 @@ list.
      - The model's sigma/mu comes from the kit's matching constants and the
        model's own sensitivities to each device's threshold.
      - model bench at tt: 3.18 % against 2.85 % from the mismatch row's 50
-       samples (signoff run, this revision, SCM and mirror extracted, the rest schematic).
+       samples (signoff run before the 4T was drawn, SCM and mirror extracted, the rest schematic).
    * - R4
      - The junctions are lost, or counted 1.3 times, once the 4T is drawn,
        because Magic extracts the p-well over the deep n-well as an overlap
