@@ -11,7 +11,7 @@ from hutir.benchio import POST_ERRORS
 from hutir.post_stability import StabilityError
 from hutir.rawfile import read_raw
 from hutir.trim import (CODES, DEFAULT_CODE, FAILURE, ROOT, SEARCH_TEMPERATURES, SETTLE, TOP,
-                        TRIM_SUPPLY, TrimError, bits, drawn_top, flat_names, top_subckt, run_ngspice, signoff_files,
+                        TRIM_SUPPLY, TrimError, bits, drawn_top, flat_names, top_given, run_ngspice, signoff_files,
                         trimmed_code)
 
 REPORTS = {
@@ -134,8 +134,7 @@ def coded(bench, wells=False):
         result = trimmed_code(folder, header, netlist, TRIM_SUPPLY)
         code, notes = result.code, result.notes()
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    run_ngspice(folder, coded_deck(deck, header, netlist, code, top_subckt(netlist) is not None,
-                                    drawn_top(netlist)))
+    run_ngspice(folder, coded_deck(deck, header, netlist, code, top_given(netlist), drawn_top(netlist)))
     return notes + REPORTS[bench](folder) + [f"code = {code}"]
 
 

@@ -5,7 +5,6 @@
 import csv
 import math
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -20,7 +19,8 @@ from hutir.model import ModelError, VrefPoint, VrefTable
 from hutir.post_line import HIGHEST_SUPPLY, LOWEST_SUPPLY, check_sweep
 from hutir.post_noise import density_at
 from hutir.rawfile import read_raw
-from hutir.settled import AC_MATCH, END_MATCH, OUTPUT, SettleError, point_value, settled_output
+from hutir.settled import (AC_MATCH, END_MATCH, OUTPUT, SettleError, point_value, settled_output,
+                           subckt_devices)
 from hutir.trim import (CODES, DEFAULT_CODE, REPORT_TEMPERATURE, SEARCH_TEMPERATURES,
                         SWEEP_TEMPERATURES, TrimError, circuit, run_ngspice, set_code,
                         signoff_files, temperature_points, top_level, trimmed_code)
@@ -146,21 +146,19 @@ VREF_VECTORS = "v(vx) v(vy) v(vw) v(vq) v(vp) i(vvg) i(vmeas)"
 
 def vref_devices(netlist):
     """{name: [vector prefix of each device]} of the 4T in signoff's netlist."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+hutir_vref\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
+    devices = subckt_devices(Path(netlist).read_text(), "hutir_vref")
+    if devices is None:
         raise BenchError(f"{netlist} holds no hutir_vref subcircuit")
     found = {name: [] for name, *_ in DEVICE_KINDS}
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+    for fields in devices:
+        if len(fields) < 6:
             continue
         kind = fields[5].removeprefix("sky130_fd_pr__")
-        sizes = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
         for name, wanted, width, length, drain in DEVICE_KINDS:
             if (kind == wanted and drain in (fields[1], fields[3]) and math.isclose(float(sizes.get("l", "nan")), length)
                     and (width is None or math.isclose(float(sizes.get("w", "nan")), width))):
-                found[name].append(f"@m.xvref.{fields[0].lower()}.msky130_fd_pr__{kind}")
+                found[name].append(f"@m.xvref.{fields[0]}.msky130_fd_pr__{kind}")
     for name, prefixes in found.items():
         if not prefixes:
             raise BenchError(f"no {name} found in hutir_vref of {netlist}")

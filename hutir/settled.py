@@ -67,6 +67,14 @@ def subckt_devices(text, name):
     return found
 
 
+def flat_top(text):
+    """Whether a netlist's hutir subcircuit is the drawn top level's flat
+    extraction, which names the start-up's inner nets xstart_NET, rather
+    than the schematic top level with its leaf instances."""
+    devices = subckt_devices(text, "hutir")
+    return devices is not None and any("xstart_" in word for words in devices for word in words[1:5])
+
+
 def startup_devices(text, flat=True):
     """(path prefix, instance lines) of the start-up's devices. An extracted
     hutir_startup keeps its own subcircuit. A flat top level names the
@@ -74,8 +82,8 @@ def startup_devices(text, flat=True):
     gate is such a net. A netlist that holds both takes the flat top level,
     which is what the whole reference then simulates, unless flat is false
     for a deck that builds the reference from its leaves."""
-    devices = subckt_devices(text, "hutir") if flat else None
-    if devices is not None and any("xstart_" in word for words in devices for word in words[1:5]):
+    if flat and flat_top(text):
+        devices = subckt_devices(text, "hutir")
         return "", [words for words in devices if len(words) > 5 and words[2].startswith("xstart_")]
     devices = subckt_devices(text, "hutir_startup")
     if devices is not None:

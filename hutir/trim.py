@@ -15,13 +15,12 @@ import numpy as np
 from hutir.measure import MeasureError, box_tc_ppm, pick_trim_code, step_about
 from hutir.rawfile import RawFileError, read_plot, read_raw
 from hutir.settled import (END_MATCH, HIGHEST, LOWEST, OUTPUT, SettleError,
-                           check_operating_point, injector_currents, injectors,
-                           point_value, run_folder, settled_output)
+                           check_operating_point, flat_top, injector_currents, injectors,
+                           point_value, run_folder, settled_output, subckt_devices)
 from hutir.wells import WellsError, write_netlist
 
 ROOT   = Path(__file__).resolve().parent.parent
 TOP    = ROOT / "spice" / "hutir.spice"
-TOP_SUBCKT = re.compile(r"^\.subckt\s+hutir\s", re.IGNORECASE | re.MULTILINE)
 FLAT_NAME  = re.compile(r"\bxdut\.(x\w+)\.", re.IGNORECASE)
 SETTLE = ROOT / "benches" / "settle.inc"
 
@@ -101,28 +100,20 @@ cload  load  0     100f
 """
 
 
-def top_subckt(netlist):
-    """The body of the hutir subcircuit in signoff's netlist, or None."""
-    text = Path(netlist).read_text()
-    match = TOP_SUBCKT.search(text)
-    if not match:
-        return None
-    end = re.compile(r"^\.ends", re.IGNORECASE | re.MULTILINE).search(text, match.end())
-    return text[match.end():end.start() if end else len(text)]
+def top_given(netlist):
+    """Whether signoff's netlist holds a top level, drawn or schematic."""
+    return subckt_devices(Path(netlist).read_text(), "hutir") is not None
 
 
 def drawn_top(netlist):
-    """Whether signoff's netlist holds the drawn top level's flat extraction,
-    which names the start-up's inner nets xstart_NET, rather than the
-    schematic top level with its leaf instances."""
-    body = top_subckt(netlist)
-    return body is not None and "xstart_" in body
+    """Whether signoff's netlist holds the drawn top level's flat extraction."""
+    return flat_top(Path(netlist).read_text())
 
 
 def top_level(netlist):
     """The include of the schematic top level, or nothing where signoff's
     netlist already holds a top level, drawn or schematic."""
-    return "" if top_subckt(netlist) is not None else f".include {TOP}"
+    return "" if top_given(netlist) else f".include {TOP}"
 
 
 def flat_names(text):
