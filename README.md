@@ -45,13 +45,16 @@ cell hutir that places them and joins them by typed routes (doc/layout.rst).
 
 The figures below come from `signoff run signoff/hutir.toml` on this
 revision, which ran each bench at each corner on the whole reference
-simulated flat from the extraction of its drawn top level. The deep
-n-well's junctions are capacitors at the drawn area and perimeter, at their
-tt, 27 C value (design note on drawing the 4T). Figures marked E come from
-that extracted netlist and those marked M from the model bench of the same
-run. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and
-fast_hot (ff, 1.98 V, 70 C), and the worst corner is named. The datasheet
-(doc/datasheet.rst) gives every corner.
+simulated flat from the extraction of its drawn top level. The deep n-well's
+junctions are capacitors at the drawn area and perimeter, at their tt, 27 C
+value (design note on drawing the 4T). Figures marked E come from that
+extracted netlist and those marked M from the model bench of the same run.
+The signed-off netlist can hold the junctions only as fixed capacitors, so
+the trim and start-up benches run a second time as the --wells benches of
+the same run, with the junctions as diodes that follow the corner and leak.
+Their figures are marked E+D. The corners are tt (1.8 V, 27 C), slow_cold
+(ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C), and the worst corner is
+named. The datasheet (doc/datasheet.rst) gives every corner.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -62,29 +65,26 @@ fast_hot (ff, 1.98 V, 70 C), and the worst corner is named. The datasheet
 | Line sensitivity, 1.62 to 1.98 V | at most 3 %/V | 0.18 %/V | slow_cold | E | met |
 | Supply ripple, 10 Hz to 10 kHz | at most 30 %/V | 20.7 %/V | fast_hot | E | met |
 | Mismatch sigma/mu, 50 samples | at most 4 % | 3.34 % | tt | E | met |
-| Start-up to 99 %, 0 and 70 C | at most 5 ms | 4.98 ms | slow_cold, 0 C | E | met |
+| Start-up to 99 %, 0 and 70 C | at most 5 ms | 5.16 ms, junctions as diodes | slow_cold, 0 C | E+D | missed, pending |
 | Supply power | at most 130 nW | 65.3 nW | tt | E | met |
 | Least loop phase margin | at least 45 deg | 53.7 deg | fast_hot | E | met |
 | Model against transistors | at most 3 % | 0.34 % | slow_cold | M against E | met |
 | TC after trim at typical (stretch) | at most 150 ppm/C | 84.5 ppm/C (code 17) | tt | E | met |
 | Start-up at typical (stretch) | at most 1 ms | 1.50 ms | tt | E | missed |
 
-The run also holds rows of the design. A code step from 16 to 15 and back
-is back within 1 % after 5.008 ms at slow_cold, 8 us over its 5 ms, and
-stands on the pending list after three recorded attempts (design note on the
-code step clamp); I_OUT returns within 0.01 % of its level. The trim and
-start-up benches run a second time with the junctions as diodes that follow
-the corner and leak (the --wells benches), because the signed-off netlist
-can hold them only as fixed capacitors: the trimmed TC is then 79.7 ppm/C
-at worst, and the start-up at slow_cold 0 C takes 5.158 ms, on the pending
-list. The trim search picked code 17 at tt and fast_hot and 19 at slow_cold.
-The model picks the same code at tt and fast_hot and 18 at slow_cold, and
-its error e(70 C) - e(0 C) is -0.05 to 0.12 %. The rail's positive loop
-peaks at a gain of 0.83 at slow_cold, above the 0.5 that the architecture
-allows, on the pending list with its attempts. The three planted faults of
-the layout are caught: a MIM on vw on startup_time, M7's sources drawn deep
-on tc_trimmed, and a trim unit on the wrong bit by LVS of hutir_vref.
-`signoff run signoff/hutir.toml` took 16 min 30 s on 8 cores.
+The run also holds rows of the design. A code step from 16 to 15 and back is
+back within 1 % after 5.008 ms at slow_cold, 8 us over its 5 ms, and stands
+on the pending list after three recorded attempts (design note on the code
+step clamp); I_OUT returns within 0.01 % of its level. With the junctions as
+diodes (E+D) the trimmed TC is 79.7 ppm/C at worst. The trim search picked
+code 17 at tt and fast_hot and 19 at slow_cold. The model picks the same
+code at tt and fast_hot and 18 at slow_cold, and its error e(70 C) - e(0 C)
+is -0.05 to 0.12 %. The rail's positive loop peaks at a gain of 0.83 at
+slow_cold, above the 0.5 that the architecture allows, on the pending list
+with its attempts. The three planted faults of the layout are caught: a MIM
+on vw on startup_time, M7's sources drawn deep on tc_trimmed, and a trim
+unit on the wrong bit by LVS of hutir_vref. `signoff run signoff/hutir.toml`
+took 16 min 30 s on 8 cores.
 
 ## Status
 
